@@ -1,0 +1,57 @@
+# ----------------------------------------------------------------------------
+# Makefile: build, demo and test targets for ANISE
+# ----------------------------------------------------------------------------
+
+PYTHON     ?= python3
+VENV       := build/venv
+VPY        := $(VENV)/bin/python
+CELLS      := anise_iref anise_vref anise_div anise_cmp anise_buf
+NETLISTS   := $(CELLS:%=build/xschem/%.spice)
+XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CONFIGS    := $(wildcard signoff/*.toml)
+LIMITS     := $(wildcard signoff/*.limits.toml)
+
+.PHONY: all netlists venv test pytest signoff demo clean
+
+all: netlists
+
+# Leaf cell netlists
+# xschem writes the top cell as a subcircuit only with top_is_subckt set, and
+# exits 1 without a netlist when runs share a HOME without .xschem, so each
+# run gets a fresh one.
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem
+	@home=$$(mktemp -d) && mkdir -p $$home/.xschem && \
+	HOME=$$home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem $< ; \
+	status=$$?; rm -rf $$home; test $$status -eq 0
+	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
+
+# Python environment
+venv: $(VENV)/.done
+
+$(VENV)/.done: python/requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VPY) -m pip install --quiet -r python/requirements.txt
+	@touch $@
+
+pytest: venv
+	$(VPY) -m pytest -q python/tests
+
+# Sign-off, every configuration but the included limits
+signoff: netlists venv
+	@status=0; for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
+	  PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $$config || status=1; \
+	done; echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
+
+test: netlists pytest signoff
+
+# Harvest record at the typical corner, with its plot
+demo: netlists venv
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/anise.toml harvest --corner tt
+	$(VPY) python/plot_harvest.py build/signoff/anise.sim.harvest doc/harvest_tt.png
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,149 @@
+# ----------------------------------------------------------------------------
+# anise_bench.py: decks, runs and trim shared by the command benches
+# ----------------------------------------------------------------------------
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "python"))
+
+from anise_meas.record import read_record  # noqa: E402
+from anise_meas.runlog import check_log  # noqa: E402
+from anise_meas.thresholds import first_rise  # noqa: E402
+from anise_meas.trim import trim_code  # noqa: E402
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=12
+set ngbehavior=hsa
+"""
+
+# Threshold of one comparator input device; its draw marks the die.
+DIE_MARK = "@m.xdut.xcore.xcmp.xm1.msky130_fd_pr__pfet_01v8_lvt[delvto]"
+
+TRIM_TEMP = 27.0
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+class Bench:
+    def __init__(self, name):
+        self.name = name
+        try:
+            self.header = os.environ["SIGNOFF_HEADER"]
+            self.netlist = os.environ["SIGNOFF_NETLIST"]
+            self.folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+            self.temp = float(os.environ["SIGNOFF_TEMP"])
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+        except KeyError as missing:
+            raise BenchError(f"{name}: {missing} is not set; run through signoff") from None
+        (self.folder / ".spiceinit").write_text(SPICEINIT)
+        self.marks = []
+
+    # Deck text
+    # The trim run and every measurement share one netlist: the same devices
+    # in the same order, so the mismatch draw is the same die. Only .param
+    # values, the stimulus and .temp differ.
+    def deck(self, tag, code, stimulus, control, temp=None):
+        lines = [
+            f"* {self.name} {tag}",
+            f".include {self.header}",
+        ]
+        if temp is not None:
+            lines.append(f".temp {temp:g}")
+        lines += [
+            f".include {self.netlist}",
+            f".include {ROOT}/spice/anise_wires.spice",
+            f".include {ROOT}/spice/anise_core.spice",
+            f".include {ROOT}/spice/anise.spice",
+            f".include {ROOT}/benches/fixture.spice",
+            f".param code = {code}",
+            ".option num_threads=1",
+            stimulus.strip(),
+            ".control",
+            "set num_threads=1",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            control.strip(),
+            f"let die_mark = {DIE_MARK}",
+            f"print die_mark > {tag}.mark",
+            ".endc",
+            ".end",
+        ]
+        path = self.folder / f"{tag}.sp"
+        path.write_text("\n".join(lines) + "\n")
+        return path
+
+    # Run and check
+    def run(self, path):
+        result = subprocess.run(
+            ["ngspice", "-b", path.name],
+            cwd=self.folder,
+            stdout=subprocess.PIPE,
+            stderr=subprocess.STDOUT,
+            text=True,
+        )
+        log = result.stdout
+        (self.folder / f"{path.stem}.log").write_text(log)
+        if result.returncode != 0:
+            raise BenchError(f"{path.name}: ngspice exited {result.returncode}")
+        check_log(log)
+        self.marks.append(self.read_mark(path.stem))
+        return log
+
+    def read_mark(self, tag):
+        text = (self.folder / f"{tag}.mark").read_text()
+        match = re.search(r"die_mark\s*=\s*(\S+)", text)
+        if not match:
+            raise BenchError(f"{tag}: no die mark in the run")
+        return float(match.group(1))
+
+    def record(self, tag, names):
+        return read_record(self.folder / f"{tag}.txt", names)
+
+    # Trim: one rising ramp at 27 C from 0.9 V, up to 1.95 V, stopped once PG
+    # has risen. A ramp on which PG never rises fails the bench.
+    def trim(self):
+        stimulus = """
+vsrc vsrc 0 pwl(0 0 0.9m 0.9 1.4m 0.9 11.9m 1.95)
+een  enx 0 vstore 0 1
+.save v(vstore) v(pg)
+.tran 2u 11.9m
+"""
+        control = """
+stop when v(pg) > 0.9
+run
+wrdata trim.txt v(vstore) v(pg)
+"""
+        self.run(self.deck("trim", 16, stimulus, control, temp=TRIM_TEMP))
+        record = self.record("trim", ["v(vstore)", "v(pg)"])
+        self.v_untrimmed = first_rise(record["time"], record["v(vstore)"], record["v(pg)"])
+        self.code = trim_code(self.v_untrimmed)
+        return self.code
+
+    # Die check: every run of this bench must carry the same mismatch draw.
+    def same_die(self):
+        if not self.marks:
+            raise BenchError("no run carried a die mark")
+        spread = max(self.marks) - min(self.marks)
+        if spread > 1e-9 * max(1e-3, max(abs(m) for m in self.marks)):
+            raise BenchError(f"runs of one bench drew different dies: {self.marks}")
+        return 1
+
+
+def figure(name, value, digits=5):
+    print(f"{name} = {value:.{digits}g}")
+
+
+def main(body):
+    try:
+        body()
+    except Exception as error:  # every failure is a failed run
+        print(f"bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,26 @@
+* ----------------------------------------------------------------------------
+* ioff.sp: power-down current and PG with EN low
+* ----------------------------------------------------------------------------
+.option num_threads=1
+.include spice/anise_wires.spice
+.include spice/anise_core.spice
+.include spice/anise.spice
+.include benches/fixture.spice
+.param code = 16
+
+vsrc vsrc 0 pwl(0 0 2m {vdd})
+ven  enx 0 0
+
+.save i(vsrc) v(vstore) v(pg)
+.tran 2u 3m
+.control
+set num_threads=1
+run
+meas tran isup avg i(vsrc) from=2.5m to=3m
+meas tran pg_max max v(pg) from=2.5m to=3m
+meas tran vs avg v(vstore) from=2.5m to=3m
+let ioff_na = -1e9 * isup
+let pg_off_pct = 100 * pg_max / vs
+print ioff_na pg_off_pct
+.endc
+.end

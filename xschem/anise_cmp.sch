@@ -1,0 +1,81 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} 0 -400 0 0 {name=p1 lab=VSTORE}
+C {devices/iopin.sym} 0 -370 0 0 {name=p2 lab=VSS}
+C {devices/ipin.sym} 0 -340 0 0 {name=p3 lab=VBP}
+C {devices/ipin.sym} 0 -310 0 0 {name=p4 lab=VBN}
+C {devices/ipin.sym} 0 -280 0 0 {name=p5 lab=RDY}
+C {devices/ipin.sym} 0 -250 0 0 {name=p6 lab=INP}
+C {devices/ipin.sym} 0 -220 0 0 {name=p7 lab=INM}
+C {devices/opin.sym} 0 -190 0 0 {name=p8 lab=OUT}
+T {VBN not used, every bias comes from VBP} 100 -390 0 0 0.2 0.2 {}
+T {input pair, 24 um2 for 3 mV pair sigma, bulk on tail for headroom} 240 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 100 0 0 {name=M1 L=4 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 220 70 0 0 {name=l1 lab=tail}
+C {devices/lab_pin.sym} 180 100 0 0 {name=l2 lab=INP}
+C {devices/lab_pin.sym} 220 130 0 0 {name=l3 lab=stage1}
+C {devices/lab_pin.sym} 220 100 0 0 {name=l4 lab=tail}
+T {matched to M1, 10 nA a side} 540 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 100 0 0 {name=M2 L=4 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 520 70 0 0 {name=l5 lab=tail}
+C {devices/lab_pin.sym} 480 100 0 0 {name=l6 lab=INM}
+C {devices/lab_pin.sym} 520 130 0 0 {name=l7 lab=mirror}
+C {devices/lab_pin.sym} 520 100 0 0 {name=l8 lab=tail}
+T {mirror output, L=4 for matching} 840 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 100 0 0 {name=M3 L=4 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 70 0 0 {name=l9 lab=stage1}
+C {devices/lab_pin.sym} 780 100 0 0 {name=l10 lab=mirror}
+C {devices/lab_pin.sym} 820 130 0 0 {name=l11 lab=VSS}
+C {devices/lab_pin.sym} 820 100 0 0 {name=l12 lab=VSS}
+T {mirror diode, L=4 for matching, W/L of M5 for low systematic offset} 1140 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 100 0 0 {name=M4 L=4 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 70 0 0 {name=l13 lab=mirror}
+C {devices/lab_pin.sym} 1080 100 0 0 {name=l14 lab=mirror}
+C {devices/lab_pin.sym} 1120 130 0 0 {name=l15 lab=VSS}
+C {devices/lab_pin.sym} 1120 100 0 0 {name=l16 lab=VSS}
+T {second stage, small gate keeps stage1 fast} 240 270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 350 0 0 {name=M5 L=1 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 320 0 0 {name=l17 lab=OUT}
+C {devices/lab_pin.sym} 180 350 0 0 {name=l18 lab=stage1}
+C {devices/lab_pin.sym} 220 380 0 0 {name=l19 lab=VSS}
+C {devices/lab_pin.sym} 220 350 0 0 {name=l20 lab=VSS}
+T {second stage load, 2 x I0 (10 nA), unit repeated since W=2 does not give 2 x I0} 540 270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 350 0 0 {name=M6 L=4 W=1 nf=1 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 520 320 0 0 {name=l21 lab=VSTORE}
+C {devices/lab_pin.sym} 480 350 0 0 {name=l22 lab=VBP}
+C {devices/lab_pin.sym} 520 380 0 0 {name=l23 lab=OUT}
+C {devices/lab_pin.sym} 520 350 0 0 {name=l24 lab=VSTORE}
+T {tail, 4 x I0 (20 nA), unit repeated, W=4 gives only 1.2 x I0} 840 270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 350 0 0 {name=M7 L=4 W=1 nf=1 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 320 0 0 {name=l25 lab=VSTORE}
+C {devices/lab_pin.sym} 780 350 0 0 {name=l26 lab=VBP}
+C {devices/lab_pin.sym} 820 380 0 0 {name=l27 lab=tail}
+C {devices/lab_pin.sym} 820 350 0 0 {name=l28 lab=VSTORE}
+T {RDY inverter, long channel for leakage} 1140 270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 350 0 0 {name=M8 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 320 0 0 {name=l29 lab=VSTORE}
+C {devices/lab_pin.sym} 1080 350 0 0 {name=l30 lab=RDY}
+C {devices/lab_pin.sym} 1120 380 0 0 {name=l31 lab=rdy_n}
+C {devices/lab_pin.sym} 1120 350 0 0 {name=l32 lab=VSTORE}
+T {RDY inverter, long channel for leakage} 240 520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=M9 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 570 0 0 {name=l33 lab=rdy_n}
+C {devices/lab_pin.sym} 180 600 0 0 {name=l34 lab=RDY}
+C {devices/lab_pin.sym} 220 630 0 0 {name=l35 lab=VSS}
+C {devices/lab_pin.sym} 220 600 0 0 {name=l36 lab=VSS}
+T {holds stage1 low until RDY} 540 520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 600 0 0 {name=M10 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 520 570 0 0 {name=l37 lab=stage1}
+C {devices/lab_pin.sym} 480 600 0 0 {name=l38 lab=rdy_n}
+C {devices/lab_pin.sym} 520 630 0 0 {name=l39 lab=VSS}
+C {devices/lab_pin.sym} 520 600 0 0 {name=l40 lab=VSS}
+T {holds OUT low until RDY} 840 520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=M11 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 570 0 0 {name=l41 lab=OUT}
+C {devices/lab_pin.sym} 780 600 0 0 {name=l42 lab=rdy_n}
+C {devices/lab_pin.sym} 820 630 0 0 {name=l43 lab=VSS}
+C {devices/lab_pin.sym} 820 600 0 0 {name=l44 lab=VSS}

@@ -1,0 +1,173 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {anise_div.sch: trimmed sense divider with hysteresis tap} 0 -1120 0 0 0.4 0.4 {}
+T {Power-down switch} 300 -1000 0 0 0.3 0.3 {}
+T {standard-Vt, Ron 10k at ss 0C 1.2V, L=0.5 for off leakage} 440 -920 0 0 0.2 0.2 {}
+T {Trim segments, unit 84.81 um = 1.25 % of the code-16 total} 560 -880 0 0 0.3 0.3 {}
+T {1 step} 470 -810 0 0 0.2 0.2 {}
+T {2 steps} 470 -710 0 0 0.2 0.2 {}
+T {4 steps} 470 -610 0 0 0.2 0.2 {}
+T {8 steps} 470 -510 0 0 0.2 0.2 {}
+T {16 steps} 470 -410 0 0 0.2 0.2 {}
+T {W=2 L=0.15: 5k at ss 0C; little voltage across, leakage harmless} 760 -820 0 0 0.2 0.2 {}
+T {W=4 L=0.25 on the two long segments: 35k on at ss 0C with 0.2 V
+lost above; L=0.15 leaks 0.7 nA across 10 Mohm at ff 70C} 760 -540 0 0 0.2 0.2 {}
+T {Small segments on top, so no switch loses more than 0.2 V of gate drive.
+No lvt here: its off leakage at ff 70C shunts the segments.} 760 -380 0 0 0.2 0.2 {}
+T {fixed upper leg} 450 -310 0 0 0.2 0.2 {}
+T {lower leg, sets code 16 near 1.30 V} 420 -210 0 0 0.2 0.2 {}
+T {Hysteresis segment, 8.3 % of the lower leg for 5 %} 420 -20 0 0 0.2 0.2 {}
+T {shorted while PG is low; Ron 1.7k at ss 0C, 0.1 % of the segment} 760 -110 0 0 0.2 0.2 {}
+T {Complements} 940 -1000 0 0 0.3 0.3 {}
+T {min W, L=0.5 against leakage} 1080 -920 0 0 0.2 0.2 {}
+C {devices/iopin.sym} 40 -1040 0 0 {name=p1 lab=VSTORE}
+C {devices/iopin.sym} 40 -1010 0 0 {name=p2 lab=VSS}
+C {devices/ipin.sym} 40 -980 0 0 {name=p3 lab=EN}
+C {devices/ipin.sym} 40 -950 0 0 {name=p4 lab=PG}
+C {devices/ipin.sym} 40 -920 0 0 {name=p5 lab=TRIM0}
+C {devices/ipin.sym} 40 -890 0 0 {name=p6 lab=TRIM1}
+C {devices/ipin.sym} 40 -860 0 0 {name=p7 lab=TRIM2}
+C {devices/ipin.sym} 40 -830 0 0 {name=p8 lab=TRIM3}
+C {devices/ipin.sym} 40 -800 0 0 {name=p9 lab=TRIM4}
+C {devices/opin.sym} 40 -770 0 0 {name=p10 lab=VSENSE}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -900 0 0 {name=MPD L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 -930 0 1 {name=l1 lab=VSTORE}
+C {devices/lab_pin.sym} 380 -900 0 0 {name=l2 lab=ENB}
+C {devices/lab_pin.sym} 420 -870 0 1 {name=l3 lab=NT}
+C {devices/lab_pin.sym} 420 -900 0 1 {name=l4 lab=VSTORE}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 -800 0 0 {name=RS0 L=84.81 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 600 -830 0 0 {name=l5 lab=NT}
+C {devices/lab_pin.sym} 600 -770 0 0 {name=l6 lab=N1}
+C {devices/lab_pin.sym} 580 -800 0 0 {name=l7 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -800 0 0 {name=MS0 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 720 -830 0 1 {name=l8 lab=NT}
+C {devices/lab_pin.sym} 720 -770 0 1 {name=l9 lab=N1}
+C {devices/lab_pin.sym} 680 -800 0 0 {name=l10 lab=T0B}
+C {devices/lab_pin.sym} 720 -800 0 1 {name=l11 lab=VSTORE}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 -700 0 0 {name=RS1 L=169.56 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 600 -730 0 0 {name=l12 lab=N1}
+C {devices/lab_pin.sym} 600 -670 0 0 {name=l13 lab=N2}
+C {devices/lab_pin.sym} 580 -700 0 0 {name=l14 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -700 0 0 {name=MS1 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 720 -730 0 1 {name=l15 lab=N1}
+C {devices/lab_pin.sym} 720 -670 0 1 {name=l16 lab=N2}
+C {devices/lab_pin.sym} 680 -700 0 0 {name=l17 lab=T1B}
+C {devices/lab_pin.sym} 720 -700 0 1 {name=l18 lab=VSTORE}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 -600 0 0 {name=RS2 L=339.06 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 600 -630 0 0 {name=l19 lab=N2}
+C {devices/lab_pin.sym} 600 -570 0 0 {name=l20 lab=N3}
+C {devices/lab_pin.sym} 580 -600 0 0 {name=l21 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -600 0 0 {name=MS2 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 720 -630 0 1 {name=l22 lab=N2}
+C {devices/lab_pin.sym} 720 -570 0 1 {name=l23 lab=N3}
+C {devices/lab_pin.sym} 680 -600 0 0 {name=l24 lab=T2B}
+C {devices/lab_pin.sym} 720 -600 0 1 {name=l25 lab=VSTORE}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 -500 0 0 {name=RS3 L=678.06 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 600 -530 0 0 {name=l26 lab=N3}
+C {devices/lab_pin.sym} 600 -470 0 0 {name=l27 lab=N4}
+C {devices/lab_pin.sym} 580 -500 0 0 {name=l28 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -500 0 0 {name=MS3 L=0.25 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 720 -530 0 1 {name=l29 lab=N3}
+C {devices/lab_pin.sym} 720 -470 0 1 {name=l30 lab=N4}
+C {devices/lab_pin.sym} 680 -500 0 0 {name=l31 lab=T3B}
+C {devices/lab_pin.sym} 720 -500 0 1 {name=l32 lab=VSTORE}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 -400 0 0 {name=RS4 L=1356.06 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 600 -430 0 0 {name=l33 lab=N4}
+C {devices/lab_pin.sym} 600 -370 0 0 {name=l34 lab=N5}
+C {devices/lab_pin.sym} 580 -400 0 0 {name=l35 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -400 0 0 {name=MS4 L=0.25 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 720 -430 0 1 {name=l36 lab=N4}
+C {devices/lab_pin.sym} 720 -370 0 1 {name=l37 lab=N5}
+C {devices/lab_pin.sym} 680 -400 0 0 {name=l38 lab=T4B}
+C {devices/lab_pin.sym} 720 -400 0 1 {name=l39 lab=VSTORE}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 -300 0 0 {name=RU L=3162.3 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 600 -330 0 0 {name=l40 lab=N5}
+C {devices/lab_pin.sym} 600 -270 0 0 {name=l41 lab=VSENSE}
+C {devices/lab_pin.sym} 580 -300 0 0 {name=l42 lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 -200 0 0 {name=RL L=2347.3 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 600 -230 0 0 {name=l43 lab=VSENSE}
+C {devices/lab_pin.sym} 600 -170 0 0 {name=l44 lab=NH}
+C {devices/lab_pin.sym} 580 -200 0 0 {name=l45 lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 -100 0 0 {name=RH L=194.4 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 600 -130 0 0 {name=l46 lab=NH}
+C {devices/lab_pin.sym} 600 -70 0 0 {name=l47 lab=VSS}
+C {devices/lab_pin.sym} 580 -100 0 0 {name=l48 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -100 0 0 {name=MH L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 720 -130 0 1 {name=l49 lab=NH}
+C {devices/lab_pin.sym} 720 -70 0 1 {name=l50 lab=VSS}
+C {devices/lab_pin.sym} 680 -100 0 0 {name=l51 lab=PGB}
+C {devices/lab_pin.sym} 720 -100 0 1 {name=l52 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -900 0 0 {name=MPEN L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 -930 0 1 {name=l53 lab=VSTORE}
+C {devices/lab_pin.sym} 980 -900 0 0 {name=l54 lab=EN}
+C {devices/lab_pin.sym} 1020 -870 0 1 {name=l55 lab=ENB}
+C {devices/lab_pin.sym} 1020 -900 0 1 {name=l56 lab=VSTORE}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -820 0 0 {name=MNEN L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 -850 0 1 {name=l57 lab=ENB}
+C {devices/lab_pin.sym} 980 -820 0 0 {name=l58 lab=EN}
+C {devices/lab_pin.sym} 1020 -790 0 1 {name=l59 lab=VSS}
+C {devices/lab_pin.sym} 1020 -820 0 1 {name=l60 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -700 0 0 {name=MPT0 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 -730 0 1 {name=l61 lab=VSTORE}
+C {devices/lab_pin.sym} 980 -700 0 0 {name=l62 lab=TRIM0}
+C {devices/lab_pin.sym} 1020 -670 0 1 {name=l63 lab=T0B}
+C {devices/lab_pin.sym} 1020 -700 0 1 {name=l64 lab=VSTORE}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -620 0 0 {name=MNT0 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 -650 0 1 {name=l65 lab=T0B}
+C {devices/lab_pin.sym} 980 -620 0 0 {name=l66 lab=TRIM0}
+C {devices/lab_pin.sym} 1020 -590 0 1 {name=l67 lab=VSS}
+C {devices/lab_pin.sym} 1020 -620 0 1 {name=l68 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -500 0 0 {name=MPT1 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 -530 0 1 {name=l69 lab=VSTORE}
+C {devices/lab_pin.sym} 980 -500 0 0 {name=l70 lab=TRIM1}
+C {devices/lab_pin.sym} 1020 -470 0 1 {name=l71 lab=T1B}
+C {devices/lab_pin.sym} 1020 -500 0 1 {name=l72 lab=VSTORE}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -420 0 0 {name=MNT1 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 -450 0 1 {name=l73 lab=T1B}
+C {devices/lab_pin.sym} 980 -420 0 0 {name=l74 lab=TRIM1}
+C {devices/lab_pin.sym} 1020 -390 0 1 {name=l75 lab=VSS}
+C {devices/lab_pin.sym} 1020 -420 0 1 {name=l76 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -300 0 0 {name=MPT2 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 -330 0 1 {name=l77 lab=VSTORE}
+C {devices/lab_pin.sym} 980 -300 0 0 {name=l78 lab=TRIM2}
+C {devices/lab_pin.sym} 1020 -270 0 1 {name=l79 lab=T2B}
+C {devices/lab_pin.sym} 1020 -300 0 1 {name=l80 lab=VSTORE}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -220 0 0 {name=MNT2 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 -250 0 1 {name=l81 lab=T2B}
+C {devices/lab_pin.sym} 980 -220 0 0 {name=l82 lab=TRIM2}
+C {devices/lab_pin.sym} 1020 -190 0 1 {name=l83 lab=VSS}
+C {devices/lab_pin.sym} 1020 -220 0 1 {name=l84 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -100 0 0 {name=MPT3 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 -130 0 1 {name=l85 lab=VSTORE}
+C {devices/lab_pin.sym} 980 -100 0 0 {name=l86 lab=TRIM3}
+C {devices/lab_pin.sym} 1020 -70 0 1 {name=l87 lab=T3B}
+C {devices/lab_pin.sym} 1020 -100 0 1 {name=l88 lab=VSTORE}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -20 0 0 {name=MNT3 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 -50 0 1 {name=l89 lab=T3B}
+C {devices/lab_pin.sym} 980 -20 0 0 {name=l90 lab=TRIM3}
+C {devices/lab_pin.sym} 1020 10 0 1 {name=l91 lab=VSS}
+C {devices/lab_pin.sym} 1020 -20 0 1 {name=l92 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 100 0 0 {name=MPT4 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 70 0 1 {name=l93 lab=VSTORE}
+C {devices/lab_pin.sym} 980 100 0 0 {name=l94 lab=TRIM4}
+C {devices/lab_pin.sym} 1020 130 0 1 {name=l95 lab=T4B}
+C {devices/lab_pin.sym} 1020 100 0 1 {name=l96 lab=VSTORE}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 180 0 0 {name=MNT4 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 150 0 1 {name=l97 lab=T4B}
+C {devices/lab_pin.sym} 980 180 0 0 {name=l98 lab=TRIM4}
+C {devices/lab_pin.sym} 1020 210 0 1 {name=l99 lab=VSS}
+C {devices/lab_pin.sym} 1020 180 0 1 {name=l100 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 300 0 0 {name=MPPG L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 270 0 1 {name=l101 lab=VSTORE}
+C {devices/lab_pin.sym} 980 300 0 0 {name=l102 lab=PG}
+C {devices/lab_pin.sym} 1020 330 0 1 {name=l103 lab=PGB}
+C {devices/lab_pin.sym} 1020 300 0 1 {name=l104 lab=VSTORE}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 380 0 0 {name=MNPG L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 350 0 1 {name=l105 lab=PGB}
+C {devices/lab_pin.sym} 980 380 0 0 {name=l106 lab=PG}
+C {devices/lab_pin.sym} 1020 410 0 1 {name=l107 lab=VSS}
+C {devices/lab_pin.sym} 1020 380 0 1 {name=l108 lab=VSS}

@@ -1,0 +1,485 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {anise_iref.sch: self-biased subthreshold current reference, start-up and ready} 0 -260 0 0 0.4 0.4 {}
+C {devices/iopin.sym} 40 -200 0 0 {name=p1 lab=VSTORE}
+C {devices/iopin.sym} 40 -170 0 0 {name=p2 lab=VSS}
+C {devices/ipin.sym} 40 -140 0 0 {name=p3 lab=EN}
+C {devices/opin.sym} 40 -110 0 0 {name=p4 lab=VBP}
+C {devices/opin.sym} 40 -80 0 0 {name=p5 lab=VBN}
+C {devices/opin.sym} 40 -50 0 0 {name=p6 lab=RDY}
+T {Current loop} 260 20 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 100 0 0 {name=MP1 L=4 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 70 0 1 {name=l1 lab=VSTORE}
+C {devices/lab_pin.sym} 320 130 0 1 {name=l2 lab=VBP}
+C {devices/lab_pin.sym} 280 100 0 0 {name=l3 lab=VBP}
+C {devices/lab_pin.sym} 320 100 0 1 {name=l4 lab=VSTORE}
+T {unit diode, W=1 L=4 sets VBP for I0} 240 150 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 100 0 0 {name=MP2 L=4 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 640 70 0 1 {name=l5 lab=VSTORE}
+C {devices/lab_pin.sym} 640 130 0 1 {name=l6 lab=VBN}
+C {devices/lab_pin.sym} 600 100 0 0 {name=l7 lab=VBP}
+C {devices/lab_pin.sym} 640 100 0 1 {name=l8 lab=VSTORE}
+T {unit mirror into MN1} 560 150 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 940 100 0 0 {name=MP3 L=4 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 960 70 0 1 {name=l9 lab=VSTORE}
+C {devices/lab_pin.sym} 960 130 0 1 {name=l10 lab=NG}
+C {devices/lab_pin.sym} 920 100 0 0 {name=l11 lab=VBP}
+C {devices/lab_pin.sym} 960 100 0 1 {name=l12 lab=VSTORE}
+T {unit mirror feeding the self-cascode gate} 880 150 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 100 0 0 {name=MN1 L=4 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1280 70 0 1 {name=l13 lab=VBN}
+C {devices/lab_pin.sym} 1280 130 0 1 {name=l14 lab=VSS}
+C {devices/lab_pin.sym} 1240 100 0 0 {name=l15 lab=VBN}
+C {devices/lab_pin.sym} 1280 100 0 1 {name=l16 lab=VSS}
+T {unit diode, sets VBN} 1200 150 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1580 100 0 0 {name=MN2 L=4 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1600 70 0 1 {name=l17 lab=VBP}
+C {devices/lab_pin.sym} 1600 130 0 1 {name=l18 lab=NS}
+C {devices/lab_pin.sym} 1560 100 0 0 {name=l19 lab=VBN}
+C {devices/lab_pin.sym} 1600 100 0 1 {name=l20 lab=VSS}
+T {K=8 against MN1, so NS holds VT ln 8} 1520 150 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 100 0 0 {name=MD1 L=10.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1920 70 0 1 {name=l21 lab=NG}
+C {devices/lab_pin.sym} 1920 130 0 1 {name=l22 lab=ND1}
+C {devices/lab_pin.sym} 1880 100 0 0 {name=l23 lab=NG}
+C {devices/lab_pin.sym} 1920 100 0 1 {name=l24 lab=VSS}
+T {diode half, W/L 0.04 sets 5 nA} 1840 150 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 320 0 0 {name=MD2 L=10.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 290 0 1 {name=l25 lab=ND1}
+C {devices/lab_pin.sym} 320 350 0 1 {name=l26 lab=NS}
+C {devices/lab_pin.sym} 280 320 0 0 {name=l27 lab=NG}
+C {devices/lab_pin.sym} 320 320 0 1 {name=l28 lab=VSS}
+T {diode half, second of two in series} 240 370 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 320 0 0 {name=MR1 L=9 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 640 290 0 1 {name=l29 lab=NS}
+C {devices/lab_pin.sym} 640 350 0 1 {name=l30 lab=NR1}
+C {devices/lab_pin.sym} 600 320 0 0 {name=l31 lab=NG}
+C {devices/lab_pin.sym} 640 320 0 1 {name=l32 lab=VSS}
+T {triode half, 3 x L=9 against 2 x L=10.5} 560 370 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 940 320 0 0 {name=MR2 L=9 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 960 290 0 1 {name=l33 lab=NR1}
+C {devices/lab_pin.sym} 960 350 0 1 {name=l34 lab=NR2}
+C {devices/lab_pin.sym} 920 320 0 0 {name=l35 lab=NG}
+C {devices/lab_pin.sym} 960 320 0 1 {name=l36 lab=VSS}
+T {triode half} 880 370 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 320 0 0 {name=MR3 L=9 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1280 290 0 1 {name=l37 lab=NR2}
+C {devices/lab_pin.sym} 1280 350 0 1 {name=l38 lab=VSS}
+C {devices/lab_pin.sym} 1240 320 0 0 {name=l39 lab=NG}
+C {devices/lab_pin.sym} 1280 320 0 1 {name=l40 lab=VSS}
+T {triode half; lengths set with the replica's current in NS} 1200 370 0 0 0.15 0.15 {}
+T {Power-down clamps, standard-Vt} 260 460 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 540 0 0 {name=MCP L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 510 0 1 {name=l41 lab=VSTORE}
+C {devices/lab_pin.sym} 320 570 0 1 {name=l42 lab=VBP}
+C {devices/lab_pin.sym} 280 540 0 0 {name=l43 lab=EN}
+C {devices/lab_pin.sym} 320 540 0 1 {name=l44 lab=VSTORE}
+T {EN low clamps VBP to VSTORE} 240 590 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 540 0 0 {name=MCN L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 640 510 0 1 {name=l45 lab=VBN}
+C {devices/lab_pin.sym} 640 570 0 1 {name=l46 lab=VSS}
+C {devices/lab_pin.sym} 600 540 0 0 {name=l47 lab=ENB}
+C {devices/lab_pin.sym} 640 540 0 1 {name=l48 lab=VSS}
+T {EN low clamps VBN to VSS} 560 590 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 940 540 0 0 {name=MCG L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 960 510 0 1 {name=l49 lab=NG}
+C {devices/lab_pin.sym} 960 570 0 1 {name=l50 lab=VSS}
+C {devices/lab_pin.sym} 920 540 0 0 {name=l51 lab=ENB}
+C {devices/lab_pin.sym} 960 540 0 1 {name=l52 lab=VSS}
+T {EN low grounds NG} 880 590 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 540 0 0 {name=MCS L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1280 510 0 1 {name=l53 lab=NS}
+C {devices/lab_pin.sym} 1280 570 0 1 {name=l54 lab=VSS}
+C {devices/lab_pin.sym} 1240 540 0 0 {name=l55 lab=ENB}
+C {devices/lab_pin.sym} 1280 540 0 1 {name=l56 lab=VSS}
+T {EN low grounds NS} 1200 590 0 0 0.15 0.15 {}
+T {Start-up detector: NSU high while the loop is dead} 260 680 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 760 0 0 {name=MPL1 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 730 0 1 {name=l57 lab=VSTORE}
+C {devices/lab_pin.sym} 320 790 0 1 {name=l58 lab=PL1}
+C {devices/lab_pin.sym} 280 760 0 0 {name=l59 lab=VSS}
+C {devices/lab_pin.sym} 320 760 0 1 {name=l60 lab=VSTORE}
+T {limiter stack, gate at VSS, 8 to 72 nA over corners} 240 810 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 760 0 0 {name=MPL2 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 640 730 0 1 {name=l61 lab=PL1}
+C {devices/lab_pin.sym} 640 790 0 1 {name=l62 lab=PL2}
+C {devices/lab_pin.sym} 600 760 0 0 {name=l63 lab=VSS}
+C {devices/lab_pin.sym} 640 760 0 1 {name=l64 lab=VSTORE}
+T {limiter stack} 560 810 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 940 760 0 0 {name=MPL3 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 960 730 0 1 {name=l65 lab=PL2}
+C {devices/lab_pin.sym} 960 790 0 1 {name=l66 lab=PL3}
+C {devices/lab_pin.sym} 920 760 0 0 {name=l67 lab=VSS}
+C {devices/lab_pin.sym} 960 760 0 1 {name=l68 lab=VSTORE}
+T {limiter stack} 880 810 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 760 0 0 {name=MPL4 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1280 730 0 1 {name=l69 lab=PL3}
+C {devices/lab_pin.sym} 1280 790 0 1 {name=l70 lab=PL4}
+C {devices/lab_pin.sym} 1240 760 0 0 {name=l71 lab=VSS}
+C {devices/lab_pin.sym} 1280 760 0 1 {name=l72 lab=VSTORE}
+T {limiter stack} 1200 810 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1580 760 0 0 {name=MPL5 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1600 730 0 1 {name=l73 lab=PL4}
+C {devices/lab_pin.sym} 1600 790 0 1 {name=l74 lab=PL5}
+C {devices/lab_pin.sym} 1560 760 0 0 {name=l75 lab=VSS}
+C {devices/lab_pin.sym} 1600 760 0 1 {name=l76 lab=VSTORE}
+T {limiter stack} 1520 810 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 760 0 0 {name=MPL6 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1920 730 0 1 {name=l77 lab=PL5}
+C {devices/lab_pin.sym} 1920 790 0 1 {name=l78 lab=PL6}
+C {devices/lab_pin.sym} 1880 760 0 0 {name=l79 lab=VSS}
+C {devices/lab_pin.sym} 1920 760 0 1 {name=l80 lab=VSTORE}
+T {limiter stack; caps MPU while VBP is pulled low} 1840 810 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 980 0 0 {name=MPU L=4 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 950 0 1 {name=l81 lab=PL6}
+C {devices/lab_pin.sym} 320 1010 0 1 {name=l82 lab=NSU}
+C {devices/lab_pin.sym} 280 980 0 0 {name=l83 lab=VBP}
+C {devices/lab_pin.sym} 320 980 0 1 {name=l84 lab=VSTORE}
+T {I0 copy pulls NSU up} 240 1030 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 980 0 0 {name=MNU L=1 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 640 950 0 1 {name=l85 lab=NSU}
+C {devices/lab_pin.sym} 640 1010 0 1 {name=l86 lab=VSS}
+C {devices/lab_pin.sym} 600 980 0 0 {name=l87 lab=VBN}
+C {devices/lab_pin.sym} 640 980 0 1 {name=l88 lab=VSS}
+T {W/L 8/1, about 20 x I0, pulls NSU down once the loop runs} 560 1030 0 0 0.15 0.15 {}
+T {Trickle pull-up on NSU, always on} 260 1120 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1200 0 0 {name=MPT1 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 1170 0 1 {name=l89 lab=VSTORE}
+C {devices/lab_pin.sym} 320 1230 0 1 {name=l90 lab=PT1}
+C {devices/lab_pin.sym} 280 1200 0 0 {name=l91 lab=VSS}
+C {devices/lab_pin.sym} 320 1200 0 1 {name=l92 lab=VSTORE}
+T {20 x L=20 at VSS: 2.6 to 39 nA, a floor that MNU beats above I0/10} 240 1250 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 1200 0 0 {name=MPT2 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 640 1170 0 1 {name=l93 lab=PT1}
+C {devices/lab_pin.sym} 640 1230 0 1 {name=l94 lab=PT2}
+C {devices/lab_pin.sym} 600 1200 0 0 {name=l95 lab=VSS}
+C {devices/lab_pin.sym} 640 1200 0 1 {name=l96 lab=VSTORE}
+T {trickle stack} 560 1250 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 940 1200 0 0 {name=MPT3 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 960 1170 0 1 {name=l97 lab=PT2}
+C {devices/lab_pin.sym} 960 1230 0 1 {name=l98 lab=PT3}
+C {devices/lab_pin.sym} 920 1200 0 0 {name=l99 lab=VSS}
+C {devices/lab_pin.sym} 960 1200 0 1 {name=l100 lab=VSTORE}
+T {trickle stack} 880 1250 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 1200 0 0 {name=MPT4 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1280 1170 0 1 {name=l101 lab=PT3}
+C {devices/lab_pin.sym} 1280 1230 0 1 {name=l102 lab=PT4}
+C {devices/lab_pin.sym} 1240 1200 0 0 {name=l103 lab=VSS}
+C {devices/lab_pin.sym} 1280 1200 0 1 {name=l104 lab=VSTORE}
+T {trickle stack} 1200 1250 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1580 1200 0 0 {name=MPT5 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1600 1170 0 1 {name=l105 lab=PT4}
+C {devices/lab_pin.sym} 1600 1230 0 1 {name=l106 lab=PT5}
+C {devices/lab_pin.sym} 1560 1200 0 0 {name=l107 lab=VSS}
+C {devices/lab_pin.sym} 1600 1200 0 1 {name=l108 lab=VSTORE}
+T {trickle stack} 1520 1250 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 1200 0 0 {name=MPT6 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1920 1170 0 1 {name=l109 lab=PT5}
+C {devices/lab_pin.sym} 1920 1230 0 1 {name=l110 lab=PT6}
+C {devices/lab_pin.sym} 1880 1200 0 0 {name=l111 lab=VSS}
+C {devices/lab_pin.sym} 1920 1200 0 1 {name=l112 lab=VSTORE}
+T {trickle stack} 1840 1250 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1420 0 0 {name=MPT7 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 1390 0 1 {name=l113 lab=PT6}
+C {devices/lab_pin.sym} 320 1450 0 1 {name=l114 lab=PT7}
+C {devices/lab_pin.sym} 280 1420 0 0 {name=l115 lab=VSS}
+C {devices/lab_pin.sym} 320 1420 0 1 {name=l116 lab=VSTORE}
+T {trickle stack} 240 1470 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 1420 0 0 {name=MPT8 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 640 1390 0 1 {name=l117 lab=PT7}
+C {devices/lab_pin.sym} 640 1450 0 1 {name=l118 lab=PT8}
+C {devices/lab_pin.sym} 600 1420 0 0 {name=l119 lab=VSS}
+C {devices/lab_pin.sym} 640 1420 0 1 {name=l120 lab=VSTORE}
+T {trickle stack} 560 1470 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 940 1420 0 0 {name=MPT9 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 960 1390 0 1 {name=l121 lab=PT8}
+C {devices/lab_pin.sym} 960 1450 0 1 {name=l122 lab=PT9}
+C {devices/lab_pin.sym} 920 1420 0 0 {name=l123 lab=VSS}
+C {devices/lab_pin.sym} 960 1420 0 1 {name=l124 lab=VSTORE}
+T {trickle stack} 880 1470 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 1420 0 0 {name=MPT10 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1280 1390 0 1 {name=l125 lab=PT9}
+C {devices/lab_pin.sym} 1280 1450 0 1 {name=l126 lab=PT10}
+C {devices/lab_pin.sym} 1240 1420 0 0 {name=l127 lab=VSS}
+C {devices/lab_pin.sym} 1280 1420 0 1 {name=l128 lab=VSTORE}
+T {trickle stack} 1200 1470 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1580 1420 0 0 {name=MPT11 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1600 1390 0 1 {name=l129 lab=PT10}
+C {devices/lab_pin.sym} 1600 1450 0 1 {name=l130 lab=PT11}
+C {devices/lab_pin.sym} 1560 1420 0 0 {name=l131 lab=VSS}
+C {devices/lab_pin.sym} 1600 1420 0 1 {name=l132 lab=VSTORE}
+T {trickle stack} 1520 1470 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 1420 0 0 {name=MPT12 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1920 1390 0 1 {name=l133 lab=PT11}
+C {devices/lab_pin.sym} 1920 1450 0 1 {name=l134 lab=PT12}
+C {devices/lab_pin.sym} 1880 1420 0 0 {name=l135 lab=VSS}
+C {devices/lab_pin.sym} 1920 1420 0 1 {name=l136 lab=VSTORE}
+T {trickle stack} 1840 1470 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1640 0 0 {name=MPT13 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 1610 0 1 {name=l137 lab=PT12}
+C {devices/lab_pin.sym} 320 1670 0 1 {name=l138 lab=PT13}
+C {devices/lab_pin.sym} 280 1640 0 0 {name=l139 lab=VSS}
+C {devices/lab_pin.sym} 320 1640 0 1 {name=l140 lab=VSTORE}
+T {trickle stack} 240 1690 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 1640 0 0 {name=MPT14 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 640 1610 0 1 {name=l141 lab=PT13}
+C {devices/lab_pin.sym} 640 1670 0 1 {name=l142 lab=PT14}
+C {devices/lab_pin.sym} 600 1640 0 0 {name=l143 lab=VSS}
+C {devices/lab_pin.sym} 640 1640 0 1 {name=l144 lab=VSTORE}
+T {trickle stack} 560 1690 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 940 1640 0 0 {name=MPT15 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 960 1610 0 1 {name=l145 lab=PT14}
+C {devices/lab_pin.sym} 960 1670 0 1 {name=l146 lab=PT15}
+C {devices/lab_pin.sym} 920 1640 0 0 {name=l147 lab=VSS}
+C {devices/lab_pin.sym} 960 1640 0 1 {name=l148 lab=VSTORE}
+T {trickle stack} 880 1690 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 1640 0 0 {name=MPT16 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1280 1610 0 1 {name=l149 lab=PT15}
+C {devices/lab_pin.sym} 1280 1670 0 1 {name=l150 lab=PT16}
+C {devices/lab_pin.sym} 1240 1640 0 0 {name=l151 lab=VSS}
+C {devices/lab_pin.sym} 1280 1640 0 1 {name=l152 lab=VSTORE}
+T {trickle stack} 1200 1690 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1580 1640 0 0 {name=MPT17 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1600 1610 0 1 {name=l153 lab=PT16}
+C {devices/lab_pin.sym} 1600 1670 0 1 {name=l154 lab=PT17}
+C {devices/lab_pin.sym} 1560 1640 0 0 {name=l155 lab=VSS}
+C {devices/lab_pin.sym} 1600 1640 0 1 {name=l156 lab=VSTORE}
+T {trickle stack} 1520 1690 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 1640 0 0 {name=MPT18 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1920 1610 0 1 {name=l157 lab=PT17}
+C {devices/lab_pin.sym} 1920 1670 0 1 {name=l158 lab=PT18}
+C {devices/lab_pin.sym} 1880 1640 0 0 {name=l159 lab=VSS}
+C {devices/lab_pin.sym} 1920 1640 0 1 {name=l160 lab=VSTORE}
+T {trickle stack} 1840 1690 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1860 0 0 {name=MPT19 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 1830 0 1 {name=l161 lab=PT18}
+C {devices/lab_pin.sym} 320 1890 0 1 {name=l162 lab=PT19}
+C {devices/lab_pin.sym} 280 1860 0 0 {name=l163 lab=VSS}
+C {devices/lab_pin.sym} 320 1860 0 1 {name=l164 lab=VSTORE}
+T {trickle stack} 240 1910 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 1860 0 0 {name=MPT20 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 640 1830 0 1 {name=l165 lab=PT19}
+C {devices/lab_pin.sym} 640 1890 0 1 {name=l166 lab=NSU}
+C {devices/lab_pin.sym} 600 1860 0 0 {name=l167 lab=VSS}
+C {devices/lab_pin.sym} 640 1860 0 1 {name=l168 lab=VSTORE}
+T {trickle stack} 560 1910 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 940 1860 0 0 {name=MPH L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 960 1830 0 1 {name=l169 lab=VSTORE}
+C {devices/lab_pin.sym} 960 1890 0 1 {name=l170 lab=NSU}
+C {devices/lab_pin.sym} 920 1860 0 0 {name=l171 lab=EN}
+C {devices/lab_pin.sym} 960 1860 0 1 {name=l172 lab=VSTORE}
+T {EN low holds NSU high, so enable always starts the loop} 880 1910 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 1860 0 0 {name=CSU model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1260 1830 0 0 {name=l173 lab=VSTORE}
+C {devices/lab_pin.sym} 1260 1890 0 0 {name=l174 lab=NSU}
+T {couples NSU to a rising VSTORE; arms the start-up on power-up} 1200 1910 0 0 0.15 0.15 {}
+T {Start-up injection, bounded by its own 6-stack} 260 2000 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 2080 0 0 {name=MSEN L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 2050 0 1 {name=l175 lab=VSTORE}
+C {devices/lab_pin.sym} 320 2110 0 1 {name=l176 lab=SE}
+C {devices/lab_pin.sym} 280 2080 0 0 {name=l177 lab=ENB}
+C {devices/lab_pin.sym} 320 2080 0 1 {name=l178 lab=VSTORE}
+T {standard-Vt switch, opens the injection with EN low} 240 2130 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 2080 0 0 {name=MSL1 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 640 2050 0 1 {name=l179 lab=SE}
+C {devices/lab_pin.sym} 640 2110 0 1 {name=l180 lab=SL1}
+C {devices/lab_pin.sym} 600 2080 0 0 {name=l181 lab=VSS}
+C {devices/lab_pin.sym} 640 2080 0 1 {name=l182 lab=VSTORE}
+T {injection limiter stack} 560 2130 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 940 2080 0 0 {name=MSL2 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 960 2050 0 1 {name=l183 lab=SL1}
+C {devices/lab_pin.sym} 960 2110 0 1 {name=l184 lab=SL2}
+C {devices/lab_pin.sym} 920 2080 0 0 {name=l185 lab=VSS}
+C {devices/lab_pin.sym} 960 2080 0 1 {name=l186 lab=VSTORE}
+T {injection limiter stack} 880 2130 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 2080 0 0 {name=MSL3 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1280 2050 0 1 {name=l187 lab=SL2}
+C {devices/lab_pin.sym} 1280 2110 0 1 {name=l188 lab=SL3}
+C {devices/lab_pin.sym} 1240 2080 0 0 {name=l189 lab=VSS}
+C {devices/lab_pin.sym} 1280 2080 0 1 {name=l190 lab=VSTORE}
+T {injection limiter stack} 1200 2130 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1580 2080 0 0 {name=MSL4 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1600 2050 0 1 {name=l191 lab=SL3}
+C {devices/lab_pin.sym} 1600 2110 0 1 {name=l192 lab=SL4}
+C {devices/lab_pin.sym} 1560 2080 0 0 {name=l193 lab=VSS}
+C {devices/lab_pin.sym} 1600 2080 0 1 {name=l194 lab=VSTORE}
+T {injection limiter stack} 1520 2130 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 2080 0 0 {name=MSL5 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1920 2050 0 1 {name=l195 lab=SL4}
+C {devices/lab_pin.sym} 1920 2110 0 1 {name=l196 lab=SL5}
+C {devices/lab_pin.sym} 1880 2080 0 0 {name=l197 lab=VSS}
+C {devices/lab_pin.sym} 1920 2080 0 1 {name=l198 lab=VSTORE}
+T {injection limiter stack} 1840 2130 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 2300 0 0 {name=MSL6 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 2270 0 1 {name=l199 lab=SL5}
+C {devices/lab_pin.sym} 320 2330 0 1 {name=l200 lab=SL6}
+C {devices/lab_pin.sym} 280 2300 0 0 {name=l201 lab=VSS}
+C {devices/lab_pin.sym} 320 2300 0 1 {name=l202 lab=VSTORE}
+T {injection limiter stack} 240 2350 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 2300 0 0 {name=MSW L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 640 2270 0 1 {name=l203 lab=SL6}
+C {devices/lab_pin.sym} 640 2330 0 1 {name=l204 lab=SD}
+C {devices/lab_pin.sym} 600 2300 0 0 {name=l205 lab=NSUB}
+C {devices/lab_pin.sym} 640 2300 0 1 {name=l206 lab=VSTORE}
+T {passes the injection while NSU is high} 560 2350 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 940 2300 0 0 {name=MSD L=4 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 960 2270 0 1 {name=l207 lab=SD}
+C {devices/lab_pin.sym} 960 2330 0 1 {name=l208 lab=VSS}
+C {devices/lab_pin.sym} 920 2300 0 0 {name=l209 lab=SD}
+C {devices/lab_pin.sym} 960 2300 0 1 {name=l210 lab=VSS}
+T {diode for the injection mirror} 880 2350 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 2300 0 0 {name=MS L=4 W=0.42 nf=1 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1280 2270 0 1 {name=l211 lab=VBP}
+C {devices/lab_pin.sym} 1280 2330 0 1 {name=l212 lab=VSS}
+C {devices/lab_pin.sym} 1240 2300 0 0 {name=l213 lab=SD}
+C {devices/lab_pin.sym} 1280 2300 0 1 {name=l214 lab=VSS}
+T {x4 pull on VBP; a direct NSU-gated pull overshot to 230 nA} 1200 2350 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1580 2300 0 0 {name=MIP L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1600 2270 0 1 {name=l215 lab=VSTORE}
+C {devices/lab_pin.sym} 1600 2330 0 1 {name=l216 lab=NSUB}
+C {devices/lab_pin.sym} 1560 2300 0 0 {name=l217 lab=NSU}
+C {devices/lab_pin.sym} 1600 2300 0 1 {name=l218 lab=VSTORE}
+T {NSU inverter, long channel} 1520 2350 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 2300 0 0 {name=MIN L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1920 2270 0 1 {name=l219 lab=NSUB}
+C {devices/lab_pin.sym} 1920 2330 0 1 {name=l220 lab=VSS}
+C {devices/lab_pin.sym} 1880 2300 0 0 {name=l221 lab=NSU}
+C {devices/lab_pin.sym} 1920 2300 0 1 {name=l222 lab=VSS}
+T {NSU inverter, long channel} 1840 2350 0 0 0.15 0.15 {}
+T {Headroom: a replica of MN2 with its drain high} 260 2440 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 2520 0 0 {name=MRP L=4 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 2490 0 1 {name=l223 lab=VSTORE}
+C {devices/lab_pin.sym} 320 2550 0 1 {name=l224 lab=HR}
+C {devices/lab_pin.sym} 280 2520 0 0 {name=l225 lab=VBP}
+C {devices/lab_pin.sym} 320 2520 0 1 {name=l226 lab=VSTORE}
+T {loop current I0} 240 2570 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 2520 0 0 {name=MRN L=4 W=7 nf=1 mult=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 640 2490 0 1 {name=l227 lab=HR}
+C {devices/lab_pin.sym} 640 2550 0 1 {name=l228 lab=NS}
+C {devices/lab_pin.sym} 600 2520 0 0 {name=l229 lab=VBN}
+C {devices/lab_pin.sym} 640 2520 0 1 {name=l230 lab=VSS}
+T {7/8 replica of MN2; wins once MN2 nears triode, VBP about 0.12 V} 560 2570 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 940 2520 0 0 {name=MRE L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 960 2490 0 1 {name=l231 lab=HR}
+C {devices/lab_pin.sym} 960 2550 0 1 {name=l232 lab=VSS}
+C {devices/lab_pin.sym} 920 2520 0 0 {name=l233 lab=ENB}
+C {devices/lab_pin.sym} 960 2520 0 1 {name=l234 lab=VSS}
+T {EN low holds HR low} 880 2570 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 2520 0 0 {name=MHP L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1280 2490 0 1 {name=l235 lab=VSTORE}
+C {devices/lab_pin.sym} 1280 2550 0 1 {name=l236 lab=HL}
+C {devices/lab_pin.sym} 1240 2520 0 0 {name=l237 lab=HR}
+C {devices/lab_pin.sym} 1280 2520 0 1 {name=l238 lab=VSTORE}
+T {HR inverter, long channel} 1200 2570 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1580 2520 0 0 {name=MHN L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1600 2490 0 1 {name=l239 lab=HL}
+C {devices/lab_pin.sym} 1600 2550 0 1 {name=l240 lab=VSS}
+C {devices/lab_pin.sym} 1560 2520 0 0 {name=l241 lab=HR}
+C {devices/lab_pin.sym} 1600 2520 0 1 {name=l242 lab=VSS}
+T {HR inverter, long channel} 1520 2570 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 2520 0 0 {name=MND2 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1920 2490 0 1 {name=l243 lab=VC}
+C {devices/lab_pin.sym} 1920 2550 0 1 {name=l244 lab=VSS}
+C {devices/lab_pin.sym} 1880 2520 0 0 {name=l245 lab=HL}
+C {devices/lab_pin.sym} 1920 2520 0 1 {name=l246 lab=VSS}
+T {discharges VC while headroom is lost} 1840 2570 0 0 0.15 0.15 {}
+T {Ready delay} 260 2660 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 2740 0 0 {name=MPC L=4 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 2710 0 1 {name=l247 lab=VSTORE}
+C {devices/lab_pin.sym} 320 2770 0 1 {name=l248 lab=VC}
+C {devices/lab_pin.sym} 280 2740 0 0 {name=l249 lab=VBP}
+C {devices/lab_pin.sym} 320 2740 0 1 {name=l250 lab=VSTORE}
+T {I0 charges C1 to VSTORE/2, about 100 us} 240 2790 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 2740 0 0 {name=MND L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 640 2710 0 1 {name=l251 lab=VC}
+C {devices/lab_pin.sym} 640 2770 0 1 {name=l252 lab=VSS}
+C {devices/lab_pin.sym} 600 2740 0 0 {name=l253 lab=NSU}
+C {devices/lab_pin.sym} 640 2740 0 1 {name=l254 lab=VSS}
+T {discharges VC while the loop is dead} 560 2790 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 940 2740 0 0 {name=MNE L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 960 2710 0 1 {name=l255 lab=VC}
+C {devices/lab_pin.sym} 960 2770 0 1 {name=l256 lab=VSS}
+C {devices/lab_pin.sym} 920 2740 0 0 {name=l257 lab=ENB}
+C {devices/lab_pin.sym} 960 2740 0 1 {name=l258 lab=VSS}
+T {discharges VC with EN low} 880 2790 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 2740 0 0 {name=C1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1260 2710 0 0 {name=l259 lab=VC}
+C {devices/lab_pin.sym} 1260 2770 0 0 {name=l260 lab=VSS}
+T {22 x 22 MIM, about 1 pF} 1200 2790 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1580 2740 0 0 {name=MPV L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1600 2710 0 1 {name=l261 lab=VSTORE}
+C {devices/lab_pin.sym} 1600 2770 0 1 {name=l262 lab=VCB}
+C {devices/lab_pin.sym} 1560 2740 0 0 {name=l263 lab=VC}
+C {devices/lab_pin.sym} 1600 2740 0 1 {name=l264 lab=VSTORE}
+T {VC inverter, long channel} 1520 2790 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 2740 0 0 {name=MNV L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1920 2710 0 1 {name=l265 lab=VCB}
+C {devices/lab_pin.sym} 1920 2770 0 1 {name=l266 lab=VSS}
+C {devices/lab_pin.sym} 1880 2740 0 0 {name=l267 lab=VC}
+C {devices/lab_pin.sym} 1920 2740 0 1 {name=l268 lab=VSS}
+T {VC inverter, long channel} 1840 2790 0 0 0.15 0.15 {}
+T {RDY = NOR(VCB, ENB, NSU, HL), long channel} 260 2880 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 2960 0 0 {name=MPR1 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 2930 0 1 {name=l269 lab=VSTORE}
+C {devices/lab_pin.sym} 320 2990 0 1 {name=l270 lab=RX}
+C {devices/lab_pin.sym} 280 2960 0 0 {name=l271 lab=VCB}
+C {devices/lab_pin.sym} 320 2960 0 1 {name=l272 lab=VSTORE}
+T {NOR pull-up, VCB} 240 3010 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 2960 0 0 {name=MPR2 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 640 2930 0 1 {name=l273 lab=RX}
+C {devices/lab_pin.sym} 640 2990 0 1 {name=l274 lab=RX2}
+C {devices/lab_pin.sym} 600 2960 0 0 {name=l275 lab=ENB}
+C {devices/lab_pin.sym} 640 2960 0 1 {name=l276 lab=VSTORE}
+T {NOR pull-up, ENB} 560 3010 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 940 2960 0 0 {name=MPR3 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 960 2930 0 1 {name=l277 lab=RX2}
+C {devices/lab_pin.sym} 960 2990 0 1 {name=l278 lab=RX3}
+C {devices/lab_pin.sym} 920 2960 0 0 {name=l279 lab=NSU}
+C {devices/lab_pin.sym} 960 2960 0 1 {name=l280 lab=VSTORE}
+T {NOR pull-up, NSU} 880 3010 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 2960 0 0 {name=MNR1 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1280 2930 0 1 {name=l281 lab=RDY}
+C {devices/lab_pin.sym} 1280 2990 0 1 {name=l282 lab=VSS}
+C {devices/lab_pin.sym} 1240 2960 0 0 {name=l283 lab=VCB}
+C {devices/lab_pin.sym} 1280 2960 0 1 {name=l284 lab=VSS}
+T {NOR pull-down, VCB} 1200 3010 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1580 2960 0 0 {name=MNR2 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1600 2930 0 1 {name=l285 lab=RDY}
+C {devices/lab_pin.sym} 1600 2990 0 1 {name=l286 lab=VSS}
+C {devices/lab_pin.sym} 1560 2960 0 0 {name=l287 lab=ENB}
+C {devices/lab_pin.sym} 1600 2960 0 1 {name=l288 lab=VSS}
+T {NOR pull-down, ENB} 1520 3010 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 2960 0 0 {name=MNR3 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1920 2930 0 1 {name=l289 lab=RDY}
+C {devices/lab_pin.sym} 1920 2990 0 1 {name=l290 lab=VSS}
+C {devices/lab_pin.sym} 1880 2960 0 0 {name=l291 lab=NSU}
+C {devices/lab_pin.sym} 1920 2960 0 1 {name=l292 lab=VSS}
+T {NOR pull-down, NSU} 1840 3010 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 3180 0 0 {name=MPR4 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 3150 0 1 {name=l293 lab=RX3}
+C {devices/lab_pin.sym} 320 3210 0 1 {name=l294 lab=RDY}
+C {devices/lab_pin.sym} 280 3180 0 0 {name=l295 lab=HL}
+C {devices/lab_pin.sym} 320 3180 0 1 {name=l296 lab=VSTORE}
+T {NOR pull-up, HL} 240 3230 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 3180 0 0 {name=MNR4 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 640 3150 0 1 {name=l297 lab=RDY}
+C {devices/lab_pin.sym} 640 3210 0 1 {name=l298 lab=VSS}
+C {devices/lab_pin.sym} 600 3180 0 0 {name=l299 lab=HL}
+C {devices/lab_pin.sym} 640 3180 0 1 {name=l300 lab=VSS}
+T {NOR pull-down, HL} 560 3230 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 940 3180 0 0 {name=MPI L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 960 3150 0 1 {name=l301 lab=VSTORE}
+C {devices/lab_pin.sym} 960 3210 0 1 {name=l302 lab=ENB}
+C {devices/lab_pin.sym} 920 3180 0 0 {name=l303 lab=EN}
+C {devices/lab_pin.sym} 960 3180 0 1 {name=l304 lab=VSTORE}
+T {EN inverter, long channel} 880 3230 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 3180 0 0 {name=MNI L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1280 3150 0 1 {name=l305 lab=ENB}
+C {devices/lab_pin.sym} 1280 3210 0 1 {name=l306 lab=VSS}
+C {devices/lab_pin.sym} 1240 3180 0 0 {name=l307 lab=EN}
+C {devices/lab_pin.sym} 1280 3180 0 1 {name=l308 lab=VSS}
+T {EN inverter, long channel} 1200 3230 0 0 0.15 0.15 {}
