@@ -134,10 +134,13 @@ A second review of the plan raised three cases, listed below with their state.
    * - R2.1
      - A start-up branch or RDY delay that holds its charge never re-arms
        after the store sags to 0.3 V and recovers.
-     - The start-up and the RDY delay are driven both ways by the loop
-       current, so both re-arm when it is absent.
+     - The start-up detector is pulled up by a stack current while RDY is low
+       and down by 36 times the loop current, and a replica of the loop's
+       K-device discharges the delay capacitor once the loop nears triode, so
+       both re-arm whenever the loop current is low or its headroom is gone.
      - Harvest bench: the store sags to 0.3 V, is recharged and must give a
-       normal rise, or ``cycles_ok`` is 0.
+       normal rise, or ``cycles_ok`` is 0; block bench ``iref_rearm`` at the
+       five crossings.
    * - R2.2
      - ``cycles_ok`` counted good cycles and ignored a bad early pulse.
      - ``cycles_ok`` is 0 when any PG edge lies outside its window.

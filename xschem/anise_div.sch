@@ -23,6 +23,9 @@ T {lower leg, sets code 16 near 1.30 V} 420 -210 0 0 0.2 0.2 {}
 T {Hysteresis segment, 8.3 % of the lower leg for 5 %} 420 -20 0 0 0.2 0.2 {}
 T {shorted while PG is low; Ron 1.7k at ss 0C, 0.1 % of the segment} 760 -110 0 0 0.2 0.2 {}
 T {Complements} 940 -1000 0 0 0.3 0.3 {}
+T {PG complement at L=2: a faster edge on the tap
+switch sent a solver iteration of the kit resistor
+to overflow (ff, one mismatch sample)} 1080 250 0 0 0.2 0.2 {}
 T {min W, L=0.5 against leakage} 1080 -920 0 0 0.2 0.2 {}
 C {devices/iopin.sym} 40 -1040 0 0 {name=p1 lab=VSTORE}
 C {devices/iopin.sym} 40 -1010 0 0 {name=p2 lab=VSS}
@@ -161,13 +164,20 @@ C {devices/lab_pin.sym} 1020 150 0 1 {name=l97 lab=T4B}
 C {devices/lab_pin.sym} 980 180 0 0 {name=l98 lab=TRIM4}
 C {devices/lab_pin.sym} 1020 210 0 1 {name=l99 lab=VSS}
 C {devices/lab_pin.sym} 1020 180 0 1 {name=l100 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 300 0 0 {name=MPPG L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 300 0 0 {name=MPPG L=2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 270 0 1 {name=l101 lab=VSTORE}
 C {devices/lab_pin.sym} 980 300 0 0 {name=l102 lab=PG}
 C {devices/lab_pin.sym} 1020 330 0 1 {name=l103 lab=PGB}
 C {devices/lab_pin.sym} 1020 300 0 1 {name=l104 lab=VSTORE}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 380 0 0 {name=MNPG L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 380 0 0 {name=MNPG L=2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 350 0 1 {name=l105 lab=PGB}
 C {devices/lab_pin.sym} 980 380 0 0 {name=l106 lab=PG}
 C {devices/lab_pin.sym} 1020 410 0 1 {name=l107 lab=VSS}
 C {devices/lab_pin.sym} 1020 380 0 1 {name=l108 lab=VSS}
+T {dummy, half of MH, gate on PG: cancels the kick of MH's
+gate onto NH, which chattered PG on a rising edge} 800 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 850 -100 0 0 {name=MHD L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 870 -130 0 1 {name=l109 lab=NH}
+C {devices/lab_pin.sym} 830 -100 0 0 {name=l110 lab=PG}
+C {devices/lab_pin.sym} 870 -70 0 1 {name=l111 lab=NH}
+C {devices/lab_pin.sym} 870 -100 0 1 {name=l112 lab=VSS}

@@ -10,14 +10,15 @@ The loop is regenerative at low current (an open-loop gain of 1.6 to 2.3 was
 measured below 1 nA), but its nodes carried about 1 pF and its gm at tens of
 picoamperes is tens of picosiemens, so it grows over tens of milliseconds. The
 start-up detector compared an I0 copy against another I0 copy, which cannot
-tell a loop at 50 pA from one at 5 nA.
+tell a loop at 50 pA from one at 5 nA. The harvest bench showed the same trap
+after the store had sagged to 0.3 V: on a 0.4 V/ms recharge the loop stayed at
+tens of picoamperes until VSTORE reached 1.1 V, and PG rose at 1.39 V.
 
-The self-cascode was shrunk to W=0.42 (about a quarter of the gate area), and
-the detector node NSU now has three pull-ups: an I0 copy through a 6-stack
-limiter, a trickle of 1.3 to 11 nA from a 40-device stack with its gates at
-VSS, and a MIM capacitor to VSTORE that arms it on power-up ramps. MNU pulls
-NSU down with 16 times the unit W/L, so NSU falls only once the loop carries
-more than about a quarter of I0. The harvest bench at tt, which sags the store
-to 0.3 V and recharges it at 0.4 V/ms, then gave a normal PG rise after the
-recharge. Before the trickle stack was added, the loop stayed at tens of
-picoamperes until VSTORE reached 1.1 V on that bench.
+The self-cascode was shrunk to W=0.42 (about a quarter of the gate area). The
+detector node NSU is now pulled up by an 8-stack of L=20 devices with their
+gates at VSS (about 6 to 55 nA) while RDY is low, and by a MIM capacitor to
+VSTORE on power-up ramps, and pulled down by MNU at about 36 times the unit
+W/L. NSU therefore falls only once the loop carries more than about a tenth of
+I0, whatever its history. The harvest bench at tt then gave a normal PG rise
+after the recharge, and the block bench ``iref_rearm`` raises RDY at 0.94 to
+1.12 V after the sag at the five crossings.
