@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT / "python"))
 
 from anise_meas.record import read_record  # noqa: E402
 from anise_meas.runlog import check_log  # noqa: E402
-from anise_meas.thresholds import first_rise  # noqa: E402
+from anise_meas.thresholds import first_rise, ramp_thresholds  # noqa: E402
 from anise_meas.trim import trim_code  # noqa: E402
 
 SPICEINIT = """set num_threads=1
@@ -126,6 +126,22 @@ wrdata trim.txt v(vstore) v(pg)
         self.v_untrimmed = first_rise(record["time"], record["v(vstore)"], record["v(pg)"])
         self.code = trim_code(self.v_untrimmed)
         return self.code
+
+    # The specification's threshold ramp at this corner: 0.9-1.5-0.9 V at 0.1 V/ms
+    def corner_ramp(self, tag, code):
+        stimulus = """
+vsrc vsrc 0 pwl(0 0 0.9m 0.9 1.4m 0.9 7.4m 1.5 13.4m 0.9)
+een  enx 0 vstore 0 1
+.save v(vstore) v(pg)
+.tran 2u 13.4m
+"""
+        control = f"""
+run
+wrdata {tag}.txt v(vstore) v(pg)
+"""
+        self.run(self.deck(tag, code, stimulus, control))
+        record = self.record(tag, ["v(vstore)", "v(pg)"])
+        return ramp_thresholds(record["time"], record["v(vstore)"], record["v(pg)"])
 
     # Die check: every run of this bench must carry the same mismatch draw.
     def same_die(self):

@@ -2,7 +2,6 @@
 # wake.py: EN to valid PG, and false PG edges on enable
 # ----------------------------------------------------------------------------
 from anise_bench import Bench, BenchError, figure, main
-from anise_meas.thresholds import ramp_thresholds
 from anise_meas.wake import false_rises, wake_time
 
 NAMES = ["v(vstore)", "v(en)", "v(pg)"]
@@ -40,19 +39,7 @@ wrdata {tag}.txt v(vstore) v(en) v(pg)
 def window_level(bench, code):
     # A pulse from PG high needs a level inside this die's window at this
     # corner: 1.26 V where it lies inside by 5 mV, else the window's middle.
-    stimulus = """
-vsrc vsrc 0 pwl(0 0 0.9m 0.9 1.4m 0.9 7.4m 1.5 13.4m 0.9)
-een  enx 0 vstore 0 1
-.save v(vstore) v(pg)
-.tran 2u 13.4m
-"""
-    control = """
-run
-wrdata window.txt v(vstore) v(pg)
-"""
-    bench.run(bench.deck("window", code, stimulus, control))
-    record = bench.record("window", ["v(vstore)", "v(pg)"])
-    result = ramp_thresholds(record["time"], record["v(vstore)"], record["v(pg)"])
+    result = bench.corner_ramp("window", code)
     if result.vth_fall + 0.005 < 1.26 < result.vth_rise - 0.005:
         return 1.26
     return 0.5 * (result.vth_rise + result.vth_fall)

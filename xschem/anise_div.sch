@@ -181,3 +181,11 @@ C {devices/lab_pin.sym} 870 -130 0 1 {name=l109 lab=NH}
 C {devices/lab_pin.sym} 830 -100 0 0 {name=l110 lab=PG}
 C {devices/lab_pin.sym} 870 -70 0 1 {name=l111 lab=NH}
 C {devices/lab_pin.sym} 870 -100 0 1 {name=l112 lab=VSS}
+T {EN low holds the top of the string at VSS, so no divider
+node floats; a floating top sent an iteration of the kit
+resistor out of range (ff, EN low)} 120 -740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -800 0 0 {name=MNTD L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 -830 0 1 {name=l113 lab=NT}
+C {devices/lab_pin.sym} 280 -800 0 0 {name=l114 lab=ENB}
+C {devices/lab_pin.sym} 320 -770 0 1 {name=l115 lab=VSS}
+C {devices/lab_pin.sym} 320 -800 0 1 {name=l116 lab=VSS}
