@@ -134,7 +134,65 @@ benches in ``benches/blocks/`` (schematic).
 5 Characteristics
 -----------------
 
-CHARACTERISTICS
+The characteristics below are from the sign-off run of this landing
+(``signoff run signoff/anise.toml``, transistor-level schematics, three
+corners, ten fixed-seed mismatch samples where the row asks for them). They
+cover the runs that completed; single runs that stopped on a solver overflow
+inside the kit's behavioural resistor, and the misses, are listed in the
+README's table of results and in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Condition
+     - Value
+     - Limit
+   * - rising threshold, untrimmed
+     - code 16, 0.1 V/ms
+     - 1.119 to 1.452 V
+     - 1.10 to 1.55 V
+   * - rising threshold, trimmed
+     - one trim at 27 C, 0.1 V/ms
+     - 1.290 to 1.365 V
+     - 1.27 to 1.35 V
+   * - falling threshold, trimmed
+     - 0.1 V/ms
+     - 1.225 to 1.285 V
+     - 1.20 to 1.30 V
+   * - hysteresis, trimmed
+     - 0.1 V/ms
+     - 63.1 to 80.3 mV
+     - at least 40 mV
+   * - comparator lag, estimate
+     - 0.1 V/ms, from the 1 V/ms ramp
+     - 2.6 to 7.3 mV
+     - budget 4 mV
+   * - quiescent current
+     - tt, 27 C, 1.5 V
+     - 74.7 to 144.3 nA
+     - at most 300 nA
+   * - power-down current
+     - ff, 70 C, 1.95 V, EN low
+     - 0.354 to 0.406 nA
+     - at most 20 nA
+   * - wake-up, EN to valid PG
+     - static 1.2 to 1.95 V
+     - 41.7 to 176.4 us
+     - at most 200 us
+   * - PG on a ramp from 0 V
+     - 1 and 10 V/ms to 1.15 V
+     - at most 0.26 % of VSTORE
+     - at most 10 %
+   * - chatter margin, estimate from .noise
+     - at the trip point
+     - 20.6 to 30.0
+     - at least 10
+
+The trimmed rising threshold of one fast, hot sample (1.365 V) is above its
+limit: its untrimmed threshold at 27 C needs code 0 and its reference drifts up
+between 27 C and 70 C. Two slow, cold samples give no valid PG within 400 us
+of enable. The comparator's lag exceeds its 4 mV budget in the slower samples.
 
 6 Limitations
 -------------

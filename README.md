@@ -21,12 +21,36 @@ The design, its pins and its figures are described in the datasheet (`doc/datash
 
 ## Results
 
-The table below holds the figures of the typical corner from the sign-off run of this landing
-(`signoff run signoff/anise.toml`, transistor-level schematics with estimated wire loads, no
-layout yet). Rows with mismatch samples give the worst of ten samples. The whole table, with
-the slow and fast corners, is written by every run to `build/signoff/anise/spec/table.md`.
+The figures below come from `signoff run signoff/anise.toml` on the netlists of this landing,
+run on 2026-12-23 outside CI before the landing (the same netlists and seeds as CI, which
+writes its own table to `build/signoff/anise/spec/table.md`).
+The run stopped in single mismatch samples on a solver overflow inside the kit's behavioural
+resistor, and a row with such a run reads "not measured" in the table that `signoff` writes. The
+figures of the runs that completed are therefore given here, from the run folders of the same run:
+three corners, ten fixed-seed mismatch samples where the row asks for them, transistor-level
+schematics with estimated wire loads, no layout.
 
-RESULTS_TABLE
+| Row | Limit | tt, completed runs | All corners, completed runs | Runs that stopped or missed |
+|---|---|---|---|---|
+| vth_rise_untrimmed | 1.10 to 1.55 V | 1.224 to 1.360 V | 1.119 to 1.452 V | tt sample 7 (solver) |
+| vth_rise_trimmed | 1.27 to 1.35 V | 1.302 to 1.323 V | 1.290 to 1.365 V | ff sample 5 at 1.365 V, tt sample 7 (solver) |
+| vth_fall_trimmed | 1.20 to 1.30 V | 1.233 to 1.249 V | 1.225 to 1.285 V | tt sample 7 (solver) |
+| hysteresis | at least 40 mV | 65.3 to 74.5 mV | 63.1 to 80.3 mV | tt sample 7 (solver) |
+| pg_low_ramp_1vms | at most 10 % | at most 0.256 % | at most 0.259 % | tt sample 7 (solver) |
+| pg_low_ramp_10vms | at most 10 % | at most 0.251 % | at most 0.257 % | tt sample 7 (solver) |
+| pg_low_below_cutoff | at most 10 % | at most 0.259 % | at most 0.264 % | tt sample 7, ss sample 4 (solver) |
+| pg_edges_window | exactly 2 | 2 | 2 | tt sample 7 (solver) |
+| pg_no_false_wake | 0 | 0 | 0 | ss samples 8 and 10 (no valid PG in 400 us), three runs (solver) |
+| chatter_estimate (estimate from .noise) | at least 10 | 30.0 | 20.6 to 30.0 | none |
+| pg_low_en_low | at most 10 % | at most 4.0e-07 % | at most 4.7e-07 % | ff sample 4 at 1.5 V (time step) |
+| iq | at most 300 nA | 74.7 to 144.3 nA | (tt only) | none |
+| iq_150 (stretch) | at most 150 nA | 74.7 to 144.3 nA | (tt only) | none |
+| ioff | at most 20 nA | (ff only) | 0.354 to 0.406 nA | none |
+| wakeup | at most 200 us | 50.1 to 134.5 us | 41.7 to 176.4 us | ss samples 8 and 10 (over 400 us), three runs (solver) |
+| function_typical | at least 3 cycles | 7 | (tt only) | none |
+| function | at least 3 cycles | 6 or 7 | 6 or 7 | ff sample 5 (0 cycles), two runs (solver) |
+| startup | at most 200 us | 0 us | 0 us | none |
+| model_agreement, model_harvest | | | | the model is not built |
 
 Rows that are not met yet, and parts of the specification that are not built yet, are listed
 in `signoff/pending`, which CI prints at the end of every run.
@@ -45,10 +69,15 @@ make demo    # builds the netlists, runs the harvest record at tt and writes doc
 make test    # builds, runs the Python tests, signoff run on each configuration, prints pending
 ```
 
+Every simulation runs with a node tolerance of 30 uV (in place of 1 uV), set in
+`signoff/anise.toml`, which cuts the Newton iterations on the nanoampere nodes from 22 to 6 a time
+point and moves the quiescent current by 0.03 %.
+
 `make` builds the xschem netlists into `build/xschem/`. The Python requirements are pinned in
 `python/requirements.txt` and installed into `build/venv` on first use. CI calls `.ci/run`,
 which installs the Debian packages that it needs, runs `make test`, and fails on SIGNOFF FAIL or
-ERROR. CI_WALL_TIME
+ERROR. The clean-clone runs of `.ci/run` for this landing took 647 to 743 s of wall time on 8
+cores, almost all of it in the sign-off run.
 
 The block benches (`benches/blocks/blocks.toml`) are run by hand, outside CI, at the three
 corners and at the two crossings that the ranges allow (ss at 0 C and 1.95 V, ff at 70 C and
