@@ -17,7 +17,9 @@ and the comparator's decision reaches PG only while the current reference report
                                     └──────────────── tap select ─────────────────────┘
 ```
 
-The design, its pins and its figures are described in the datasheet (`doc/datasheet.rst`).
+The design, its pins and its figures are described in the datasheet (`doc/datasheet.rst`). The
+harvest record at tt (`doc/harvest_tt.png`) is written by `make demo` through
+`python/plot_harvest.py`.
 
 ## Results
 
