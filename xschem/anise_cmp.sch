@@ -44,17 +44,37 @@ C {devices/lab_pin.sym} 180 350 0 0 {name=l18 lab=stage1}
 C {devices/lab_pin.sym} 220 380 0 0 {name=l19 lab=VSS}
 C {devices/lab_pin.sym} 220 350 0 0 {name=l20 lab=VSS}
 T {second stage load, 2 x I0 (10 nA), unit repeated since W=2 does not give 2 x I0} 540 270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 350 0 0 {name=M6 L=4 W=1 nf=1 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 520 320 0 0 {name=l21 lab=VSTORE}
-C {devices/lab_pin.sym} 480 350 0 0 {name=l22 lab=VBP}
-C {devices/lab_pin.sym} 520 380 0 0 {name=l23 lab=OUT}
-C {devices/lab_pin.sym} 520 350 0 0 {name=l24 lab=VSTORE}
+C {sky130_fd_pr/pfet_01v8.sym} 500 350 0 0 {name=M6A L=4 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 520 320 0 0 {name=l21a lab=VSTORE}
+C {devices/lab_pin.sym} 480 350 0 0 {name=l22a lab=VBP}
+C {devices/lab_pin.sym} 520 380 0 0 {name=l23a lab=OUT}
+C {devices/lab_pin.sym} 520 350 0 0 {name=l24a lab=VSTORE}
+C {sky130_fd_pr/pfet_01v8.sym} 500 1350 0 0 {name=M6B L=4 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 520 1320 0 0 {name=l21b lab=VSTORE}
+C {devices/lab_pin.sym} 480 1350 0 0 {name=l22b lab=VBP}
+C {devices/lab_pin.sym} 520 1380 0 0 {name=l23b lab=OUT}
+C {devices/lab_pin.sym} 520 1350 0 0 {name=l24b lab=VSTORE}
 T {tail, 4 x I0 (20 nA), unit repeated, W=4 gives only 1.2 x I0} 840 270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 350 0 0 {name=M7 L=4 W=1 nf=1 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 320 0 0 {name=l25 lab=VSTORE}
-C {devices/lab_pin.sym} 780 350 0 0 {name=l26 lab=VBP}
-C {devices/lab_pin.sym} 820 380 0 0 {name=l27 lab=tail}
-C {devices/lab_pin.sym} 820 350 0 0 {name=l28 lab=VSTORE}
+C {sky130_fd_pr/pfet_01v8.sym} 800 350 0 0 {name=M7A L=4 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 320 0 0 {name=l25a lab=VSTORE}
+C {devices/lab_pin.sym} 780 350 0 0 {name=l26a lab=VBP}
+C {devices/lab_pin.sym} 820 380 0 0 {name=l27a lab=tail}
+C {devices/lab_pin.sym} 820 350 0 0 {name=l28a lab=VSTORE}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1350 0 0 {name=M7B L=4 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 1320 0 0 {name=l25b lab=VSTORE}
+C {devices/lab_pin.sym} 780 1350 0 0 {name=l26b lab=VBP}
+C {devices/lab_pin.sym} 820 1380 0 0 {name=l27b lab=tail}
+C {devices/lab_pin.sym} 820 1350 0 0 {name=l28b lab=VSTORE}
+C {sky130_fd_pr/pfet_01v8.sym} 800 2350 0 0 {name=M7C L=4 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 2320 0 0 {name=l25c lab=VSTORE}
+C {devices/lab_pin.sym} 780 2350 0 0 {name=l26c lab=VBP}
+C {devices/lab_pin.sym} 820 2380 0 0 {name=l27c lab=tail}
+C {devices/lab_pin.sym} 820 2350 0 0 {name=l28c lab=VSTORE}
+C {sky130_fd_pr/pfet_01v8.sym} 800 3350 0 0 {name=M7D L=4 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 3320 0 0 {name=l25d lab=VSTORE}
+C {devices/lab_pin.sym} 780 3350 0 0 {name=l26d lab=VBP}
+C {devices/lab_pin.sym} 820 3380 0 0 {name=l27d lab=tail}
+C {devices/lab_pin.sym} 820 3350 0 0 {name=l28d lab=VSTORE}
 T {RDY inverter, long channel for leakage} 1140 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 350 0 0 {name=M8 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 320 0 0 {name=l29 lab=VSTORE}

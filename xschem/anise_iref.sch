@@ -223,11 +223,26 @@ C {devices/lab_pin.sym} 960 1450 0 1 {name=l136 lab=VSS}
 C {devices/lab_pin.sym} 920 1420 0 0 {name=l137 lab=SD}
 C {devices/lab_pin.sym} 960 1420 0 1 {name=l138 lab=VSS}
 T {diode for the injection mirror} 880 1470 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 1420 0 0 {name=MS L=4 W=0.42 nf=1 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1280 1390 0 1 {name=l139 lab=VBP}
-C {devices/lab_pin.sym} 1280 1450 0 1 {name=l140 lab=VSS}
-C {devices/lab_pin.sym} 1240 1420 0 0 {name=l141 lab=SD}
-C {devices/lab_pin.sym} 1280 1420 0 1 {name=l142 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 1420 0 0 {name=MS1 L=4 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1280 1390 0 1 {name=l1391 lab=VBP}
+C {devices/lab_pin.sym} 1280 1450 0 1 {name=l1401 lab=VSS}
+C {devices/lab_pin.sym} 1240 1420 0 0 {name=l1411 lab=SD}
+C {devices/lab_pin.sym} 1280 1420 0 1 {name=l1421 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 2420 0 0 {name=MS2 L=4 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1280 2390 0 1 {name=l1392 lab=VBP}
+C {devices/lab_pin.sym} 1280 2450 0 1 {name=l1402 lab=VSS}
+C {devices/lab_pin.sym} 1240 2420 0 0 {name=l1412 lab=SD}
+C {devices/lab_pin.sym} 1280 2420 0 1 {name=l1422 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 3420 0 0 {name=MS3 L=4 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1280 3390 0 1 {name=l1393 lab=VBP}
+C {devices/lab_pin.sym} 1280 3450 0 1 {name=l1403 lab=VSS}
+C {devices/lab_pin.sym} 1240 3420 0 0 {name=l1413 lab=SD}
+C {devices/lab_pin.sym} 1280 3420 0 1 {name=l1423 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 4420 0 0 {name=MS4 L=4 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1280 4390 0 1 {name=l1394 lab=VBP}
+C {devices/lab_pin.sym} 1280 4450 0 1 {name=l1404 lab=VSS}
+C {devices/lab_pin.sym} 1240 4420 0 0 {name=l1414 lab=SD}
+C {devices/lab_pin.sym} 1280 4420 0 1 {name=l1424 lab=VSS}
 T {x4 pull on VBP; a direct NSU-gated pull overshot to 230 nA} 1200 1470 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1580 1420 0 0 {name=MIP L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 1390 0 1 {name=l143 lab=VSTORE}
