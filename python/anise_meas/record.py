@@ -2,9 +2,12 @@
 # record.py: reader for ngspice wrdata records
 # ----------------------------------------------------------------------------
 
+import re
 from pathlib import Path
 
 import numpy as np
+
+_PRINTED = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
 
 
 class RecordError(ValueError):
@@ -23,10 +26,11 @@ def _column(header, name):
     raise RecordError(f"no vector {name!r} in record (has {', '.join(header)})")
 
 
-def read_record(path, names):
+def read_record(path, names=None):
     """Read a wrdata file written with wr_singlescale and wr_vecnames.
 
-    Returns a dict of arrays keyed by "time" and by each requested name.
+    Returns a dict of arrays keyed by "time" and by each requested name, or
+    by every column's own name when names is None.
     """
     path = Path(path)
     if isinstance(names, str):
@@ -45,7 +49,12 @@ def read_record(path, names):
     if not vectors or vectors[0] != "time":
         raise RecordError(f"record {path} does not start with a time column")
     header = {name: index for index, name in enumerate(vectors)}
-    columns = {name: _column(header, name) for name in names}
+    if len(header) != len(vectors):
+        raise RecordError(f"record {path} names a column twice")
+    if names is None:
+        columns = {name: index for name, index in header.items() if index > 0}
+    else:
+        columns = {name: _column(header, name) for name in names}
 
     # rows
     if len(lines) < 3:
@@ -76,3 +85,40 @@ def read_record(path, names):
     for name, index in columns.items():
         record[name] = data[:, index].copy()
     return record
+
+
+def read_printed(path, names):
+    """Values of "name = number" lines that an ngspice print wrote to a file.
+
+    Every requested name must appear exactly once with a finite number.
+    """
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise RecordError(f"cannot read {path}: {error}") from None
+
+    found = {}
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        match = _PRINTED.match(line)
+        if not match:
+            raise RecordError(f"{path}: cannot read line {line.strip()!r}")
+        name = match.group(1).lower()
+        if name in found:
+            raise RecordError(f"{path}: {name} is printed twice")
+        try:
+            found[name] = float(match.group(2))
+        except ValueError:
+            raise RecordError(f"{path}: {name} = {match.group(2)!r} is no number") from None
+
+    values = {}
+    for name in names:
+        key = name.lower()
+        if key not in found:
+            raise RecordError(f"{path}: no value of {name}")
+        if not np.isfinite(found[key]):
+            raise RecordError(f"{path}: {name} is {found[key]}")
+        values[name] = found[key]
+    return values

@@ -100,3 +100,29 @@ def first_rise(time, vstore, pg):
         if edge.kind == "rise":
             return edge.vstore
     raise NoCrossing("PG never rises")
+
+
+def pg_state(time, vstore, pg, t_from, t_to):
+    """State of PG over a window: "high" or "low", held at every sample."""
+    time, vstore, pg = _arrays(time, vstore, pg)
+    inside = (time >= t_from) & (time <= t_to)
+    if not np.any(inside):
+        raise NoCrossing(f"no sample between {t_from} and {t_to} s")
+    ratio = pg[inside] / np.maximum(vstore[inside], MIN_VSTORE)
+    if np.all(ratio > PG_HIGH):
+        return "high"
+    if np.all(ratio < PG_LOW):
+        return "low"
+    raise NoCrossing(f"PG is not held in one state between {t_from} and {t_to} s")
+
+
+def ramp_pair(time, vstore, pg, split):
+    """Thresholds of two up-then-down ramps, before and after time split."""
+    time, vstore, pg = _arrays(time, vstore, pg)
+    first = time < split
+    if not np.any(first) or np.all(first):
+        raise NoCrossing(f"the record does not run on both sides of {split} s")
+    return (
+        ramp_thresholds(time[first], vstore[first], pg[first]),
+        ramp_thresholds(time[~first], vstore[~first], pg[~first]),
+    )

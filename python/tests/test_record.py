@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from anise_meas import RecordError, read_record
+from anise_meas import RecordError, read_printed, read_record
 
 HEADER = " time            v(vstore)       v(pg)\n"
 
@@ -75,3 +75,37 @@ def test_missing_name(tmp_path):
 def test_missing_file(tmp_path):
     with pytest.raises(RecordError):
         read_record(tmp_path / "absent.txt", ["v(pg)"])
+
+
+def test_printed_values(tmp_path):
+    path = write(tmp_path, "vstore_rise = 1.278100e+00\nvsense_rise = 4.434000e-01\n\n")
+    values = read_printed(path, ["vsense_rise", "vstore_rise"])
+    assert values == {"vsense_rise": 0.4434, "vstore_rise": 1.2781}
+
+
+@pytest.mark.parametrize(
+    "text",
+    [
+        "vstore_rise = 1.2781\n",
+        "vstore_rise = 1.2781\nvsense_rise = \n",
+        "vstore_rise = 1.2781\nvsense_rise = 0.44x\n",
+        "vstore_rise = 1.2781\nvsense_rise = nan\n",
+        "vstore_rise = 1.2781\nvsense_rise = 0.44\nvsense_rise = 0.45\n",
+        "vstore_rise = 1.2781\nvsense_rise 0.44\n",
+    ],
+    ids=["missing", "empty", "garbled", "nan", "twice", "no-equals"],
+)
+def test_bad_printed(tmp_path, text):
+    with pytest.raises(RecordError):
+        read_printed(write(tmp_path, text), ["vstore_rise", "vsense_rise"])
+    with pytest.raises(RecordError):
+        read_printed(tmp_path / "absent.txt", ["vstore_rise"])
+
+
+def test_all_columns(tmp_path):
+    path = write(tmp_path, " time v(vstore) i(vsrc)\n 0 0 0\n 1e-6 1.2 -1e-7\n")
+    record = read_record(path)
+    assert list(record) == ["time", "v(vstore)", "i(vsrc)"]
+    assert record["i(vsrc)"].tolist() == [0.0, -1e-7]
+    with pytest.raises(RecordError):
+        read_record(write(tmp_path, " time v(pg) v(pg)\n 0 0 0\n 1e-6 1.2 0.1\n"))

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from anise_meas import NoCrossing, first_rise, pg_edges, ramp_thresholds
+from anise_meas import NoCrossing, first_rise, pg_edges, pg_state, ramp_pair, ramp_thresholds
 from synthetic import comparator, piecewise
 
 # 0.9 to 1.5 to 0.9 V at 0.1 V/ms
@@ -89,3 +89,50 @@ def test_fall_counted_after_first_rise():
     assert result.vth_rise == pytest.approx(1.31, abs=2e-4)
     assert result.vth_fall == pytest.approx(1.46, abs=2e-4)
     assert result.edges == 4
+
+
+def test_pg_state():
+    time = np.linspace(0.0, 1.0, 101)
+    vstore = np.full_like(time, 1.5)
+    pg = np.where(time < 0.5, 0.01, 1.49)
+    assert pg_state(time, vstore, pg, 0.6, 1.0) == "high"
+    assert pg_state(time, vstore, pg, 0.0, 0.4) == "low"
+    with pytest.raises(NoCrossing):
+        pg_state(time, vstore, pg, 0.3, 0.7)
+    with pytest.raises(NoCrossing):
+        pg_state(time, vstore, 0.5 * vstore, 0.0, 1.0)
+    with pytest.raises(NoCrossing):
+        pg_state(time, vstore, pg, 2.0, 3.0)
+
+
+@pytest.mark.parametrize("order", ["slow first", "fast first"])
+def test_ramp_pair(order):
+    slow_time, slow_vstore = piecewise(RAMP, STEP)
+    fast_time, fast_vstore = piecewise([(0.0, 0.9), (0.6e-3, 1.5), (1.2e-3, 0.9)], STEP / 10)
+    slow_pg = comparator(slow_vstore, 1.31, 1.245)
+    fast_pg = comparator(fast_vstore, 1.322, 1.233)
+    parts = [(slow_time, slow_vstore, slow_pg), (fast_time, fast_vstore, fast_pg)]
+    if order == "fast first":
+        parts.reverse()
+    first, second = parts
+    split = first[0][-1] + STEP
+    time = np.concatenate((first[0], second[0] + split))
+    vstore = np.concatenate((first[1], second[1]))
+    pg = np.concatenate((first[2], second[2]))
+
+    before, after = ramp_pair(time, vstore, pg, split)
+    expected = [(1.31, 1.245), (1.322, 1.233)]
+    if order == "fast first":
+        expected.reverse()
+    assert (before.vth_rise, before.vth_fall) == pytest.approx(expected[0], abs=3e-4)
+    assert (after.vth_rise, after.vth_fall) == pytest.approx(expected[1], abs=3e-4)
+    assert before.edges == after.edges == 2
+
+
+def test_ramp_pair_needs_both_sides():
+    time, vstore = piecewise(RAMP, STEP)
+    pg = comparator(vstore, 1.31, 1.245)
+    with pytest.raises(NoCrossing):
+        ramp_pair(time, vstore, pg, 1.0)
+    with pytest.raises(NoCrossing):
+        ramp_pair(time, vstore, pg, 6e-3)

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from anise_meas import NoCrossing, WakeError, false_rises, wake_time
+from anise_meas import NoCrossing, WakeError, false_rises, ready_time, wake_charge, wake_time
 
 TIME = np.arange(0.0, 300e-6, 0.1e-6)
 
@@ -67,3 +67,30 @@ def test_en_never_rises():
         wake_time(TIME, en, pg, vstore, 60e-6, 300e-6, True)
     with pytest.raises(NoCrossing):
         wake_time(TIME, np.zeros_like(TIME), pg, vstore, 0.0, 300e-6, True)
+
+
+def test_ready_time():
+    vstore = np.full_like(TIME, 1.2)
+    rdy = pulse(1.2, 150e-6, 1.0, edge=1e-6)
+    assert ready_time(TIME, vstore, rdy, 50e-6, 300e-6) == pytest.approx(150.5e-6, abs=0.1e-6)
+    with pytest.raises(WakeError):
+        ready_time(TIME, vstore, rdy, 50e-6, 120e-6)
+    with pytest.raises(WakeError):
+        ready_time(TIME, vstore, rdy, 200e-6, 300e-6)
+    with pytest.raises(WakeError):
+        ready_time(TIME, vstore, pulse(1.2, 150e-6, 250e-6), 50e-6, 300e-6)
+
+
+def test_wake_charge():
+    # 80 nA settled, 1 uA for 20 us after EN at 50 us: 20 pC above settled
+    current = 80e-9 + 1e-6 * ((TIME >= 50e-6) & (TIME < 70e-6))
+    charge, settled = wake_charge(TIME, current, 50e-6, 120e-6, 200e-6, 290e-6)
+    assert settled == pytest.approx(80e-9)
+    assert charge == pytest.approx(20e-12, rel=0.01)
+
+    # a settling window before PG is valid, or PG valid before EN
+    with pytest.raises(WakeError):
+        wake_charge(TIME, current, 50e-6, 220e-6, 200e-6, 290e-6)
+    with pytest.raises(WakeError):
+        wake_charge(TIME, current, 50e-6, 40e-6, 200e-6, 290e-6)
+
