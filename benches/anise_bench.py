@@ -10,9 +10,9 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
-from anise_meas.record import read_record  # noqa: E402
+from anise_meas.rails import read_checked  # noqa: E402
 from anise_meas.runlog import check_log  # noqa: E402
-from anise_meas.thresholds import first_rise, ramp_thresholds  # noqa: E402
+from anise_meas.thresholds import first_rise, ramp_pair, ramp_thresholds  # noqa: E402
 from anise_meas.trim import trim_code  # noqa: E402
 
 SPICEINIT = """set num_threads=1
@@ -26,6 +26,22 @@ set ngbehavior=hsa
 DIE_MARK = "@m.xdut.xcore.xcmp.xm1.msky130_fd_pr__pfet_01v8_lvt[delvto]"
 
 TRIM_TEMP = 27.0
+
+# Nodes saved in every run, all of them checked against the rails
+NODES = (
+    "v(vstore)",
+    "v(pg)",
+    "v(xdut.xcore.vref)",
+    "v(xdut.xcore.vsense)",
+    "v(xdut.rdy)",
+    "v(xdut.cmpo)",
+)
+
+# The specification's threshold ramp, 0.9-1.5-0.9 V at 0.1 V/ms after 0 to
+# 0.9 V at 1 V/ms, and the same swing again at 1 V/ms from 13.4 ms
+RAMP_SLOW = "0 0 0.9m 0.9 1.4m 0.9 7.4m 1.5 13.4m 0.9"
+RAMP_FAST = "13.6m 0.9 14.2m 1.5 14.4m 1.5 15.0m 0.9"
+RAMP_SPLIT = 13.4e-3
 
 
 class BenchError(RuntimeError):
@@ -49,8 +65,11 @@ class Bench:
     # Deck text
     # The trim run and every measurement share one netlist: the same devices
     # in the same order, so the mismatch draw is the same die. Only .param
-    # values, the stimulus and .temp differ.
-    def deck(self, tag, code, stimulus, control, temp=None):
+    # values, the stimulus and .temp differ. Every run starts from all nodes
+    # at 0 V with uic, which is the exact state at a 0 V supply, because a DC
+    # solution of the divider can land on a false one.
+    def deck(self, tag, code, stimulus, step, stop, extra=(), stop_when=None, temp=None):
+        saved = " ".join(NODES + tuple(extra))
         lines = [
             f"* {self.name} {tag}",
             f".include {self.header}",
@@ -66,11 +85,18 @@ class Bench:
             f".param code = {code}",
             ".option num_threads=1",
             stimulus.strip(),
+            f".save {saved}",
+            f".tran {step} {stop} uic",
             ".control",
             "set num_threads=1",
             "set wr_singlescale",
             "set wr_vecnames",
-            control.strip(),
+        ]
+        if stop_when:
+            lines.append(f"stop when {stop_when}")
+        lines += [
+            "run",
+            f"wrdata {tag}.txt {saved}",
             f"let die_mark = {DIE_MARK}",
             f"print die_mark > {tag}.mark",
             ".endc",
@@ -104,8 +130,11 @@ class Bench:
             raise BenchError(f"{tag}: no die mark in the run")
         return float(match.group(1))
 
-    def record(self, tag, names):
-        return read_record(self.folder / f"{tag}.txt", names)
+    # One transient, its log checked and its record checked against the rails
+    def simulate(self, tag, code, stimulus, step, stop, extra=(), bench_state=(),
+                 stop_when=None, temp=None):
+        self.run(self.deck(tag, code, stimulus, step, stop, extra, stop_when, temp))
+        return read_checked(self.folder / f"{tag}.txt", NODES + tuple(extra), bench_state)
 
     # Trim: one rising ramp at 27 C from 0.9 V, up to 1.95 V, stopped once PG
     # has risen. A ramp on which PG never rises fails the bench.
@@ -113,35 +142,28 @@ class Bench:
         stimulus = """
 vsrc vsrc 0 pwl(0 0 0.9m 0.9 1.4m 0.9 11.9m 1.95)
 een  enx 0 vstore 0 1
-.save v(vstore) v(pg)
-.tran 2u 11.9m
 """
-        control = """
-stop when v(pg) > 0.9
-run
-wrdata trim.txt v(vstore) v(pg)
-"""
-        self.run(self.deck("trim", 16, stimulus, control, temp=TRIM_TEMP))
-        record = self.record("trim", ["v(vstore)", "v(pg)"])
+        record = self.simulate(
+            "trim", 16, stimulus, "2u", "11.9m", stop_when="v(pg) > 0.9", temp=TRIM_TEMP
+        )
         self.v_untrimmed = first_rise(record["time"], record["v(vstore)"], record["v(pg)"])
         self.code = trim_code(self.v_untrimmed)
         return self.code
 
-    # The specification's threshold ramp at this corner: 0.9-1.5-0.9 V at 0.1 V/ms
-    def corner_ramp(self, tag, code):
-        stimulus = """
-vsrc vsrc 0 pwl(0 0 0.9m 0.9 1.4m 0.9 7.4m 1.5 13.4m 0.9)
+    # The specification's threshold ramp at this corner, with the 1 V/ms
+    # swing after it when fast is set
+    def corner_ramp(self, tag, code, fast=False):
+        points = RAMP_SLOW + (" " + RAMP_FAST if fast else "")
+        stop = "15.0m" if fast else "13.4m"
+        stimulus = f"""
+vsrc vsrc 0 pwl({points})
 een  enx 0 vstore 0 1
-.save v(vstore) v(pg)
-.tran 2u 13.4m
 """
-        control = f"""
-run
-wrdata {tag}.txt v(vstore) v(pg)
-"""
-        self.run(self.deck(tag, code, stimulus, control))
-        record = self.record(tag, ["v(vstore)", "v(pg)"])
-        return ramp_thresholds(record["time"], record["v(vstore)"], record["v(pg)"])
+        record = self.simulate(tag, code, stimulus, "2u", stop)
+        time, vstore, pg = record["time"], record["v(vstore)"], record["v(pg)"]
+        if fast:
+            return ramp_pair(time, vstore, pg, RAMP_SPLIT)
+        return ramp_thresholds(time, vstore, pg)
 
     # Die check: every run of this bench must carry the same mismatch draw.
     def same_die(self):

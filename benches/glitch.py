@@ -18,15 +18,8 @@ def body():
         stimulus = f"""
 vsrc vsrc 0 pwl(0 0 {t_ramp:.6g} {TOP})
 een  enx 0 vstore 0 1
-.save v(vstore) v(pg)
-.tran 0.5u {t_end:.6g}
 """
-        control = f"""
-run
-wrdata ramp{name}.txt v(vstore) v(pg)
-"""
-        bench.run(bench.deck(f"ramp{name}", code, stimulus, control))
-        record = bench.record(f"ramp{name}", ["v(vstore)", "v(pg)"])
+        record = bench.simulate(f"ramp{name}", code, stimulus, "0.5u", f"{t_end:.6g}")
         peak = peak_ratio_pct(record["time"], record["v(vstore)"], record["v(pg)"], 0.0, t_end)
         figure(f"pg_peak_{name}_pct", peak)
 

@@ -33,22 +33,20 @@ bstop2 0 stop2 i = 1u * max((v(rose) > 0.5) * (v(pg) < 0.5 * v(vstore)), v(stop2
 cdone  done 0 1p
 bdone  0 done i = 1u * max((v(stop2) > 0.5) * (v(vsrc) < 0.01), v(done) > 0.3) * (1 - v(done))
 .ic v(vsrc)=0 v(stop1)=0 v(low)=0 v(rose)=0 v(stop2)=0 v(done)=0
-.save v(vstore) v(pg) v(low) v(done)
-.tran 0.5u 40m
 """
 
-CONTROL = """
-stop when v(done) > 0.5
-run
-wrdata harvest.txt v(vstore) v(pg) v(low) v(done)
-"""
+# latch states run from 0 to 1 V whatever VSTORE is, so they are bench
+# nodes outside the rail check
+LATCHES = ("v(low)", "v(done)")
 
 
 def body():
     bench = Bench("harvest")
     code = bench.trim()
-    bench.run(bench.deck("harvest", code, STIMULUS, CONTROL))
-    record = bench.record("harvest", ["v(vstore)", "v(pg)", "v(low)", "v(done)"])
+    record = bench.simulate(
+        "harvest", code, STIMULUS, "0.5u", "40m",
+        extra=LATCHES, bench_state=LATCHES, stop_when="v(done) > 0.5",
+    )
     time = record["time"]
     if record["v(done)"][-1] < 0.5:
         raise BenchError("the record ended before the store was bled to 10 mV")
