@@ -1,11 +1,18 @@
 # ----------------------------------------------------------------------------
-# wake.py: EN to valid PG, and false PG edges on enable
+# wake.py: EN to valid PG, wake charge, and false PG edges on enable
 # ----------------------------------------------------------------------------
 from anise_bench import Bench, BenchError, figure, main
-from anise_meas.wake import false_rises, wake_time
+from anise_meas.wake import enable_time, false_rises, ready_time, wake_charge, wake_time
 
-NAMES = ["v(vstore)", "v(en)", "v(pg)"]
+EXTRA = ("v(en)", "i(vsrc)")
 EDGE = 10e-9
+
+# VSTORE reaches its level with EN low and holds it, so EN rises on a
+# reference that sits in its zero-current state at a static supply
+T_RAMP   = 100e-6
+T_ENABLE = 200e-6
+T_VALID  = 400e-6
+T_SETTLE = 100e-6
 
 
 def en_pwl(events):
@@ -24,16 +31,8 @@ def run_case(bench, code, tag, supply, en, t_end):
 vsrc vsrc 0 {supply}
 ven  enctl 0 {en}
 ben  enx 0 v = v(vstore) * v(enctl)
-.save v(vstore) v(en) v(pg)
-.tran 0.2u {t_end:.6g}
 """
-    control = f"""
-run
-wrdata {tag}.txt v(vstore) v(en) v(pg)
-"""
-    bench.run(bench.deck(tag, code, stimulus, control))
-    record = bench.record(tag, NAMES)
-    return record["time"], record["v(vstore)"], record["v(en)"], record["v(pg)"]
+    return bench.simulate(tag, code, stimulus, "0.2u", f"{t_end:.6g}", extra=EXTRA)
 
 
 def window_level(bench, code):
@@ -45,44 +44,69 @@ def window_level(bench, code):
     return 0.5 * (result.vth_rise + result.vth_fall)
 
 
+def enable_figures(record, valid_high, t_end):
+    """Wake time, charge above the settled current and settled current of one enable."""
+    time, vstore, pg = record["time"], record["v(vstore)"], record["v(pg)"]
+    t_end = min(t_end, float(time[-1]))
+    en, rdy = record["v(en)"], record["v(xdut.rdy)"]
+    current = -record["i(vsrc)"]
+    settle_from = t_end - T_SETTLE
+
+    start = enable_time(time, en, vstore, 0.0, t_end)
+    t_wake = wake_time(time, en, pg, vstore, 0.0, settle_from, valid_high)
+
+    # PG held low is valid only once the reference is ready, so the charge
+    # runs to the later of PG settling and RDY rising
+    t_valid = max(start + t_wake, ready_time(time, vstore, rdy, start, settle_from))
+    charge, settled = wake_charge(time, current, start, t_valid, settle_from, t_end)
+    return t_wake, charge, settled
+
+
 def body():
     bench = Bench("wake")
     code = bench.trim()
     inside = window_level(bench, code)
     wake = []
+    charges = {}
     false_edges = 0
 
-    # EN rising at static VSTORE, from the reference's zero-current state
+    # EN rising at static VSTORE
     for level, valid_high in ((1.2, False), (1.26, False), (1.5, True), (1.95, True)):
-        tag = f"en{int(round(level * 100))}"
-        t_end = 450e-6
-        time, vstore, en, pg = run_case(
-            bench, code, tag, f"dc {level}", en_pwl([(50e-6, True)]), t_end
-        )
-        wake.append(wake_time(time, en, pg, vstore, 0.0, t_end, valid_high))
+        name = f"{int(round(level * 100))}"
+        t_end = T_ENABLE + T_VALID
+        supply = f"pwl(0 0 {T_RAMP:.6g} {level})"
+        events = [(T_ENABLE, True)]
+        if level == 1.5:
+            # 10 us EN-low pulse from PG high at 1.5 V, then the same pulse
+            # inside the window, reached from PG high
+            supply = f"pwl(0 0 {T_RAMP:.6g} 1.5 1010u 1.5 1250u {inside:.4f})"
+            events += [(600e-6, False), (610e-6, True), (1400e-6, False), (1410e-6, True)]
+            record = run_case(bench, code, f"en{name}", supply, en_pwl(events), 1810e-6)
+        else:
+            record = run_case(bench, code, f"en{name}", supply, en_pwl(events), t_end)
+
+        time, vstore, pg = record["time"], record["v(vstore)"], record["v(pg)"]
+        false_edges += false_rises(time, vstore, pg, 0.0, T_ENABLE)
         if not valid_high:
-            false_edges += false_rises(time, vstore, pg, 0.0, t_end)
+            false_edges += false_rises(time, vstore, pg, T_ENABLE, t_end)
 
-    # 10 us EN-low pulse from PG high at 1.5 V
-    t_end = 800e-6
-    time, vstore, en, pg = run_case(
-        bench, code, "pulse150", "dc 1.5",
-        en_pwl([(20e-6, True), (400e-6, False), (410e-6, True)]), t_end,
-    )
-    wake.append(wake_time(time, en, pg, vstore, 405e-6, t_end, True))
+        t_wake, charge, settled = enable_figures(record, valid_high, t_end)
+        wake.append(t_wake)
+        charges[name] = charge
+        figure(f"i_settled_{name}_na", 1e9 * settled)
 
-    # The same pulse inside the window, reached from PG high
-    t_end = 1100e-6
-    time, vstore, en, pg = run_case(
-        bench, code, "pulse126", f"pwl(0 1.5 300u 1.5 540u {inside:.4f})",
-        en_pwl([(20e-6, True), (700e-6, False), (710e-6, True)]), t_end,
-    )
-    before = pg[(time > 680e-6) & (time < 699e-6)]
-    if before.size == 0 or before.min() < 0.9 * inside:
-        raise BenchError(f"PG was not high at {inside:.3f} V before the EN pulse")
-    wake.append(wake_time(time, en, pg, vstore, 705e-6, t_end, False))
-    false_edges += false_rises(time, vstore, pg, 705e-6, t_end)
+        if level == 1.5:
+            en = record["v(en)"]
+            wake.append(wake_time(time, en, pg, vstore, 605e-6, 1005e-6, True))
+            before = pg[(time > 1380e-6) & (time < 1399e-6)]
+            if before.size == 0 or before.min() < 0.9 * inside:
+                raise BenchError(f"PG was not high at {inside:.3f} V before the EN pulse")
+            wake.append(wake_time(time, en, pg, vstore, 1405e-6, 1810e-6, False))
+            false_edges += false_rises(time, vstore, pg, 1405e-6, 1810e-6)
 
+    for name, charge in charges.items():
+        figure(f"q_wake_{name}_pc", 1e12 * charge)
+    figure("q_wake_pc", 1e12 * max(charges.values()))
     figure("t_wake_us", 1e6 * max(wake))
     figure("pg_false_edges", false_edges)
     figure("pulse_level_v", inside)
