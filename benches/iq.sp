@@ -1,24 +1,35 @@
 * ----------------------------------------------------------------------------
-* iq.sp: quiescent current with EN high at code 31
+* iq.sp: quiescent current at vdd with PG low and with PG high
 * ----------------------------------------------------------------------------
 .option num_threads=1
 .include spice/anise_wires.spice
 .include spice/anise_core.spice
 .include spice/anise.spice
 .include benches/fixture.spice
-.param code = 31
 
-* code 31 has the least divider resistance, so the most current
-vsrc vsrc 0 pwl(0 0 2m {vdd})
-een  enx 0 vstore 0 1
+* Code 0 has the most divider resistance and puts the rising threshold near
+* 1.2 times the untrimmed one, so PG stays low at 1.5 V on a die whose
+* untrimmed threshold lies above 1.25 V. Code 31 has the least resistance
+* and gives PG high. iq_post.py names each current by the PG state that its
+* run measured.
+.param code = 0
 
-.save i(vsrc) v(vstore) v(pg)
-.tran 2u 3.5m
+* VSTORE ramps with EN low and holds, then EN rises on a static supply
+vsrc  vsrc  0 pwl(0 0 200u {vdd})
+ven   enctl 0 pwl(0 0 300u 0 300.01u 1)
+ben   enx   0 v = v(vstore) * v(enctl)
+
+.save i(vsrc) v(vstore) v(pg) v(xdut.xcore.vref) v(xdut.xcore.vsense) v(xdut.rdy) v(xdut.cmpo)
+.tran 2u 1.2m uic
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 run
-meas tran isup avg i(vsrc) from=3m to=3.5m
-let iq_na = -1e9 * isup
-print iq_na
+wrdata iq_code0.txt i(vsrc) v(vstore) v(pg) v(xdut.xcore.vref) v(xdut.xcore.vsense) v(xdut.rdy) v(xdut.cmpo)
+alterparam code = 31
+reset
+run
+wrdata iq_code31.txt i(vsrc) v(vstore) v(pg) v(xdut.xcore.vref) v(xdut.xcore.vsense) v(xdut.rdy) v(xdut.cmpo)
 .endc
 .end

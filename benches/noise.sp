@@ -17,21 +17,37 @@ xcore vstore 0 vstore 0 0 0 0 vstore pg rdy cmpo anise_core
 iz   0 xcore.vsense dc 0 ac 0
 btemp tdie 0 v = temper
 
+* Divider nodes at code 16 on the rising tap, from the segment lengths at
+* 1.3 V. The kit's res_xhigh_po has a false solution hundreds of volts away,
+* so every operating point starts next to the true one and the taps that it
+* finds are checked against the rails by noise_post.py.
+.param vguess = 1.3
+.nodeset v(xcore.xdiv.nt)={1.0*vguess}     v(xcore.xdiv.n1)={0.98757*vguess}
+.nodeset v(xcore.xdiv.n2)={0.96264*vguess} v(xcore.xdiv.n3)={0.91269*vguess}
+.nodeset v(xcore.xdiv.n4)={0.81272*vguess} v(xcore.xdiv.n5)={0.81272*vguess}
+.nodeset v(xcore.vsense)={0.34696*vguess}  v(xcore.xdiv.nh)=0
+
 .control
 set num_threads=1
 * trip point: VSENSE crosses VREF on a rising sweep
 dc vst 1.0 1.6 1m
+let tap_low = vecmin(v(xcore.vsense))
+let tap_over = vecmax(v(xcore.vsense) - v(vstore))
 meas dc vtrip when v(xcore.vsense)=v(xcore.vref) rise=1
 let vt = vtrip
 alter vst dc = vt
 op
+let vstore_rise = v(vstore)
 let vsense_rise = v(xcore.vsense)
+let vref_rise = v(xcore.vref)
 
 * the same supply with the falling tap selected
 setplot dc1
 alter vpg dc = vt
 op
+let vstore_fall = v(vstore)
 let vsense_fall = v(xcore.vsense)
+let vref_fall = v(xcore.vref)
 setplot dc1
 alter vpg dc = 0
 
@@ -60,5 +76,17 @@ let rms_divider_mv = $divider
 let rms_in_mv = sqrt(rms_devices_mv^2 + rms_divider_mv^2)
 let chatter_margin = hyst_in_mv / rms_in_mv
 print vtrip hyst_in_mv rms_devices_mv rms_divider_mv rms_in_mv chatter_margin
+
+* taps for the rail check
+let tap_sweep_low = dc1.tap_low
+let tap_sweep_over = dc1.tap_over
+let vstore_rise = op1.vstore_rise
+let vsense_rise = op1.vsense_rise
+let vref_rise = op1.vref_rise
+let vstore_fall = op2.vstore_fall
+let vsense_fall = op2.vsense_fall
+let vref_fall = op2.vref_fall
+print tap_sweep_low tap_sweep_over vstore_rise vsense_rise vref_rise vstore_fall vsense_fall vref_fall
+print tap_sweep_low tap_sweep_over vstore_rise vsense_rise vref_rise vstore_fall vsense_fall vref_fall > noise_taps.txt
 .endc
 .end

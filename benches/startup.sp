@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* startup.sp: reference start-up from a 0 V supply ramp
+* startup.sp: reference start-up from 0 V supply ramps
 * ----------------------------------------------------------------------------
 .option num_threads=1
 .include spice/anise_wires.spice
@@ -8,17 +8,26 @@
 .include benches/fixture.spice
 .param code = 16
 
-* 0 V to vdd at 1 V/ms, EN tied to VSTORE
-vsrc vsrc 0 pwl(0 0 {vdd*1e-3} {vdd})
+* 0 V to vdd at 1 V/ms, then again in 10 us, EN tied to VSTORE. On the slow
+* ramp the reference settles before the supply does, so only the fast one
+* shows the reference's own start-up time.
+.param tramp = {vdd*1e-3}
+.param tail  = 1.5m
+vsrc vsrc 0 pwl(0 0 {tramp} {vdd})
 een  enx 0 vstore 0 1
 
-.save v(vstore) v(xdut.rdy) v(xdut.xcore.vref)
-.tran 1u {vdd*1e-3 + 1.5e-3}
+.save v(vstore) v(pg) v(xdut.xcore.vref) v(xdut.xcore.vsense) v(xdut.rdy) v(xdut.cmpo)
+.tran 1u {tramp + tail} uic
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
-wrdata startup.txt v(vstore) v(xdut.rdy) v(xdut.xcore.vref)
+wrdata startup_1vms.txt v(vstore) v(pg) v(xdut.xcore.vref) v(xdut.xcore.vsense) v(xdut.rdy) v(xdut.cmpo)
+alterparam tramp = 10u
+alterparam tail = 1m
+reset
+run
+wrdata startup_10us.txt v(vstore) v(pg) v(xdut.xcore.vref) v(xdut.xcore.vsense) v(xdut.rdy) v(xdut.cmpo)
 .endc
 .end

@@ -3,16 +3,29 @@
 # ----------------------------------------------------------------------------
 import os
 import pathlib
-import sys
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "python"))
-from anise_meas.record import read_record
+from anise_bench import NODES, figure, main
+from anise_meas.rails import read_checked
 from anise_meas.settle import startup_settle
 
-names = ["v(vstore)", "v(xdut.rdy)", "v(xdut.xcore.vref)"]
-record = read_record(pathlib.Path(os.environ["SIGNOFF_DIR"]) / "startup.txt", names)
-result = startup_settle(record["time"], record["v(vstore)"], record["v(xdut.rdy)"], record["v(xdut.xcore.vref)"])
 
-print(f"settle_us = {1e6 * result.settle:.4g}")
-print(f"rdy_after_vref_us = {1e6 * result.rdy_after_vref:.4g}")
-print(f"vref_v = {result.vref_final:.5g}")
+def settle(folder, name):
+    record = read_checked(folder / f"startup_{name}.txt", NODES)
+    return startup_settle(
+        record["time"], record["v(vstore)"], record["v(xdut.rdy)"], record["v(xdut.xcore.vref)"]
+    )
+
+
+def body():
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    slow = settle(folder, "1vms")
+    fast = settle(folder, "10us")
+
+    figure("settle_us", 1e6 * max(slow.settle, fast.settle), 4)
+    figure("settle_1vms_us", 1e6 * slow.settle, 4)
+    figure("settle_10us_us", 1e6 * fast.settle, 4)
+    figure("rdy_after_vref_us", 1e6 * fast.rdy_after_vref, 4)
+    figure("vref_v", fast.vref_final)
+
+
+main(body)
