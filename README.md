@@ -73,7 +73,14 @@ make test    # builds, runs the Python tests, signoff run on each configuration,
 
 Every simulation runs with a node tolerance of 30 uV (in place of 1 uV), set in
 `signoff/anise.toml`, which cuts the Newton iterations on the nanoampere nodes from 22 to 6 a time
-point and moves the quiescent current by 0.03 %.
+point and moves the quiescent current by 0.03 %. It also runs with Gear integration, because the
+trapezoidal rule rings from step to step after every PG edge.
+
+Every transient starts from all nodes at 0 V with `uic` and reaches a static VSTORE by a ramp,
+because the kit's res_xhigh_po has false solutions hundreds of volts away. Every saved node is
+checked against -0.1 V to VSTORE + 0.1 V at every time point (`anise_meas.rails`), by the command
+benches themselves and by a `post` script for each plain deck. A run that leaves that band gives
+no figure, since `signoff` voids a run whose `post` exits non-zero.
 
 `make` builds the xschem netlists into `build/xschem/`. The Python requirements are pinned in
 `python/requirements.txt` and installed into `build/venv` on first use. CI calls `.ci/run`,
