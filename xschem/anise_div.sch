@@ -7,8 +7,8 @@ E {}
 T {anise_div.sch: trimmed sense divider with hysteresis tap} 0 -1120 0 0 0.4 0.4 {}
 T {Power-down switch} 300 -1000 0 0 0.3 0.3 {}
 T {standard-Vt, Ron 10k at ss 0C 1.2V, L=0.5 for off leakage} 440 -920 0 0 0.2 0.2 {}
-T {Trim segments, 4 runs of 21.2 um a step (1.25 % of the code-16 total).
-Each segment is one snake of runs, and L adds 0.53 um a bend as Magic extracts it.} 560 -880 0 0 0.3 0.3 {}
+T {Trim segments, 4 runs a step (1.25 % of the code-16 total). Runs are drawn
+21.39 um long and snaked; Magic extracts 21.52 um a run plus 1.07 um a snake.} 560 -880 0 0 0.3 0.3 {}
 T {1 step} 470 -810 0 0 0.2 0.2 {}
 T {2 steps} 470 -710 0 0 0.2 0.2 {}
 T {4 steps} 470 -610 0 0 0.2 0.2 {}
@@ -19,9 +19,9 @@ T {W=4 L=0.25 on the two long segments: 35k on at ss 0C with 0.2 V
 lost above; L=0.15 leaks 0.7 nA across 10 Mohm at ff 70C} 760 -540 0 0 0.2 0.2 {}
 T {Small segments on top, so no switch loses more than 0.2 V of gate drive.
 No lvt here: its off leakage at ff 70C shunts the segments.} 760 -380 0 0 0.2 0.2 {}
-T {fixed upper leg, 149 runs} 450 -310 0 0 0.2 0.2 {}
-T {lower leg, 111 runs, sets code 16 near 1.30 V} 420 -210 0 0 0.2 0.2 {}
-T {Hysteresis segment, 9 runs, 8.1 % of the lower leg for 4.9 %} 420 -20 0 0 0.2 0.2 {}
+T {fixed upper leg, 169 runs in two snakes} 450 -310 0 0 0.2 0.2 {}
+T {lower leg, 91 runs, sets code 16 near 1.30 V} 420 -210 0 0 0.2 0.2 {}
+T {Hysteresis segment, 7 runs, 7.7 % of the lower leg for 5.1 %} 420 -20 0 0 0.2 0.2 {}
 T {shorted while PG is low; Ron 1.7k at ss 0C, 0.1 % of the segment} 760 -110 0 0 0.2 0.2 {}
 T {Complements} 940 -1000 0 0 0.3 0.3 {}
 T {PG complement at L=2: a faster edge on the tap
@@ -43,7 +43,7 @@ C {devices/lab_pin.sym} 420 -930 0 1 {name=l1 lab=VSTORE}
 C {devices/lab_pin.sym} 380 -900 0 0 {name=l2 lab=ENB}
 C {devices/lab_pin.sym} 420 -870 0 1 {name=l3 lab=NT}
 C {devices/lab_pin.sym} 420 -900 0 1 {name=l4 lab=VSTORE}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 -800 0 0 {name=RS0 L=86.39 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 -800 0 0 {name=RS0 L=87.15 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 -830 0 0 {name=l5 lab=NT}
 C {devices/lab_pin.sym} 600 -770 0 0 {name=l6 lab=N1}
 C {devices/lab_pin.sym} 580 -800 0 0 {name=l7 lab=VSS}
@@ -52,7 +52,7 @@ C {devices/lab_pin.sym} 720 -830 0 1 {name=l8 lab=NT}
 C {devices/lab_pin.sym} 720 -770 0 1 {name=l9 lab=N1}
 C {devices/lab_pin.sym} 680 -800 0 0 {name=l10 lab=T0B}
 C {devices/lab_pin.sym} 720 -800 0 1 {name=l11 lab=VSTORE}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 -700 0 0 {name=RS1 L=173.31 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 -700 0 0 {name=RS1 L=173.23 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 -730 0 0 {name=l12 lab=N1}
 C {devices/lab_pin.sym} 600 -670 0 0 {name=l13 lab=N2}
 C {devices/lab_pin.sym} 580 -700 0 0 {name=l14 lab=VSS}
@@ -61,7 +61,7 @@ C {devices/lab_pin.sym} 720 -730 0 1 {name=l15 lab=N1}
 C {devices/lab_pin.sym} 720 -670 0 1 {name=l16 lab=N2}
 C {devices/lab_pin.sym} 680 -700 0 0 {name=l17 lab=T1B}
 C {devices/lab_pin.sym} 720 -700 0 1 {name=l18 lab=VSTORE}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 -600 0 0 {name=RS2 L=347.15 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 -600 0 0 {name=RS2 L=345.39 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 -630 0 0 {name=l19 lab=N2}
 C {devices/lab_pin.sym} 600 -570 0 0 {name=l20 lab=N3}
 C {devices/lab_pin.sym} 580 -600 0 0 {name=l21 lab=VSS}
@@ -70,7 +70,7 @@ C {devices/lab_pin.sym} 720 -630 0 1 {name=l22 lab=N2}
 C {devices/lab_pin.sym} 720 -570 0 1 {name=l23 lab=N3}
 C {devices/lab_pin.sym} 680 -600 0 0 {name=l24 lab=T2B}
 C {devices/lab_pin.sym} 720 -600 0 1 {name=l25 lab=VSTORE}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 -500 0 0 {name=RS3 L=694.83 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 -500 0 0 {name=RS3 L=689.71 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 -530 0 0 {name=l26 lab=N3}
 C {devices/lab_pin.sym} 600 -470 0 0 {name=l27 lab=N4}
 C {devices/lab_pin.sym} 580 -500 0 0 {name=l28 lab=VSS}
@@ -79,7 +79,7 @@ C {devices/lab_pin.sym} 720 -530 0 1 {name=l29 lab=N3}
 C {devices/lab_pin.sym} 720 -470 0 1 {name=l30 lab=N4}
 C {devices/lab_pin.sym} 680 -500 0 0 {name=l31 lab=T3B}
 C {devices/lab_pin.sym} 720 -500 0 1 {name=l32 lab=VSTORE}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 -400 0 0 {name=RS4 L=1390.19 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 -400 0 0 {name=RS4 L=1378.35 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 -430 0 0 {name=l33 lab=N4}
 C {devices/lab_pin.sym} 600 -370 0 0 {name=l34 lab=N5}
 C {devices/lab_pin.sym} 580 -400 0 0 {name=l35 lab=VSS}
@@ -88,15 +88,15 @@ C {devices/lab_pin.sym} 720 -430 0 1 {name=l36 lab=N4}
 C {devices/lab_pin.sym} 720 -370 0 1 {name=l37 lab=N5}
 C {devices/lab_pin.sym} 680 -400 0 0 {name=l38 lab=T4B}
 C {devices/lab_pin.sym} 720 -400 0 1 {name=l39 lab=VSTORE}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 -300 0 0 {name=RU L=3237.24 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 -300 0 0 {name=RU L=3639.02 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 -330 0 0 {name=l40 lab=N5}
 C {devices/lab_pin.sym} 600 -270 0 0 {name=l41 lab=VSENSE}
 C {devices/lab_pin.sym} 580 -300 0 0 {name=l42 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 -200 0 0 {name=RL L=2411.50 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 -200 0 0 {name=RL L=1959.39 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 -230 0 0 {name=l43 lab=VSENSE}
 C {devices/lab_pin.sym} 600 -170 0 0 {name=l44 lab=NH}
 C {devices/lab_pin.sym} 580 -200 0 0 {name=l45 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 -100 0 0 {name=RH L=195.04 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 -100 0 0 {name=RH L=151.71 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 -130 0 0 {name=l46 lab=NH}
 C {devices/lab_pin.sym} 600 -70 0 0 {name=l47 lab=VSS}
 C {devices/lab_pin.sym} 580 -100 0 0 {name=l48 lab=VSS}
