@@ -23,7 +23,7 @@ set ngbehavior=hsa
 """
 
 # Threshold of one comparator input device; its draw marks the die.
-DIE_MARK = "@m.xdut.xcore.xcmp.xm1.msky130_fd_pr__pfet_01v8_lvt[delvto]"
+DIE_MARK = "@m.xdut.xcore.xcmp.xm1a.msky130_fd_pr__pfet_01v8_lvt[delvto]"
 
 TRIM_TEMP = 27.0
 

@@ -13,30 +13,51 @@ C {devices/ipin.sym} 0 -250 0 0 {name=p6 lab=INP}
 C {devices/ipin.sym} 0 -220 0 0 {name=p7 lab=INM}
 C {devices/opin.sym} 0 -190 0 0 {name=p8 lab=OUT}
 T {VBN not used, every bias comes from VBP} 100 -390 0 0 0.2 0.2 {}
-T {input pair, 24 um2 for 3 mV pair sigma, bulk on tail for headroom} 240 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 100 0 0 {name=M1 L=4 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 220 70 0 0 {name=l1 lab=tail}
-C {devices/lab_pin.sym} 180 100 0 0 {name=l2 lab=INP}
-C {devices/lab_pin.sym} 220 130 0 0 {name=l3 lab=stage1}
-C {devices/lab_pin.sym} 220 100 0 0 {name=l4 lab=tail}
-T {matched to M1, 10 nA a side} 540 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 100 0 0 {name=M2 L=4 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 520 70 0 0 {name=l5 lab=tail}
-C {devices/lab_pin.sym} 480 100 0 0 {name=l6 lab=INM}
-C {devices/lab_pin.sym} 520 130 0 0 {name=l7 lab=mirror}
-C {devices/lab_pin.sym} 520 100 0 0 {name=l8 lab=tail}
-T {mirror output, L=4 for matching} 840 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 100 0 0 {name=M3 L=4 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 70 0 0 {name=l9 lab=stage1}
-C {devices/lab_pin.sym} 780 100 0 0 {name=l10 lab=mirror}
-C {devices/lab_pin.sym} 820 130 0 0 {name=l11 lab=VSS}
-C {devices/lab_pin.sym} 820 100 0 0 {name=l12 lab=VSS}
-T {mirror diode, L=4 for matching, W/L of M5 for low systematic offset} 1140 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 100 0 0 {name=M4 L=4 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1120 70 0 0 {name=l13 lab=mirror}
-C {devices/lab_pin.sym} 1080 100 0 0 {name=l14 lab=mirror}
-C {devices/lab_pin.sym} 1120 130 0 0 {name=l15 lab=VSS}
-C {devices/lab_pin.sym} 1120 100 0 0 {name=l16 lab=VSS}
+T {input pair, two W=3 L=4 units a side for a common-centroid pair,
+24 um2 a side for 3 mV pair sigma, bulk on tail for headroom} 240 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 100 0 0 {name=M1A L=4 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 220 70 0 0 {name=l1a lab=tail}
+C {devices/lab_pin.sym} 180 100 0 0 {name=l2a lab=INP}
+C {devices/lab_pin.sym} 220 130 0 0 {name=l3a lab=stage1}
+C {devices/lab_pin.sym} 220 100 0 0 {name=l4a lab=tail}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1100 0 0 {name=M1B L=4 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 220 1070 0 0 {name=l1b lab=tail}
+C {devices/lab_pin.sym} 180 1100 0 0 {name=l2b lab=INP}
+C {devices/lab_pin.sym} 220 1130 0 0 {name=l3b lab=stage1}
+C {devices/lab_pin.sym} 220 1100 0 0 {name=l4b lab=tail}
+T {matched to M1, 10 nA a side, two units} 540 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 100 0 0 {name=M2A L=4 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 520 70 0 0 {name=l5a lab=tail}
+C {devices/lab_pin.sym} 480 100 0 0 {name=l6a lab=INM}
+C {devices/lab_pin.sym} 520 130 0 0 {name=l7a lab=mirror}
+C {devices/lab_pin.sym} 520 100 0 0 {name=l8a lab=tail}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 1100 0 0 {name=M2B L=4 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 520 1070 0 0 {name=l5b lab=tail}
+C {devices/lab_pin.sym} 480 1100 0 0 {name=l6b lab=INM}
+C {devices/lab_pin.sym} 520 1130 0 0 {name=l7b lab=mirror}
+C {devices/lab_pin.sym} 520 1100 0 0 {name=l8b lab=tail}
+T {mirror output, two W=1 L=4 units, L=4 for matching} 840 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 100 0 0 {name=M3A L=4 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 70 0 0 {name=l9a lab=stage1}
+C {devices/lab_pin.sym} 780 100 0 0 {name=l10a lab=mirror}
+C {devices/lab_pin.sym} 820 130 0 0 {name=l11a lab=VSS}
+C {devices/lab_pin.sym} 820 100 0 0 {name=l12a lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1100 0 0 {name=M3B L=4 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 1070 0 0 {name=l9b lab=stage1}
+C {devices/lab_pin.sym} 780 1100 0 0 {name=l10b lab=mirror}
+C {devices/lab_pin.sym} 820 1130 0 0 {name=l11b lab=VSS}
+C {devices/lab_pin.sym} 820 1100 0 0 {name=l12b lab=VSS}
+T {mirror diode, two units, W/L of M5 for low systematic offset} 1140 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 100 0 0 {name=M4A L=4 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 70 0 0 {name=l13a lab=mirror}
+C {devices/lab_pin.sym} 1080 100 0 0 {name=l14a lab=mirror}
+C {devices/lab_pin.sym} 1120 130 0 0 {name=l15a lab=VSS}
+C {devices/lab_pin.sym} 1120 100 0 0 {name=l16a lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 1100 0 0 {name=M4B L=4 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 1070 0 0 {name=l13b lab=mirror}
+C {devices/lab_pin.sym} 1080 1100 0 0 {name=l14b lab=mirror}
+C {devices/lab_pin.sym} 1120 1130 0 0 {name=l15b lab=VSS}
+C {devices/lab_pin.sym} 1120 1100 0 0 {name=l16b lab=VSS}
 T {second stage, small gate keeps stage1 fast} 240 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 350 0 0 {name=M5 L=1 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 320 0 0 {name=l17 lab=OUT}
