@@ -6,7 +6,7 @@ S {}
 E {}
 T {anise_buf.sch: Schmitt output buffer with enable and ready gating} 0 -760 0 0 0.4 0.4 {}
 T {Schmitt input} 300 -700 0 0 0.3 0.3 {}
-T {L=1: slow comparator edges, sub-nA crowbar} 440 -620 0 0 0.2 0.2 {}
+T {L=1 on slow comparator edges} 440 -620 0 0 0.2 0.2 {}
 T {feedback pair sets the hysteresis} 640 -620 0 0 0.2 0.2 {}
 T {Restore polarity} 880 -700 0 0 0.3 0.3 {}
 T {Gate with EN and RDY} 1080 -700 0 0 0.3 0.3 {}
@@ -21,7 +21,7 @@ C {devices/ipin.sym} 40 -610 0 0 {name=p4 lab=RDY}
 C {devices/ipin.sym} 40 -580 0 0 {name=p5 lab=IN}
 C {devices/opin.sym} 40 -550 0 0 {name=p6 lab=PG}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -580 0 0 {name=MP1 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 -610 0 1 {name=l1 lab=VSTORE}
+C {devices/lab_pin.sym} 420 -610 0 1 {name=l1 lab=SLP}
 C {devices/lab_pin.sym} 380 -580 0 0 {name=l2 lab=IN}
 C {devices/lab_pin.sym} 420 -550 0 1 {name=l3 lab=SP}
 C {devices/lab_pin.sym} 420 -580 0 1 {name=l4 lab=VSTORE}
@@ -38,7 +38,7 @@ C {devices/lab_pin.sym} 420 -380 0 1 {name=l12 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -280 0 0 {name=MN2 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -310 0 1 {name=l13 lab=SN}
 C {devices/lab_pin.sym} 380 -280 0 0 {name=l14 lab=IN}
-C {devices/lab_pin.sym} 420 -250 0 1 {name=l15 lab=VSS}
+C {devices/lab_pin.sym} 420 -250 0 1 {name=l15 lab=SLN}
 C {devices/lab_pin.sym} 420 -280 0 1 {name=l16 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -520 0 0 {name=MP3 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -550 0 1 {name=l17 lab=SP}
@@ -100,3 +100,16 @@ C {devices/lab_pin.sym} 1420 -490 0 1 {name=l61 lab=PG}
 C {devices/lab_pin.sym} 1380 -460 0 0 {name=l62 lab=Y}
 C {devices/lab_pin.sym} 1420 -430 0 1 {name=l63 lab=VSS}
 C {devices/lab_pin.sym} 1420 -460 0 1 {name=l64 lab=VSS}
+T {Crowbar limit: the comparator output slews at about 0.5 V/us, so L=20 caps the
+Schmitt's through current near 1 uA at 1.95 V. W=1, because nfet W=0.42 L=20 lost
+its operating point at ss 0C.} 160 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -580 0 0 {name=MLP L=20 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 -610 0 1 {name=l65 lab=VSTORE}
+C {devices/lab_pin.sym} 180 -580 0 0 {name=l66 lab=VSS}
+C {devices/lab_pin.sym} 220 -550 0 1 {name=l67 lab=SLP}
+C {devices/lab_pin.sym} 220 -580 0 1 {name=l68 lab=VSTORE}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -280 0 0 {name=MLN L=20 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 -310 0 1 {name=l69 lab=SLN}
+C {devices/lab_pin.sym} 180 -280 0 0 {name=l70 lab=VSTORE}
+C {devices/lab_pin.sym} 220 -250 0 1 {name=l71 lab=VSS}
+C {devices/lab_pin.sym} 220 -280 0 1 {name=l72 lab=VSS}
