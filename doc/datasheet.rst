@@ -87,14 +87,15 @@ The computation is ``anise_meas.trim.trim_code``.
 3.3 Power-Up, Enable and Low Supply
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-RDY rises after a delay of 60 to 110 us once the loop current has reached about
-a tenth of its final value, which covers the settling of the bias and of VREF.
-Until RDY, the comparator output and PG are held low. RDY falls as soon as the
-loop loses its headroom on a falling supply, at VSTORE of 0.85 to 1.01 V, and
-the start-up and the delay are re-armed whenever the loop current is low, so a
-store that sags and recovers restarts the reference. EN low opens the divider,
-clamps the bias lines, forces RDY and PG low and leaves the macro drawing only
-leakage.
+RDY rises once the loop has settled and C1 has then charged to the gate voltage
+of an NMOS unit at I0, 20 to 125 us after EN, and at least 11 us after VREF is
+within 1 % of its final value. Until RDY, the comparator output and PG are held
+low. RDY falls as soon as the loop loses its headroom on a falling supply, at
+VSTORE of 0.85 to 0.95 V, and the start-up and the delay are re-armed whenever
+the loop current is low, so a store that sags and recovers restarts the
+reference. Enabling the macro draws at most 14.4 pC from the store above its
+settled current. EN low opens the divider, clamps the bias lines, forces RDY and
+PG low and leaves the macro drawing only leakage.
 
 4 Blocks
 --------
@@ -110,10 +111,11 @@ benches in ``benches/blocks/`` (schematic).
      - Function
      - Current
    * - ``anise_iref``
-     - self-biased loop whose K=8 pair drops VT ln 8 across the triode half of
-       a self-cascode; start-up detector and bounded injection; headroom
-       replica; RDY delay on a 1 pF MIM capacitor
-     - 15.6 nA
+     - self-biased loop whose 1:32 pair at a 2:1 current ratio drops VT ln 64
+       across the triode half of a self-cascode; dead-loop flag and an
+       injection that fades with the loop current; headroom replica; RDY delay
+       on a 0.46 pF MIM capacitor
+     - 29.8 nA
    * - ``anise_vref``
      - VREF = VGS1 + (VGS3 - VGS2) + (VGS5 - VGS4), every device in weak
        inversion, cascoded followers
@@ -127,8 +129,8 @@ benches in ``benches/blocks/`` (schematic).
        second stage, outputs held low by RDY
      - 30.1 nA
    * - ``anise_buf``
-     - six-device Schmitt input, NAND of the input, EN and RDY, inverter
-       driving PG
+     - six-device Schmitt input between two L=20 current limits, NAND of the
+       input, EN and RDY, inverter driving PG
      - under 0.1 nA
 
 5 Characteristics

@@ -137,10 +137,11 @@ A second review of the plan raised three cases, listed below with their state.
    * - R2.1
      - A start-up branch or RDY delay that holds its charge never re-arms
        after the store sags to 0.3 V and recovers.
-     - The start-up detector is pulled up by a stack current while RDY is low
-       and down by 36 times the loop current, and a replica of the loop's
-       K-device discharges the delay capacitor once the loop nears triode, so
-       both re-arm whenever the loop current is low or its headroom is gone.
+     - The dead-loop flag is pulled up by a stack current and down by a copy
+       of the loop current, and a replica of half the loop's K-device pulls HR
+       low once the loop nears triode or is still growing; either one restarts
+       the injection and discharges the delay capacitor, so both re-arm
+       whenever the loop current is low or its headroom is gone.
      - Harvest bench: the store sags to 0.3 V, is recharged and must give a
        normal rise, or ``cycles_ok`` is 0; block bench ``iref_rearm`` at the
        five crossings.
