@@ -25,6 +25,7 @@ def body():
     figure("settle_1vms_us", 1e6 * slow.settle, 4)
     figure("settle_10us_us", 1e6 * fast.settle, 4)
     figure("rdy_after_vref_us", 1e6 * fast.rdy_after_vref, 4)
+    figure("vref_kick_pct", 100 * fast.kick_after_rdy, 4)
     figure("vref_v", fast.vref_final)
 
 

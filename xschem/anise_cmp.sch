@@ -108,13 +108,6 @@ C {devices/lab_pin.sym} 220 570 0 0 {name=l33 lab=rdy_n}
 C {devices/lab_pin.sym} 180 600 0 0 {name=l34 lab=RDY}
 C {devices/lab_pin.sym} 220 630 0 0 {name=l35 lab=VSS}
 C {devices/lab_pin.sym} 220 600 0 0 {name=l36 lab=VSS}
-T {steers the tail into stage1 until RDY, which keeps OUT low;
-fed from the tail, so it carries nothing with EN low} 540 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 600 0 0 {name=M10 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 520 570 0 0 {name=l37 lab=tail}
-C {devices/lab_pin.sym} 480 600 0 0 {name=l38 lab=RDY}
-C {devices/lab_pin.sym} 520 630 0 0 {name=l39 lab=stage1}
-C {devices/lab_pin.sym} 520 600 0 0 {name=l40 lab=tail}
 T {holds OUT low until RDY} 840 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=M11 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 570 0 0 {name=l41 lab=OUT}

@@ -10,7 +10,7 @@ its false solution, drew 2.3 mA through the 100 ohm source, and VSTORE sat at
 other samples on an overflow in the resistor body (ss samples 2 and 3) or on a
 time step that collapses at the first point (ss samples 4 and 5).
 
-Every wake case now ramps VSTORE from 0 V with EN low in 100 us, holds it to
-300 us and starts with ``uic``, so no operating point of the divider is
-solved. All ten samples at tt, ss and ff give a wake-up time (``signoff sim
+Every wake case now ramps VSTORE from 0 V with EN low in 100 us, holds it and
+raises EN at 200 us, and starts with ``uic``, so no operating point of the
+divider is solved. All ten samples at tt, ss and ff give a wake-up time (``signoff sim
 signoff/anise.toml wake --corner C --samples 10``).

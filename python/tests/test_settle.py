@@ -35,6 +35,26 @@ def test_vref_sets_the_time_when_later():
     assert result.rdy_after_vref < 0.0
 
 
+def test_kick_after_rdy_keeps_the_lead():
+    # a 2 % bump 20 us after RDY moves the settling time but not RDY's lead
+    time, vstore, rdy, vref = startup(1.6e-3, 10e-6)
+    bump = (time > 1.62e-3) & (time < 1.63e-3)
+    vref[bump] *= 1.02
+    result = startup_settle(time, vstore, rdy, vref)
+    assert result.rdy_after_vref == pytest.approx(1.6e-3 - 1.04605e-3, abs=2e-6)
+    assert result.kick_after_rdy == pytest.approx(0.02, rel=1e-3)
+    assert result.settle == pytest.approx(1.63e-3 - 1.4985e-3, abs=2e-6)
+
+
+def test_vref_outside_at_rdy_gives_a_negative_lead():
+    # VREF still 5 % low at RDY, back in its band 30 us later
+    time, vstore, rdy, vref = startup(1.6e-3, 10e-6)
+    vref[(time > 1.5e-3) & (time < 1.63e-3)] *= 0.95
+    result = startup_settle(time, vstore, rdy, vref)
+    assert result.rdy_after_vref == pytest.approx(-30e-6, abs=2e-6)
+    assert result.kick_after_rdy == pytest.approx(0.05, rel=1e-3)
+
+
 def test_ready_before_supply_final_is_zero():
     result = startup_settle(*startup(1.2e-3, 10e-6))
     assert result.settle == 0.0
