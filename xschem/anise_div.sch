@@ -19,9 +19,9 @@ T {W=4 L=0.25 on the two long segments: 35k on at ss 0C with 0.2 V
 lost above; L=0.15 leaks 0.7 nA across 10 Mohm at ff 70C} 760 -540 0 0 0.2 0.2 {}
 T {Small segments on top, so no switch loses more than 0.2 V of gate drive.
 No lvt here: its off leakage at ff 70C shunts the segments.} 760 -380 0 0 0.2 0.2 {}
-T {fixed upper leg, 169 runs in two snakes} 450 -310 0 0 0.2 0.2 {}
-T {lower leg, 91 runs, sets code 16 near 1.30 V} 420 -210 0 0 0.2 0.2 {}
-T {Hysteresis segment, 7 runs, 7.7 % of the lower leg for 5.1 %} 420 -20 0 0 0.2 0.2 {}
+T {fixed upper leg, 160 runs in two snakes} 450 -310 0 0 0.2 0.2 {}
+T {lower leg, 100 runs, sets code 16 near 1.30 V} 420 -210 0 0 0.2 0.2 {}
+T {Hysteresis segment, 8 runs, 8 % of the lower leg for 5.1 %} 420 -20 0 0 0.2 0.2 {}
 T {shorted while PG is low; Ron 1.7k at ss 0C, 0.1 % of the segment} 760 -110 0 0 0.2 0.2 {}
 T {Complements} 940 -1000 0 0 0.3 0.3 {}
 T {PG complement at L=2: a faster edge on the tap
@@ -88,15 +88,15 @@ C {devices/lab_pin.sym} 720 -430 0 1 {name=l36 lab=N4}
 C {devices/lab_pin.sym} 720 -370 0 1 {name=l37 lab=N5}
 C {devices/lab_pin.sym} 680 -400 0 0 {name=l38 lab=T4B}
 C {devices/lab_pin.sym} 720 -400 0 1 {name=l39 lab=VSTORE}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 -300 0 0 {name=RU L=3639.02 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 -300 0 0 {name=RU L=3445.34 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 -330 0 0 {name=l40 lab=N5}
 C {devices/lab_pin.sym} 600 -270 0 0 {name=l41 lab=VSENSE}
 C {devices/lab_pin.sym} 580 -300 0 0 {name=l42 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 -200 0 0 {name=RL L=1959.39 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 -200 0 0 {name=RL L=2153.07 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 -230 0 0 {name=l43 lab=VSENSE}
 C {devices/lab_pin.sym} 600 -170 0 0 {name=l44 lab=NH}
 C {devices/lab_pin.sym} 580 -200 0 0 {name=l45 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 -100 0 0 {name=RH L=151.71 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 -100 0 0 {name=RH L=173.23 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 -130 0 0 {name=l46 lab=NH}
 C {devices/lab_pin.sym} 600 -70 0 0 {name=l47 lab=VSS}
 C {devices/lab_pin.sym} 580 -100 0 0 {name=l48 lab=VSS}

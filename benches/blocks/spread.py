@@ -31,7 +31,7 @@ VSTORE = 1.3
 STEP = 1e-3
 
 # Divider gain at code 16, R_tot(16) over R_low in runs of the string
-GAIN = 320 / 91
+GAIN = 320 / 100
 
 
 class SpreadError(RuntimeError):
