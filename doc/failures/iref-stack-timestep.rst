@@ -20,3 +20,12 @@ VSTORE and 0.32 to 0.34 nA with EN low at ff and 1.95 V.
 A step of VSTORE from 0 V to its final value in one time step still stops the
 solver at TL1 (block bench ``iref``, tt, sample 16 of 30), so every bench ramps
 the supply.
+
+With the rebuilt loop, one run of the same row stopped at node NS instead (ff,
+sample 6, VSTORE ramping through 0.40 V toward 1.2 V, "timestep too small"
+only with ngspice's ``hsa`` mode that ``signoff`` selects). NS carries the
+sources of the 32 MN2 units, the 16 MRN units and both chains, and its clamp
+MCS (W=0.42) is gated by ENB, which at 0.4 V is itself near threshold. MCS is
+now W=2, and the 90 runs of the row at tt, ss and ff complete (``signoff sim
+signoff/anise.toml ioff --corner C --samples 10``), with 0.32 to 0.34 nA at
+ff and 1.95 V.
