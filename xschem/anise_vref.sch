@@ -44,12 +44,12 @@ C {devices/lab_pin.sym} 180 20 0 0 {name=l18 lab=VG3}
 C {devices/lab_pin.sym} 220 50 0 0 {name=l19 lab=CAS2}
 C {devices/lab_pin.sym} 220 20 0 0 {name=l20 lab=VSS}
 T {cascode, keeps M2 drain off VSTORE} 140 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 460 20 0 0 {name=M2 L=2.5 W=6.2 nf=1 mult=1 ad=1.798 as=1.798 pd=12.98 ps=12.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 460 20 0 0 {name=M2 L=2.5 W=6.6 nf=1 mult=1 ad=1.914 as=1.914 pd=13.78 ps=13.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 480 -10 0 0 {name=l21 lab=CAS2}
 C {devices/lab_pin.sym} 440 20 0 0 {name=l22 lab=VG3}
 C {devices/lab_pin.sym} 480 50 0 0 {name=l23 lab=MID}
 C {devices/lab_pin.sym} 480 20 0 0 {name=l24 lab=VSS}
-T {sparse svt side of pair 1, W=6.2 sets the PTAT weight for a flat VREF, 0 to 70 C} 400 70 0 0 0.2 0.2 {}
+T {sparse svt side of pair 1, W=6.6 sets the PTAT weight for a flat VREF, 0 to 70 C} 400 70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 20 0 0 {name=MS2A L=6.8 W=1.7 nf=1 mult=1 ad=0.493 as=0.493 pd=3.98 ps=3.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 -10 0 0 {name=l25a lab=MID}
 C {devices/lab_pin.sym} 700 20 0 0 {name=l26a lab=VG1}
@@ -83,7 +83,7 @@ C {devices/lab_pin.sym} 180 240 0 0 {name=l34 lab=VG5}
 C {devices/lab_pin.sym} 220 270 0 0 {name=l35 lab=CAS4}
 C {devices/lab_pin.sym} 220 240 0 0 {name=l36 lab=VSS}
 T {cascode, line sensitivity} 140 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 460 240 0 0 {name=M4 L=2.5 W=6.2 nf=1 mult=1 ad=1.798 as=1.798 pd=12.98 ps=12.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 460 240 0 0 {name=M4 L=2.5 W=6.6 nf=1 mult=1 ad=1.914 as=1.914 pd=13.78 ps=13.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 480 210 0 0 {name=l37 lab=CAS4}
 C {devices/lab_pin.sym} 440 240 0 0 {name=l38 lab=VG5}
 C {devices/lab_pin.sym} 480 270 0 0 {name=l39 lab=VREF}
