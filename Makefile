@@ -9,9 +9,13 @@ CELLS      := anise_iref anise_vref anise_div anise_cmp anise_buf
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIGS    := $(wildcard signoff/*.toml)
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS    := $(wildcard layout/*.tcl)
+CORE       := anise_iref anise_vref anise_cmp anise_div
+PYTHON_EXE ?= python3
 LIMITS     := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all netlists venv test pytest signoff demo clean
+.PHONY: all netlists layout png venv test pytest signoff demo clean
 
 all: netlists
 
@@ -28,6 +32,28 @@ build/xschem/%.spice: xschem/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem $< ; \
 	status=$$?; rm -rf $$home; test $$status -eq 0
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
+
+# Core layout and its LVS schematic
+# Magic reads stdin once the script ends, so stdin is closed; a script
+# error then ends the run without the closing "core:" line.
+layout: build/layout/anise_core.mag build/spice/anise_core.spice
+
+build/layout/anise_core.mag: $(LAYOUTS)
+	@mkdir -p build/layout
+	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/anise_core.tcl \
+	  < /dev/null > build/layout/magic.log 2>&1; \
+	grep '^core:' build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
+
+build/spice/anise_core.spice: spice/anise_core.spice $(CORE:%=build/xschem/%.spice)
+	@mkdir -p build/spice
+	cat $(CORE:%=build/xschem/%.spice) > $@
+	grep -v '^xwires' spice/anise_core.spice >> $@
+
+# Picture of the drawn core
+png: doc/anise_core.png
+
+doc/anise_core.png: build/layout/anise_core.mag layout/render.py
+	$(PYTHON_EXE) layout/render.py build/layout/anise_core.gds $@
 
 # Python environment
 venv: $(VENV)/.done

@@ -115,10 +115,9 @@ proc draw_anise_div {} {
     set home [pwd]
     file mkdir build/layout
     cd build/layout
+    file delete -force anise_div.mag
     load anise_div -silent
-    edit
-    select top cell
-    erase *
+    select clear
 
     # Resistor row: dummies, five trim segments, upper leg in two snakes,
     # lower leg, hysteresis segment, dummies. The snakes are flattened into

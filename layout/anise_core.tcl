@@ -1,0 +1,198 @@
+# ----------------------------------------------------------------------------
+# anise_core.tcl: reference, divider and comparator core layout
+# ----------------------------------------------------------------------------
+# Run from the project root by Magic with the kit's rc file. The blocks sit
+# in a row on one VSS bar; their port stubs rise in met2 into a met3 channel
+# above the row, and a met1 bus over the channel joins the VSTORE rails.
+
+# ----------------------------------------------------------------------------
+# Painting
+# ----------------------------------------------------------------------------
+
+proc core_um {value} {
+    return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc core_paint {layer x0 y0 x1 y1} {
+    box [core_um $x0] [core_um $y0] [core_um $x1] [core_um $y1]
+    paint $layer
+}
+
+proc core_via2 {x y} {
+    core_paint via2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
+proc core_label {name layer x0 y0 x1 y1 {index 0}} {
+    box [core_um $x0] [core_um $y0] [core_um $x1] [core_um $y1]
+    label $name center $layer
+    if {$index > 0} {
+        port make $index
+    }
+}
+
+# Labels of a saved cell: name -> {layer x0 y0 x1 y1} in um
+proc core_labels {file} {
+    set labels [dict create]
+    set channel [open $file]
+    foreach line [split [read $channel] "\n"] {
+        if {[regexp {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$} $line \
+                -> layer x0 y0 x1 y1 name]} {
+        } elseif {[regexp {^flabel (\S+) \S+ (-?\d+) (-?\d+) (-?\d+) (-?\d+) .* (\S+)$} $line \
+                -> layer x0 y0 x1 y1 name]} {
+        } else {
+            continue
+        }
+        dict set labels $name [list $layer [expr {$x0 * 0.005}] [expr {$y0 * 0.005}] \
+            [expr {$x1 * 0.005}] [expr {$y1 * 0.005}]]
+    }
+    close $channel
+    return $labels
+}
+
+# ----------------------------------------------------------------------------
+# Blocks
+# ----------------------------------------------------------------------------
+
+set root  [pwd]
+set order {iref vref cmp div}
+set drawn {}
+foreach block $order {
+    if {[file exists layout/anise_$block.tcl]} {
+        source layout/anise_$block.tcl
+        draw_anise_$block
+        cd $root
+        lappend drawn $block
+    }
+}
+
+# Net of each block port in the core
+set nets [dict create \
+    iref {EN EN VBP VBP VBN VBN RDY RDY} \
+    vref {VBP VBP VREF VREF} \
+    cmp  {VBP VBP VBN VBN RDY RDY INP VSENSE INM VREF OUT CMPO} \
+    div  {EN EN PG PG TRIM0 TRIM0 TRIM1 TRIM1 TRIM2 TRIM2 TRIM3 TRIM3 TRIM4 TRIM4 \
+          VSENSE VSENSE}]
+
+# ----------------------------------------------------------------------------
+# Placement
+# ----------------------------------------------------------------------------
+
+cd build/layout
+file delete -force anise_core.mag
+load anise_core -silent
+select clear
+units microns
+
+set gap    4.0
+set x      0.0
+set height 0.0
+foreach block $drawn {
+    box [core_um $x] 0um [core_um $x] 0um
+    set use [getcell anise_$block]
+    set bounds [box values]
+    select cell $use
+    identify x$block
+    set width  [expr {[lindex $bounds 2] - [lindex $bounds 0]}]
+    set top    [expr {[lindex $bounds 3] - [lindex $bounds 1]}]
+    dict set place $block [list $x $width $top]
+    set height [expr {max($height, $top)}]
+    set x      [expr {$x + $width + $gap}]
+    select clear
+}
+set width [expr {$x - $gap}]
+
+# ----------------------------------------------------------------------------
+# Channel
+# ----------------------------------------------------------------------------
+
+# Tracks for the nets that join two blocks, then the VSTORE bus
+set tracks {VBP VBN RDY VREF VSENSE EN}
+set ytrack [expr {$height + 2.0}]
+foreach net $tracks {
+    set yof($net) $ytrack
+    set ytrack [expr {$ytrack + 1.5}]
+}
+set ybus  [expr {$ytrack + 0.5}]
+set ytop  [expr {$ybus + 2.0}]
+
+# Stubs: each rises to its net's track; one stub of each core port goes on
+# to the top edge
+set ports {EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 PG RDY CMPO}
+set index 3
+foreach net $ports {
+    set portindex($net) $index
+    incr index
+}
+foreach block $drawn {
+    lassign [dict get $place $block] x0 w top
+    set labels [core_labels anise_$block.mag]
+    foreach {port net} [dict get $nets $block] {
+        if {![dict exists $labels $port]} {
+            puts "core: anise_$block has no label $port"
+            continue
+        }
+        lassign [dict get $labels $port] layer lx0 ly0 lx1 ly1
+        set xs [expr {$x0 + ($lx0 + $lx1) / 2.0}]
+        if {[info exists portindex($net)] && ![info exists reached($net)]} {
+            set yend $ytop
+            set reached($net) $xs
+        } elseif {[info exists yof($net)]} {
+            set yend [expr {$yof($net) + 0.25}]
+        } else {
+            puts "core: $net of anise_$block goes nowhere"
+            continue
+        }
+        core_paint metal2 [expr {$xs - 0.25}] [expr {$top - 0.5}] [expr {$xs + 0.25}] $yend
+        if {[info exists yof($net)]} {
+            core_via2 $xs $yof($net)
+            lappend span($net) $xs
+        }
+    }
+}
+foreach net $tracks {
+    if {![info exists span($net)]} {
+        continue
+    }
+    set xs [lsort -real $span($net)]
+    core_paint metal3 [expr {[lindex $xs 0] - 0.5}] [expr {$yof($net) - 0.2}] \
+        [expr {[lindex $xs end] + 0.5}] [expr {$yof($net) + 0.2}]
+    if {[lsearch $ports $net] < 0} {
+        core_label $net metal3 [lindex $xs 0] [expr {$yof($net) - 0.2}] \
+            [expr {[lindex $xs 0] + 0.4}] [expr {$yof($net) + 0.2}]
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Supplies
+# ----------------------------------------------------------------------------
+
+# VSS bar under the row; VSTORE straps at both ends of every block up to
+# the bus
+core_paint metal1 0 0 $width 2.0
+core_paint metal1 0 $ybus $width $ytop
+foreach block $drawn {
+    lassign [dict get $place $block] x0 w top
+    core_paint metal1 $x0 [expr {$top - 2.0}] [expr {$x0 + 2.0}] $ybus
+    core_paint metal1 [expr {$x0 + $w - 2.0}] [expr {$top - 2.0}] [expr {$x0 + $w}] $ybus
+}
+
+# ----------------------------------------------------------------------------
+# Ports
+# ----------------------------------------------------------------------------
+
+core_label VSTORE metal1 0 $ybus $width $ytop 1
+core_label VSS metal1 0 0 $width 2.0 2
+foreach net $ports {
+    if {[info exists reached($net)]} {
+        set xs $reached($net)
+        core_label $net metal2 [expr {$xs - 0.25}] [expr {$ytop - 0.5}] \
+            [expr {$xs + 0.25}] $ytop $portindex($net)
+    }
+}
+
+save anise_core
+writeall force
+gds write anise_core
+puts "core: [join $drawn {, }] placed, [format {%.1f x %.1f} $width $ytop] um"
+cd $root
+quit -noprompt
