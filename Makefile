@@ -67,12 +67,12 @@ pytest: venv
 	$(VPY) -m pytest -q python/tests
 
 # Sign-off, every configuration but the included limits
-signoff: netlists venv
+signoff: netlists layout venv
 	@status=0; for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
 	  PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $$config || status=1; \
 	done; echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
 
-test: netlists pytest signoff
+test: netlists layout pytest signoff
 
 # Harvest record at the typical corner, with its plot
 # signoff sim exits non-zero when a row is missed; the plot is made either

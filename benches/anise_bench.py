@@ -22,8 +22,27 @@ set numdgt=12
 set ngbehavior=hsa
 """
 
-# Threshold of one comparator input device; its draw marks the die.
-DIE_MARK = "@m.xdut.xcore.xcmp.xm1a.msky130_fd_pr__pfet_01v8_lvt[delvto]"
+# Threshold of one comparator input device; its draw marks the die. The
+# extracted core is flat and Magic numbers its devices in extraction order,
+# so there the device is found by its model and its gate on VSENSE.
+DIE_MODEL = "sky130_fd_pr__pfet_01v8_lvt"
+DIE_MARK = f"@m.xdut.xcore.xcmp.xm1a.m{DIE_MODEL}[delvto]"
+
+
+def die_mark(netlist):
+    """Probe of the die mark device in a netlist text."""
+    inside = False
+    for line in netlist.lower().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            inside = words[1] == "anise_core"
+        elif words[0].startswith(".ends"):
+            inside = False
+        elif inside and len(words) > 5 and words[5] == DIE_MODEL and words[2] == "vsense":
+            return f"@m.xdut.xcore.{words[0]}.m{DIE_MODEL}[delvto]"
+    return DIE_MARK
 
 TRIM_TEMP = 27.0
 
@@ -60,6 +79,7 @@ class Bench:
         except KeyError as missing:
             raise BenchError(f"{name}: {missing} is not set; run through signoff") from None
         (self.folder / ".spiceinit").write_text(SPICEINIT)
+        self.die_mark = die_mark(pathlib.Path(self.netlist).read_text())
         self.marks = []
 
     # Deck text
@@ -78,8 +98,6 @@ class Bench:
             lines.append(f".temp {temp:g}")
         lines += [
             f".include {self.netlist}",
-            f".include {ROOT}/spice/anise_wires.spice",
-            f".include {ROOT}/spice/anise_core.spice",
             f".include {ROOT}/spice/anise.spice",
             f".include {ROOT}/benches/fixture.spice",
             f".param code = {code}",
@@ -97,7 +115,7 @@ class Bench:
         lines += [
             "run",
             f"wrdata {tag}.txt {saved}",
-            f"let die_mark = {DIE_MARK}",
+            f"let die_mark = {self.die_mark}",
             f"print die_mark > {tag}.mark",
             ".endc",
             ".end",

@@ -2,8 +2,6 @@
 * ioff.sp: power-down current and PG with EN low
 * ----------------------------------------------------------------------------
 .option num_threads=1
-.include spice/anise_wires.spice
-.include spice/anise_core.spice
 .include spice/anise.spice
 .include benches/fixture.spice
 .param code = 16

@@ -2,8 +2,6 @@
 * iq.sp: quiescent current at vdd with PG low and with PG high
 * ----------------------------------------------------------------------------
 .option num_threads=1
-.include spice/anise_wires.spice
-.include spice/anise_core.spice
 .include spice/anise.spice
 .include benches/fixture.spice
 

@@ -6,8 +6,6 @@
 * at the tap against 0.2 mV of kT/C), so the divider's thermal noise is
 * added from the tap impedance: a passive network gives 4kT Re Z at a port.
 .option num_threads=1
-.include spice/anise_wires.spice
-.include spice/anise_core.spice
 
 * core alone with the rising tap held, so there is one DC solution
 vst  vstore 0 dc 1.3 ac 1
@@ -20,12 +18,13 @@ btemp tdie 0 v = temper
 * Divider nodes at code 16 on the rising tap, from the segment lengths at
 * 1.3 V. The kit's res_xhigh_po has a false solution hundreds of volts away,
 * so every operating point starts next to the true one and the taps that it
-* finds are checked against the rails by noise_post.py.
+* finds are checked against the rails by noise_post.py. The core is the
+* extracted flat netlist, so its divider nodes are named xdiv_nt and so on.
 .param vguess = 1.3
-.nodeset v(xcore.xdiv.nt)={1.0*vguess}     v(xcore.xdiv.n1)={0.98757*vguess}
-.nodeset v(xcore.xdiv.n2)={0.96264*vguess} v(xcore.xdiv.n3)={0.91269*vguess}
-.nodeset v(xcore.xdiv.n4)={0.81272*vguess} v(xcore.xdiv.n5)={0.81272*vguess}
-.nodeset v(xcore.vsense)={0.34696*vguess}  v(xcore.xdiv.nh)=0
+.nodeset v(xcore.xdiv_nt)={1.0*vguess}     v(xcore.xdiv_n1)={0.98757*vguess}
+.nodeset v(xcore.xdiv_n2)={0.96264*vguess} v(xcore.xdiv_n3)={0.91269*vguess}
+.nodeset v(xcore.xdiv_n4)={0.81272*vguess} v(xcore.xdiv_n5)={0.81272*vguess}
+.nodeset v(xcore.vsense)={0.34696*vguess}  v(xcore.xdiv_nh)=0
 
 .control
 set num_threads=1

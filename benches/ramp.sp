@@ -2,8 +2,6 @@
 * ramp.sp: untrimmed thresholds on 0.1 V/ms and 1 V/ms ramps
 * ----------------------------------------------------------------------------
 .option num_threads=1
-.include spice/anise_wires.spice
-.include spice/anise_core.spice
 .include spice/anise.spice
 .include benches/fixture.spice
 .param code = 16

@@ -2,8 +2,6 @@
 * startup.sp: reference start-up from 0 V supply ramps
 * ----------------------------------------------------------------------------
 .option num_threads=1
-.include spice/anise_wires.spice
-.include spice/anise_core.spice
 .include spice/anise.spice
 .include benches/fixture.spice
 .param code = 16

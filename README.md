@@ -59,7 +59,8 @@ in `signoff/pending`, which CI prints at the end of every run.
 
 ## Setting Up
 
-The machine needs the tools of its image (ngspice, xschem, the sky130A kit under `PDK_ROOT`) and
+The machine needs the tools of its image (ngspice, xschem, Magic, KLayout, the sky130A kit under
+`PDK_ROOT`) and
 the sign-off command `signoff`, which judges every row of the specification. The project does not
 check what `signoff` checks. Only a final line of SIGNOFF PASS is signed off; SIGNOFF OPEN means
 that every failing item is on the pending list.
@@ -70,6 +71,14 @@ Two commands set everything up and run it on a fresh machine:
 make demo    # builds the netlists, runs the harvest record at tt and writes doc/harvest_tt.png
 make test    # builds, runs the Python tests, signoff run on each configuration, prints pending
 ```
+
+`make layout` draws the core (`anise_iref`, `anise_vref`, `anise_cmp` and `anise_div` in a row,
+joined by a met3 channel above them) with Magic into `build/layout/`, and writes the core's LVS
+schematic, `spice/anise_core.spice` without its wire loads and with the leaf netlists, into
+`build/spice/`. `signoff/anise.toml` simulates the extracted core (wiring capacitance only) with
+the buffer as a schematic, and `signoff/core.toml` checks the core's DRC, LVS and extraction and
+runs its trip point alone. `make png` redraws `doc/anise_core.png` from the built layout with
+KLayout's Python module (`PYTHON_EXE`).
 
 Every simulation runs with a node tolerance of 30 uV (in place of 1 uV), set in
 `signoff/anise.toml`, which cuts the Newton iterations on the nanoampere nodes from 22 to 6 a time
@@ -99,9 +108,10 @@ The folders are used as follows.
 | Folder | Contents |
 |---|---|
 | `xschem/` | the five leaf cells |
-| `spice/` | `anise_core.spice`, `anise.spice` and the wire-load estimate `anise_wires.spice` |
+| `spice/` | `anise_core.spice`, `anise.spice` and the wire-load estimate `anise_wires.spice`, which only the schematic-level block benches still use |
+| `layout/` | Magic scripts of the four core blocks and of the core, and the PNG renderer |
 | `benches/` | sign-off decks and command benches, `blocks/` for the block benches |
 | `python/` | threshold extraction, trim, harvest and wake figures, Monte Carlo summary, tests |
-| `signoff/` | `anise.toml`, the locked `anise.limits.toml`, `pending` |
+| `signoff/` | `anise.toml`, the locked `anise.limits.toml`, `core.toml` for the drawn core, `pending` |
 | `tests/cases/` | test inputs written here |
 | `doc/` | datasheet, design review, notes on design failures, plots |
