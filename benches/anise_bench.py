@@ -152,14 +152,14 @@ een  enx 0 vstore 0 1
 
     # The specification's threshold ramp at this corner, with the 1 V/ms
     # swing after it when fast is set
-    def corner_ramp(self, tag, code, fast=False):
+    def corner_ramp(self, tag, code, fast=False, temp=None):
         points = RAMP_SLOW + (" " + RAMP_FAST if fast else "")
         stop = "15.0m" if fast else "13.4m"
         stimulus = f"""
 vsrc vsrc 0 pwl({points})
 een  enx 0 vstore 0 1
 """
-        record = self.simulate(tag, code, stimulus, "2u", stop)
+        record = self.simulate(tag, code, stimulus, "2u", stop, temp=temp)
         time, vstore, pg = record["time"], record["v(vstore)"], record["v(pg)"]
         if fast:
             return ramp_pair(time, vstore, pg, RAMP_SPLIT)

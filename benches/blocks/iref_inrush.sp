@@ -56,7 +56,7 @@ foreach node pg xdut.rdy xdut.cmpo xdut.xcore.vbp xdut.xcore.vbn xdut.xcore.vref
   end
 end
 let rails_ok = (over lt 0.1) * (under gt -0.1)
-let die_mark = @m.xdut.xcore.xcmp.xm1.msky130_fd_pr__pfet_01v8_lvt[delvto]
+let die_mark = @m.xdut.xcore.xcmp.xm1a.msky130_fd_pr__pfet_01v8_lvt[delvto]
 print q_enable_pc i_settle_na i_peak_ua rdy_us vref_settle_us rdy_margin_us pg_final_pct rails_ok die_mark
 .endc
 .end
