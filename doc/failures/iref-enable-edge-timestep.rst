@@ -16,7 +16,17 @@ current reference let go at once: the EN inverter (W=0.42, L=0.5) switched
 ENB in about 10 ns, releasing NG, NS, VBN, HR, VC and RDY together while the
 start-up injection pulled VBP down.
 
-The EN inverter of anise_iref now has L=2, so ENB falls over about 0.1 us and
-the clamps let go in turn. The failing run and the same run with 1 fF added
-at VC, HR or NG all complete. EN is a static input, so the slower inverter
-costs only its through current during an edge.
+The pull-down of the EN inverter of anise_iref now has L=2, so ENB falls over
+about 0.1 us and the clamps let go in turn. The failing run and the same run
+with 1 fF added at VC, HR or NG all complete. EN is a static input, so the
+slower edge costs only the inverter's through current during the edge.
+
+The first version of this fix lengthened both devices of the inverter. On
+the falling EN edge RDY then fell later than the VBP clamp (MCP, gated by EN
+directly) lifted VBP to VSTORE, and the load of the comparator's second stage
+pushed CMPO 122 mV above VSTORE (wake bench, tt, sample 1, EN-low pulse at
+1.5 V), which the rail check refuses. The netlist before this change already
+put CMPO 90 mV above VSTORE there. The pull-up of the inverter stays at
+L=0.5 and MCP is now W=0.42, L=4, which lifts VBP over a few tenths of a
+microsecond, after RDY has fallen: CMPO stays within 1.8 mV of VSTORE in the
+same run.
