@@ -7,30 +7,35 @@
 # ----------------------------------------------------------------------------
 
 # Bands from bottom to top. A band sends its wires down or up into the
-# routing channel on that side; two bands share each channel.
+# routing channel on that side; two bands share each channel. The logic of
+# both types faces one channel, so the slow nodes (HR, KX, NSU, VC) stay short.
 proc iref_floorplan {} {
     set dummy_n1 {DUMMY nfet_01v8 1 4}
     set dummy_p1 {DUMMY pfet_01v8 1 4}
-    set replica [list $dummy_n1]
-    for {set i 1} {$i <= 16} {incr i} {
-        lappend replica [format MRN%02d $i]
+    set replica_low [list $dummy_n1]
+    set replica_high [list $dummy_n1]
+    for {set i 1} {$i <= 8} {incr i} {
+        lappend replica_low [format MRN%02d $i]
+        lappend replica_high [format MRN%02d [expr {$i + 8}]]
     }
-    lappend replica $dummy_n1
+    lappend replica_low $dummy_n1
+    lappend replica_high $dummy_n1
     return [list \
         channel \
-        [list down {MNU MCAS MCS MCN C1 CSU}] \
-        [list up   {MCG MNI MSE MRE MHN MHE MND MND2 MNDK MNE MNR1 MNR2 MIN
-                    MSD MS1 MSH1 MSH2 MSH3}] \
-        channel \
-        [list down {MSK1 MSK2 MHS MNV ARRAY}] \
-        [list up   $replica] \
-        channel \
         [list down {MD1 MD2 MD3 MR1 MR2 MR3 MR4 MR5}] \
-        [list up   {MR6 MR7 MR8 MR9 MR10}] \
+        [list up   {MR6 MR7 MR8 MR9 MR10 MCAS}] \
         channel \
-        [list down [list MPI MSRN MSRH MTSN MTSH MPH MIP MIE MHP MPV MPVE \
-                        MPVN MPVH MPR1 MPR2 MPRE MCP $dummy_p1 MPC MIS \
-                        MP3A MP2A MP1 MP2B MP3B MRP MPVS $dummy_p1]] \
+        [list down {ARRAY}] \
+        [list up   [list {SPACE 16} {*}$replica_low]] \
+        channel \
+        [list down [list {SPACE 16} {*}$replica_high]] \
+        [list up   {MCG MCN MHE MHS MSK1 MSK2 MSD MS1 MSE {SPACE 5.95} MRE MSH1 MSH2
+                    MSH3 MHN MND2 MNDK MNE MNV MND MNR1 MNR2 MNI MIN {SPACE 22}
+                    MNU MCS}] \
+        channel \
+        [list down [list $dummy_p1 MIS MPVS MP3A MP2A MP1 MP2B MP3B MPC MRP \
+                        $dummy_p1 MHP MSRH MTSH MPVH MPVN MPVE MPV MPR1 MPR2 MPRE \
+                        MPI MCP MSRN MIE MIP MPH MTSN C1 CSU]] \
         [list up   {MSL1 MSL2 MSL3 MSL4 MSL5}] \
         channel \
         [list down {MSL6 MTL1 MTL2 MTL3 MTL4}] \
@@ -74,7 +79,7 @@ proc iref_rules {} {
         band_margin 0.3
         band_gap    0.6
         item_gap    1.0
-        track_pitch 0.7
+        track_pitch 0.9
         track_half  0.17
         track_edge  0.6
         track_end   0.3
@@ -204,21 +209,27 @@ proc iref_read_netlist {path cell} {
 # Device geometry
 # ----------------------------------------------------------------------------
 
-# Offsets of the generated nf=1 MOS cell around its centre: half sizes of
-# the guard ring outline, pad centres, and the gate contact strips.
-proc iref_mos_geometry {model w l} {
+# Offsets of the generated nf=1 MOS cell from the centre of its channel:
+# guard ring outline, pad centres and gate contact strips. The gate is
+# contacted on the channel side only (side 1 on top, -1 below), which drops
+# the far contact strip and shortens the ring on that side.
+proc iref_mos_geometry {model w l side} {
     set pmos [string match pfet* $model]
     set half_x [expr {$l / 2.0 + 0.715}]
     if {$pmos} {
-        set half_y [expr {$w / 2.0 + 0.83}]
+        set reach [expr {$w / 2.0 + 0.83}]
+        set cut 0.35
         set gate_y [expr {$w / 2.0 + 0.32}]
         set gate_hi [expr {$w / 2.0 + 0.435}]
     } else {
-        set half_y [expr {$w / 2.0 + 0.785}]
+        set reach [expr {$w / 2.0 + 0.785}]
+        set cut 0.31
         set gate_y [expr {$w / 2.0 + 0.275}]
         set gate_hi [expr {$w / 2.0 + 0.39}]
     }
-    return [dict create pmos $pmos half_x $half_x half_y $half_y \
+    set top [expr {$side > 0 ? $reach : $reach - $cut}]
+    set bottom [expr {$side > 0 ? $reach - $cut : $reach}]
+    return [dict create pmos $pmos side $side half_x $half_x top $top bottom $bottom \
         pad_x [expr {$l / 2.0 + 0.145}] gate_y $gate_y gate_hi $gate_hi \
         body [expr {$pmos ? "VSTORE" : "VSS"}]]
 }
@@ -251,7 +262,7 @@ proc iref_item {entry} {
 # Terminal actions of one MOS: tie to the ring, strap to the gate, or route.
 proc iref_mos_roles {item} {
     lassign [dict get $item nets] drain gate source bulk
-    set geometry [iref_mos_geometry [dict get $item model] [dict get $item w] [dict get $item l]]
+    set geometry [iref_mos_geometry [dict get $item model] [dict get $item w] [dict get $item l] 1]
     set body [dict get $geometry body]
     if {$bulk ne $body} {
         error "[dict get $item name]: body on $bulk"
@@ -288,30 +299,39 @@ proc iref_build_band {index dir entries} {
     set items {}
     set height 0.0
     set previous ""
+    set ring_edge $iref(x0)
     set margin $iref(band_margin)
     foreach entry $entries {
+        if {[lindex $entry 0] eq "SPACE"} {
+            set cursor [expr {$cursor + [lindex $entry 1]}]
+            set previous gap
+            continue
+        }
         set item [iref_item $entry]
         switch [dict get $item kind] {
             mos {
                 set geometry [iref_mos_geometry [dict get $item model] \
-                    [dict get $item w] [dict get $item l]]
+                    [dict get $item w] [dict get $item l] [expr {$dir eq "up" ? 1 : -1}]]
                 dict set item geometry $geometry
                 set half_x [dict get $geometry half_x]
-                set half_y [dict get $geometry half_y]
+                set ring_height [expr {[dict get $geometry top] + [dict get $geometry bottom]}]
 
                 # Rings of unequal height do not abut: their contact rows
                 # would clash, so they are spaced and joined by local interconnect.
-                if {$previous ne "" && $previous != $half_y} {
+                if {$previous eq "gap"} {
+                    dict set item bridge $ring_edge
+                } elseif {$previous ne "" && abs($previous - $ring_height) > 0.001} {
                     dict set item bridge $cursor
                     set cursor [expr {$cursor + $iref(ring_gap)}]
                 }
-                set previous $half_y
+                set previous $ring_height
                 dict set item x [expr {$cursor + $half_x}]
                 set cursor [expr {$cursor + 2.0 * $half_x}]
-                set size [expr {2.0 * [dict get $geometry half_y] + 2.0 * $margin}]
+                set ring_edge $cursor
+                set size [expr {$ring_height + 2.0 * $margin}]
             }
             cap {
-                set previous ""
+                set previous gap
                 set cursor [expr {$cursor + $iref(item_gap)}]
                 set plate_w [expr {[dict get $item w] + 1.86}]
                 dict set item x [expr {$cursor + $plate_w / 2.0}]
@@ -319,7 +339,7 @@ proc iref_build_band {index dir entries} {
                 set size [expr {[dict get $item l] + 0.4 + $iref(cap_tab) + $margin}]
             }
             array {
-                set unit [iref_mos_geometry nfet_01v8 1 4]
+                set unit [iref_mos_geometry nfet_01v8 1 4 1]
                 dict set item geometry $unit
                 set cells {}
                 foreach line [iref_array_grid] {
@@ -336,7 +356,7 @@ proc iref_build_band {index dir entries} {
                 set cursor [expr {$cursor + 13 * $pitch_x}]
                 dict set item collector [expr {$cursor + 1.0}]
                 set cursor [expr {$cursor + 3.4}]
-                set size [expr {5 * 2.0 * [dict get $unit half_y] + 2.0 * $margin}]
+                set size [expr {5 * ([dict get $unit top] + [dict get $unit bottom]) + 2.0 * $margin}]
             }
         }
         dict set item size $size
@@ -346,13 +366,13 @@ proc iref_build_band {index dir entries} {
     set iref(band,$index) [dict create dir $dir items $items height $height width $cursor]
 }
 
-# Relative centre of an item of the given half height within its band.
-proc iref_align {band half_y} {
+# Channel centre of a device within its band, its ring on the channel side.
+proc iref_align {band geometry} {
     global iref
     if {[dict get $band dir] eq "down"} {
-        return [expr {$iref(band_margin) + $half_y}]
+        return [expr {$iref(band_margin) + [dict get $geometry bottom]}]
     }
-    return [expr {[dict get $band height] - $iref(band_margin) - $half_y}]
+    return [expr {[dict get $band height] - $iref(band_margin) - [dict get $geometry top]}]
 }
 
 # ----------------------------------------------------------------------------
@@ -379,7 +399,7 @@ proc iref_collect_terminals {} {
             switch [dict get $item kind] {
                 mos {
                     set geometry [dict get $item geometry]
-                    set y_rel [iref_align $band [dict get $geometry half_y]]
+                    set y_rel [iref_align $band $geometry]
                     set roles [iref_mos_roles $item]
                     set x [dict get $item x]
                     set pad [dict get $geometry pad_x]
@@ -528,6 +548,7 @@ proc iref_route_channel {c} {
             set reach [expr {max([dict get $low half], $iref(land_half)) + \
                 max([dict get $high half], $iref(land_half)) + $iref(clearance)}]
             if {abs([dict get $low x] - [dict get $high x]) < $reach} {
+                lappend iref(clashes,$c) [list $net_low [dict get $low x] $net_high [dict get $high x]]
                 if {[lsearch -exact $below($net_high) $net_low] < 0} {
                     lappend below($net_high) $net_low
                 }
@@ -552,7 +573,7 @@ proc iref_route_channel {c} {
             if {$ok} { lappend ready [list [lindex $span($net) 0] $net] }
         }
         if {[llength $ready] == 0} {
-            error "channel $c: cyclic stub constraints among $left"
+            error "channel $c: cyclic stub constraints among $left: $iref(clashes,$c)"
         }
         set edge -1e9
         set placed {}
@@ -588,10 +609,11 @@ proc iref_draw_mos {item cx cy dir} {
     set w [dict get $item w]
     set l [dict get $item l]
     set half_x [dict get $geometry half_x]
-    set half_y [dict get $geometry half_y]
-    box [iref_um [expr {$cx - $half_x}]] [iref_um [expr {$cy - $half_y}]] \
-        [iref_um [expr {$cx - $half_x}]] [iref_um [expr {$cy - $half_y}]]
-    magic::gencell sky130::sky130_fd_pr__$model [dict get $item name] w $w l $l nf 1
+    set low [expr {$cy - [dict get $geometry bottom]}]
+    box [iref_um [expr {$cx - $half_x}]] [iref_um $low] [iref_um [expr {$cx - $half_x}]] [iref_um $low]
+    set side [dict get $geometry side]
+    magic::gencell sky130::sky130_fd_pr__$model [dict get $item name] w $w l $l nf 1 \
+        topc [expr {$side > 0}] botc [expr {$side < 0}]
     iref_mos_terminals $item $cx $cy $dir [iref_mos_roles $item]
 }
 
@@ -601,11 +623,11 @@ proc iref_mos_terminals {item cx cy dir roles} {
     set w [dict get $item w]
     set l [dict get $item l]
     set half_x [dict get $geometry half_x]
-    set half_y [dict get $geometry half_y]
     set pad [dict get $geometry pad_x]
     set gate_y [dict get $geometry gate_y]
     set gate_hi [dict get $geometry gate_hi]
-    set toward [expr {$dir eq "up" ? 1 : -1}]
+    set toward [dict get $geometry side]
+    set ring [expr {$toward > 0 ? [dict get $geometry top] : -[dict get $geometry bottom]}]
     foreach {side sign} {left -1 right 1} {
         lassign [dict get $roles $side] action net
         set px [expr {$cx + $sign * $pad}]
@@ -615,11 +637,9 @@ proc iref_mos_terminals {item cx cy dir roles} {
                     [expr {$cx + $sign * $half_x}] [expr {$cy + 0.085}]
             }
             strap {
-                # strap on the side away from the channel
-                set away [expr {-$toward}]
                 iref_paint metal1 [expr {$cx + $sign * ($l / 2.0 - 0.1)}] \
-                    [expr {$cy + $away * ($w / 2.0 - 0.1)}] \
-                    [expr {$cx + $sign * ($l / 2.0 + 0.26)}] [expr {$cy + $away * $gate_hi}]
+                    [expr {$cy + $toward * ($w / 2.0 - 0.1)}] \
+                    [expr {$cx + $sign * ($l / 2.0 + 0.26)}] [expr {$cy + $toward * $gate_hi}]
             }
             route {
                 iref_via1 $px $cy v v
@@ -628,8 +648,8 @@ proc iref_mos_terminals {item cx cy dir roles} {
     }
     lassign [dict get $roles gate] action net
     if {$action eq "tie"} {
-        iref_paint locali [expr {$cx - 0.085}] [expr {$cy + $w / 2.0 + 0.25}] \
-            [expr {$cx + 0.085}] [expr {$cy + $half_y}]
+        iref_paint locali [expr {$cx - 0.085}] [expr {$cy + $toward * ($w / 2.0 + 0.25)}] \
+            [expr {$cx + 0.085}] [expr {$cy + $ring}]
     } else {
         iref_via1 $cx [expr {$cy + $toward * $gate_y}] h v
     }
@@ -667,7 +687,7 @@ proc iref_draw_array {item base} {
     global iref
     set unit [dict get $item geometry]
     set half_x [dict get $unit half_x]
-    set half_y [dict get $unit half_y]
+    set pitch_y [expr {[dict get $unit top] + [dict get $unit bottom]}]
     set pad [dict get $unit pad_x]
     set gate_y [dict get $unit gate_y]
     set cells [dict get $item cells]
@@ -676,7 +696,7 @@ proc iref_draw_array {item base} {
     set l 4.0
     set w 1.0
     for {set row 0} {$row < 5} {incr row} {
-        set cy [expr {$base + $iref(band_margin) + $half_y + $row * 2.0 * $half_y}]
+        set cy [expr {$base + $iref(band_margin) + [dict get $unit bottom] + $row * $pitch_y}]
         set tracks {}
         for {set col 0} {$col < 13} {incr col} {
             set device [lindex [lindex $cells $row] $col]
@@ -687,10 +707,11 @@ proc iref_draw_array {item base} {
                 error "$name does not match the array unit"
             }
             dict set device geometry $unit
-            box [iref_um [expr {$cx - $half_x}]] [iref_um [expr {$cy - $half_y}]] \
-                [iref_um [expr {$cx - $half_x}]] [iref_um [expr {$cy - $half_y}]]
+            set low [expr {$cy - [dict get $unit bottom]}]
+            box [iref_um [expr {$cx - $half_x}]] [iref_um $low] [iref_um [expr {$cx - $half_x}]] \
+                [iref_um $low]
             magic::gencell sky130::sky130_fd_pr__nfet_01v8 [dict get $device name] \
-                w $w l $l nf 1
+                w $w l $l nf 1 topc 1 botc 0
             set roles [iref_mos_roles $device]
             if {[string match DUMMY* [dict get $device name]]} {
                 iref_mos_terminals $device $cx $cy up $roles
@@ -755,6 +776,8 @@ proc iref_draw_array {item base} {
 proc iref_draw_channel {c} {
     global iref
     set floor $iref(channel_base,$c)
+    set vias {}
+    dict for {net record} $iref(channel,$c) { dict set vias $net {} }
     foreach term $iref(terms,$c) {
         set net [dict get $term net]
         lassign [dict get $iref(channel,$c) $net] track
@@ -768,7 +791,19 @@ proc iref_draw_channel {c} {
             set y0 [expr {$iref(band_base,$band) + [dict get $term y_rel]}]
         }
         iref_paint metal2 [expr {$x - $half}] $y0 [expr {$x + $half}] $ty
-        iref_via2 $x $ty v
+
+        # A stub of the same net close by shares its via, so no notch is left.
+        set shared ""
+        foreach other [dict get $vias $net] {
+            if {abs($other - $x) < 0.6} { set shared $other }
+        }
+        if {$shared eq ""} {
+            iref_via2 $x $ty v
+            dict lappend vias $net $x
+        } else {
+            iref_paint metal2 [expr {min($x, $shared) - 0.14}] [expr {$ty - 0.185}] \
+                [expr {max($x, $shared) + 0.14}] [expr {$ty + 0.185}]
+        }
         if {[dict get $term start] eq "rail"} {
             iref_via1 $x $y0 v v
         }
@@ -932,7 +967,7 @@ proc draw_anise_iref {} {
         foreach item [dict get $band items] {
             switch [dict get $item kind] {
                 mos {
-                    set cy [expr {$base + [iref_align $band [dict get $item geometry half_y]]}]
+                    set cy [expr {$base + [iref_align $band [dict get $item geometry]]}]
                     iref_draw_mos $item [dict get $item x] $cy [dict get $band dir]
                     if {[dict exists $item bridge]} {
                         if {[dict get $band dir] eq "down"} {
@@ -969,10 +1004,10 @@ proc draw_anise_iref {} {
         set first [lindex [dict get $band items] 0]
         set base $iref(band_base,$b)
         if {[dict get $first kind] eq "array"} {
-            set cy [expr {$base + $iref(band_margin) + [dict get $first geometry half_y]}]
+            set cy [expr {$base + $iref(band_margin) + [dict get $first geometry bottom]}]
             set pmos 0
         } else {
-            set cy [expr {$base + [iref_align $band [dict get $first geometry half_y]]}]
+            set cy [expr {$base + [iref_align $band [dict get $first geometry]]}]
             set pmos [dict get $first geometry pmos]
         }
         iref_paint locali $iref(strap_x1) [expr {$cy - 0.2}] [expr {$iref(x0) + 0.085}] \
