@@ -23,19 +23,18 @@ proc iref_floorplan {} {
     return [list \
         channel \
         [list down {MD1 MD2 MD3 MR1 MR2 MR3 MR4 MR5}] \
-        [list up   {MR6 MR7 MR8 MR9 MR10 MCAS}] \
+        [list up   {MR6 MR7 MR8 MR9 MR10 MCAS MNU C1 CSU}] \
         channel \
         [list down {ARRAY}] \
         [list up   [list {SPACE 16} {*}$replica_low]] \
         channel \
         [list down [list {SPACE 16} {*}$replica_high]] \
         [list up   {MCG MCN MHE MHS MSK1 MSK2 MSD MS1 MSE {SPACE 5.95} MRE MSH1 MSH2
-                    MSH3 MHN MND2 MNDK MNE MNV MND MNR1 MNR2 MNI MIN {SPACE 22}
-                    MNU MCS}] \
+                    MSH3 MHN MND2 MNDK MNE MNV MND MNR1 MNR2 MNI MIN MCS}] \
         channel \
         [list down [list $dummy_p1 MIS MPVS MP3A MP2A MP1 MP2B MP3B MPC MRP \
                         $dummy_p1 MHP MSRH MTSH MPVH MPVN MPVE MPV MPR1 MPR2 MPRE \
-                        MPI MCP MSRN MIE MIP MPH MTSN C1 CSU]] \
+                        MPI MCP MSRN MIE MIP MPH MTSN]] \
         [list up   {MSL1 MSL2 MSL3 MSL4 MSL5}] \
         channel \
         [list down {MSL6 MTL1 MTL2 MTL3 MTL4}] \
@@ -417,7 +416,11 @@ proc iref_collect_terminals {} {
                 cap {
                     lassign [dict get $item nets] top bottom
                     set x [dict get $item x]
-                    set y_rel [expr {$iref(band_margin) + 0.6}]
+                    if {$dir eq "down"} {
+                        set y_rel [expr {$iref(band_margin) + 0.6}]
+                    } else {
+                        set y_rel [expr {[dict get $band height] - $iref(band_margin) - 0.6}]
+                    }
                     iref_add_terminal $channel $top $x $side $iref(stub_half) tab $b $y_rel
                     iref_add_terminal $channel $bottom \
                         [expr {$x + [dict get $item w] / 2.0 + 0.3}] $side \
@@ -655,29 +658,38 @@ proc iref_mos_terminals {item cx cy dir roles} {
     }
 }
 
-proc iref_draw_cap {item cx base} {
+# The plate faces its channel through two tabs: the top plate by met4 past
+# the bottom plate, then via3 and via2; the bottom plate by a met3 tab.
+proc iref_draw_cap {item cx base band} {
     global iref
     set w [dict get $item w]
     set l [dict get $item l]
     set plate_x [expr {$cx - $w / 2.0 - 0.93}]
-    set plate_y [expr {$base + $iref(band_margin) + $iref(cap_tab)}]
+    set plate_h [expr {$l + 0.4}]
+    if {[dict get $band dir] eq "down"} {
+        set toward -1.0
+        set plate_y [expr {$base + $iref(band_margin) + $iref(cap_tab)}]
+        set near $plate_y
+    } else {
+        set toward 1.0
+        set near [expr {$base + [dict get $band height] - $iref(band_margin) - $iref(cap_tab)}]
+        set plate_y [expr {$near - $plate_h}]
+    }
     box [iref_um $plate_x] [iref_um $plate_y] [iref_um $plate_x] [iref_um $plate_y]
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 [dict get $item name] w $w l $l
-    set tab_y [expr {$base + $iref(band_margin) + 0.6}]
+    set tab_y [expr {$near + $toward * ($iref(cap_tab) - 0.6)}]
 
-    # top plate: met4 down past the bottom plate, then via3 and via2
-    set center_x [expr {$plate_x + $w / 2.0 + 0.93}]
-    set top_bottom [expr {$plate_y + 0.4}]
-    iref_paint metal4 [expr {$cx - 0.3}] [expr {$tab_y - 0.3}] [expr {$cx + 0.3}] \
-        [expr {$top_bottom + 0.3}]
+    # top plate
+    iref_paint metal4 [expr {$cx - 0.3}] [expr {$tab_y + $toward * 0.3}] [expr {$cx + 0.3}] \
+        [expr {$near - $toward * 0.7}]
     iref_rect metal3 $cx $tab_y 0.3 0.3
     iref_via3 $cx $tab_y h
     iref_via2 $cx $tab_y v
 
-    # bottom plate: met3 tab
+    # bottom plate
     set bx [expr {$cx + $w / 2.0 + 0.3}]
-    iref_paint metal3 [expr {$bx - 0.3}] [expr {$tab_y - 0.3}] [expr {$bx + 0.3}] \
-        [expr {$plate_y + 0.5}]
+    iref_paint metal3 [expr {$bx - 0.3}] [expr {$tab_y + $toward * 0.3}] [expr {$bx + 0.3}] \
+        [expr {$near - $toward * 0.5}]
     iref_via2 $bx $tab_y v
 }
 
@@ -890,6 +902,7 @@ proc draw_anise_iref {} {
             if {[dict get $item kind] ne "cap"} continue
             set half [expr {[dict get $item w] / 2.0 + 0.93}]
             set c $iref(band_channel,$b)
+            if {[dict get $iref(band,$b) dir] eq "up"} { incr c -1 }
             lappend iref(m4_blocks) [list [expr {[dict get $item x] - $half}] \
                 [expr {[dict get $item x] + $half}] $c $c]
         }
@@ -980,7 +993,7 @@ proc draw_anise_iref {} {
                             [expr {$ring_y + 0.085}]
                     }
                 }
-                cap { iref_draw_cap $item [dict get $item x] $base }
+                cap { iref_draw_cap $item [dict get $item x] $base $band }
                 array { iref_draw_array $item $base }
             }
         }
