@@ -78,7 +78,7 @@ proc iref_rules {} {
         band_margin 0.3
         band_gap    0.6
         item_gap    1.0
-        track_pitch 0.9
+        track_pitch 0.7
         track_half  0.17
         track_edge  0.6
         track_end   0.3
@@ -266,12 +266,9 @@ proc iref_mos_roles {item} {
     if {$bulk ne $body} {
         error "[dict get $item name]: body on $bulk"
     }
+    # every source on the left, so matched units all conduct the same way
     set left $source
     set right $drain
-    if {$drain eq $body || $drain eq $gate} {
-        set left $drain
-        set right $source
-    }
     set roles {}
     foreach {side net} [list left $left right $right] {
         if {$net eq $body} {
