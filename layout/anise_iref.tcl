@@ -359,7 +359,51 @@ proc iref_build_band {index dir entries} {
         set height [expr {max($height, $size)}]
         lappend items $item
     }
-    set iref(band,$index) [dict create dir $dir items $items height $height width $cursor]
+    set iref(band,$index) [dict create dir $dir items [iref_gate_buses $items] \
+        height $height width $cursor]
+}
+
+# Abutted units of one width whose gates share a routed net get one met1 bus
+# along their gate strips and a single stub from the middle unit.
+proc iref_gate_buses {items} {
+    set groups {}
+    set current {}
+    set key ""
+    for {set i 0} {$i < [llength $items]} {incr i} {
+        set item [lindex $items $i]
+        set this ""
+        if {[dict get $item kind] eq "mos"} {
+            lassign [dict get [iref_mos_roles $item] gate] action net
+            if {$action eq "route"} {
+                set this [list $net [dict get $item w] [dict get $item model]]
+            }
+        }
+        if {$this ne "" && $this eq $key && ![dict exists $item bridge]} {
+            lappend current $i
+        } else {
+            if {[llength $current] > 0} { lappend groups $current }
+            set current [expr {$this eq "" ? {} : [list $i]}]
+        }
+        set key $this
+    }
+    if {[llength $current] > 0} { lappend groups $current }
+    foreach group $groups {
+        if {[llength $group] < 2} continue
+        set first [lindex $group 0]
+        set last [lindex $group end]
+        set middle [lindex $group [expr {[llength $group] / 2}]]
+        foreach i $group {
+            set item [lindex $items $i]
+            dict set item gate_stub [expr {$i == $middle}]
+            if {$i == $first} {
+                dict set item gate_bus [list [dict get [lindex $items $first] x] \
+                    [dict get [lindex $items $first] l] [dict get [lindex $items $last] x] \
+                    [dict get [lindex $items $last] l]]
+            }
+            lset items $i $item
+        }
+    }
+    return $items
 }
 
 # Channel centre of a device within its band, its ring on the channel side.
@@ -406,6 +450,8 @@ proc iref_collect_terminals {} {
                         gate 0.0 [expr {$toward * [dict get $geometry gate_y]}] gate] {
                         lassign [dict get $roles $role] action net
                         if {$action ne "route"} continue
+                        if {$role eq "gate" && [dict exists $item gate_stub] \
+                                && ![dict get $item gate_stub]} continue
                         iref_add_terminal $channel $net [expr {$x + $dx}] $side \
                             $iref(stub_half) $start $b [expr {$y_rel + $dy}]
                     }
@@ -650,8 +696,14 @@ proc iref_mos_terminals {item cx cy dir roles} {
     if {$action eq "tie"} {
         iref_paint locali [expr {$cx - 0.085}] [expr {$cy + $toward * ($w / 2.0 + 0.25)}] \
             [expr {$cx + 0.085}] [expr {$cy + $ring}]
-    } else {
+    } elseif {![dict exists $item gate_stub] || [dict get $item gate_stub]} {
         iref_via1 $cx [expr {$cy + $toward * $gate_y}] h v
+    }
+    if {[dict exists $item gate_bus]} {
+        lassign [dict get $item gate_bus] x1 l1 x2 l2
+        set gy [expr {$cy + $toward * $gate_y}]
+        iref_paint metal1 [expr {$x1 - $l1 / 2.0 + 0.02}] [expr {$gy - 0.115}] \
+            [expr {$x2 + $l2 / 2.0 - 0.02}] [expr {$gy + 0.115}]
     }
 }
 
@@ -971,6 +1023,7 @@ proc draw_anise_iref {} {
     # devices
     file mkdir build/layout
     load anise_iref -force
+    catch {cellname delete "(UNNAMED)"}
     for {set b 0} {$b < $iref(bands)} {incr b} {
         set band $iref(band,$b)
         set base $iref(band_base,$b)
