@@ -15,15 +15,23 @@ proc iref_floorplan {} {
     set replica_low [list $dummy_n1]
     set replica_high [list $dummy_n1]
     for {set i 1} {$i <= 8} {incr i} {
-        lappend replica_low [format MRN%02d $i]
-        lappend replica_high [format MRN%02d [expr {$i + 8}]]
+        set low [format MRN%02d $i]
+        set high [format MRN%02d [expr {$i + 8}]]
+        if {$i % 2 == 0} {
+            set low [list FLIP $low]
+            set high [list FLIP $high]
+        }
+        lappend replica_low $low
+        lappend replica_high $high
     }
     lappend replica_low $dummy_n1
     lappend replica_high $dummy_n1
     return [list \
         channel \
-        [list down {MD1 MD2 MD3 MR1 MR2 MR3 MR4 MR5}] \
-        [list up   {MR6 MR7 MR8 MR9 MR10 MCAS MNU C1 CSU}] \
+        [list down {{FLIP MD1} {FLIP MD2} {FLIP MD3} {FLIP MR1} {FLIP MR2} {FLIP MR3}
+                    {FLIP MR4} {FLIP MR5}}] \
+        [list up   {{FLIP MR6} {FLIP MR7} {FLIP MR8} {FLIP MR9} {FLIP MR10} MCAS MNU C1
+                    CSU}] \
         channel \
         [list down {ARRAY}] \
         [list up   [list {SPACE 16} {*}$replica_low]] \
@@ -243,6 +251,9 @@ proc iref_item {entry} {
         return [dict create kind mos name DUMMY$iref(dummies) model $model \
             w $w l $l nets [list $body $body $body $body]]
     }
+    if {[lindex $entry 0] eq "FLIP"} {
+        return [dict merge [iref_item [lindex $entry 1]] {flip 1}]
+    }
     if {$entry eq "ARRAY"} {
         return [dict create kind array name ARRAY]
     }
@@ -266,9 +277,13 @@ proc iref_mos_roles {item} {
     if {$bulk ne $body} {
         error "[dict get $item name]: body on $bulk"
     }
-    # every source on the left, so matched units all conduct the same way
+    # every source on the left unless flipped, so matched units conduct alike
     set left $source
     set right $drain
+    if {[dict exists $item flip]} {
+        set left $drain
+        set right $source
+    }
     set roles {}
     foreach {side net} [list left $left right $right] {
         if {$net eq $body} {
@@ -359,8 +374,28 @@ proc iref_build_band {index dir entries} {
         set height [expr {max($height, $size)}]
         lappend items $item
     }
-    set iref(band,$index) [dict create dir $dir items [iref_gate_buses $items] \
+    set iref(band,$index) [dict create dir $dir items [iref_pad_jumpers [iref_gate_buses $items]] \
         height $height width $cursor]
+}
+
+# Facing pads of abutted units on one routed net are joined by a met1 jumper
+# across the shared ring, and only the left one is routed.
+proc iref_pad_jumpers {items} {
+    for {set i 1} {$i < [llength $items]} {incr i} {
+        set left [lindex $items [expr {$i - 1}]]
+        set right [lindex $items $i]
+        if {[dict get $left kind] ne "mos" || [dict get $right kind] ne "mos"} continue
+        if {[dict exists $right bridge]} continue
+        if {[dict get $left geometry bottom] != [dict get $right geometry bottom]} continue
+        lassign [dict get [iref_mos_roles $left] right] action_left net_left
+        lassign [dict get [iref_mos_roles $right] left] action_right net_right
+        if {$action_left ne "route" || $action_right ne "route" || $net_left ne $net_right} continue
+        dict set left jumper [expr {[dict get $right x] - [dict get $right geometry pad_x]}]
+        dict set right joined 1
+        lset items [expr {$i - 1}] $left
+        lset items $i $right
+    }
+    return $items
 }
 
 # Abutted units of one width whose gates share a routed net get one met1 bus
@@ -452,6 +487,7 @@ proc iref_collect_terminals {} {
                         if {$action ne "route"} continue
                         if {$role eq "gate" && [dict exists $item gate_stub] \
                                 && ![dict get $item gate_stub]} continue
+                        if {$role eq "left" && [dict exists $item joined]} continue
                         iref_add_terminal $channel $net [expr {$x + $dx}] $side \
                             $iref(stub_half) $start $b [expr {$y_rel + $dy}]
                     }
@@ -688,7 +724,12 @@ proc iref_mos_terminals {item cx cy dir roles} {
                     [expr {$cx + $sign * ($l / 2.0 + 0.26)}] [expr {$cy + $toward * $gate_hi}]
             }
             route {
+                if {$side eq "left" && [dict exists $item joined]} continue
                 iref_via1 $px $cy v v
+                if {$side eq "right" && [dict exists $item jumper]} {
+                    iref_paint metal1 [expr {$px - 0.115}] [expr {$cy - 0.13}] \
+                        [expr {[dict get $item jumper] + 0.115}] [expr {$cy + 0.13}]
+                }
             }
         }
     }
