@@ -241,7 +241,8 @@ proc iref_mos_geometry {model w l side} {
         body [expr {$pmos ? "VSTORE" : "VSS"}]]
 }
 
-# A dummy takes the size of the unit it stands beside.
+# A band entry is a schematic instance, {FLIP name} for one with its source
+# on the right, {DUMMY model w l}, or the 1:K array.
 proc iref_item {entry} {
     global iref
     if {[lindex $entry 0] eq "DUMMY"} {
@@ -684,8 +685,7 @@ proc iref_route_channel {c} {
 # Drawing
 # ----------------------------------------------------------------------------
 
-proc iref_draw_mos {item cx cy dir} {
-    global iref
+proc iref_draw_mos {item cx cy} {
     set geometry [dict get $item geometry]
     set model [dict get $item model]
     set w [dict get $item w]
@@ -696,11 +696,11 @@ proc iref_draw_mos {item cx cy dir} {
     set side [dict get $geometry side]
     magic::gencell sky130::sky130_fd_pr__$model [dict get $item name] w $w l $l nf 1 \
         topc [expr {$side > 0}] botc [expr {$side < 0}]
-    iref_mos_terminals $item $cx $cy $dir [iref_mos_roles $item]
+    iref_mos_terminals $item $cx $cy [iref_mos_roles $item]
 }
 
 # Ties, straps and the via1 landings of the routed terminals.
-proc iref_mos_terminals {item cx cy dir roles} {
+proc iref_mos_terminals {item cx cy roles} {
     set geometry [dict get $item geometry]
     set w [dict get $item w]
     set l [dict get $item l]
@@ -816,10 +816,10 @@ proc iref_draw_array {item base} {
                 w $w l $l nf 1 topc 1 botc 0
             set roles [iref_mos_roles $device]
             if {[string match DUMMY* [dict get $device name]]} {
-                iref_mos_terminals $device $cx $cy up $roles
+                iref_mos_terminals $device $cx $cy $roles
                 continue
             }
-            foreach {side sign offset} {left -1 -0.3 right 1 0.3} {
+            foreach {side sign} {left -1 right 1} {
                 lassign [dict get $roles $side] action net
                 set px [expr {$cx + $sign * $pad}]
                 switch $action {
@@ -984,7 +984,7 @@ proc draw_anise_iref {} {
     set width [expr {$width + 1.0}]
     set top_channel [expr {$iref(channels) - 1}]
 
-    # caps block met4 through their band; spines stay left of them
+    # capacitors block the spines that would cross their band
     set iref(m4_blocks) {}
     set iref(spine_max) [expr {$width - 1.0}]
     for {set b 0} {$b < $iref(bands)} {incr b} {
@@ -1063,6 +1063,7 @@ proc draw_anise_iref {} {
 
     # devices
     file mkdir build/layout
+    # The empty start-up cell is deleted, or writeall fails on its name.
     load anise_iref -force
     catch {cellname delete "(UNNAMED)"}
     for {set b 0} {$b < $iref(bands)} {incr b} {
@@ -1072,7 +1073,7 @@ proc draw_anise_iref {} {
             switch [dict get $item kind] {
                 mos {
                     set cy [expr {$base + [iref_align $band [dict get $item geometry]]}]
-                    iref_draw_mos $item [dict get $item x] $cy [dict get $band dir]
+                    iref_draw_mos $item [dict get $item x] $cy
                     if {[dict exists $item bridge]} {
                         if {[dict get $band dir] eq "down"} {
                             set ring_y [expr {$base + $iref(band_margin)}]
