@@ -1063,9 +1063,11 @@ proc draw_anise_iref {} {
 
     # devices
     file mkdir build/layout
-    # The empty start-up cell is deleted, or writeall fails on its name.
+    # A saved copy found on the search path is cleared before drawing.
     load anise_iref -force
-    catch {cellname delete "(UNNAMED)"}
+    select top cell
+    select area
+    delete
     for {set b 0} {$b < $iref(bands)} {incr b} {
         set band $iref(band,$b)
         set base $iref(band_base,$b)
@@ -1153,9 +1155,10 @@ proc draw_anise_iref {} {
     }
 
     select top cell
+    set cells [concat anise_iref [cellname list children anise_iref]]
     set here [pwd]
     cd build/layout
-    writeall force
+    writeall force {*}$cells
     cd $here
     puts [format "anise_iref: %.2f x %.2f um" $width $height]
 }
