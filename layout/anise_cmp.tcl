@@ -50,11 +50,17 @@ proc cmp_device {name model w l x0 y0 args} {
     set ring  [expr {$type eq "n" ? 0.785 : 0.830}]
     set gate  [expr {$type eq "n" ? 0.160 : 0.205}]
     set hx    [expr {$l / 2.0 + 0.715}]
-    set hy    [expr {$w / 2.0 + $ring}]
+    set below [expr {$w / 2.0 + $ring}]
+    set above $below
+    if {[dict exists $args botc] && [dict get $args botc] == 0} {
+        # pfet without its lower gate contact
+        set below [expr {$w / 2.0 + 0.475}]
+        set above [expr {$w / 2.0 + 0.835}]
+    }
     box [cmp_um $x0] [cmp_um $y0] [cmp_um $x0] [cmp_um $y0]
     magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l nf 1 {*}$args
-    return [dict create cx [expr {$x0 + $hx}] cy [expr {$y0 + $hy}] hx $hx hy $hy \
-        w $w l $l gate $gate]
+    return [dict create cx [expr {$x0 + $hx}] cy [expr {$y0 + $below}] hx $hx \
+        top [expr {$y0 + $below + $above}] w $w l $l gate $gate]
 }
 
 proc cmp_get {device key} {
@@ -142,70 +148,84 @@ proc draw_anise_cmp {} {
     box 0 0 0 0
 
     # Floorplan
-    set width        44.0
-    set rail         2.0
-    set mirror_y     1.9
-    set pair_y       9.3
-    set source_y     16.4
-    set track_mirror 5.2
-    set track_stage1 6.0
-    set track_out    6.8
-    set track_rdyn   7.6
-    set track_rdy    8.4
-    set track_inm    14.8
-    set track_inp    15.6
-    set port_vbp     8.5
-    set port_inp     13.9
-    set port_inm     19.0
-    set port_vbn     24.5
-    set port_out     31.0
+    set width         40.5
+    set rail          2.0
+    set mirror_y      1.9
+    set stage2_y      5.3
+    set pair_y        6.3
+    set source_y      13.4
+    set track_rdyn    6.0
+    set track_inm     11.8
+    set track_out     11.8
+    set track_inp     12.6
+    set port_vbp      8.5
+    set port_inm      13.5
+    set port_inp      18.4
+    set port_vbn      24.6
+    set port_out      31.0
 
     # Mirror row, common-centroid with end dummies
-    set names {DN0 M3A M4A M4B M3B DN1}
+    set names {DN0 M4A M3A M3B M4B DN1}
     set x 1.0
     foreach name $names {
         set mirror($name) [cmp_device $name nfet_01v8 1 4 $x $mirror_y \
             viagb [cmp_alternate $name $names]]
         set x [expr {$x + 5.43}]
     }
-    set mirror_end $x
+    set row_end $x
     cmp_dummy $mirror(DN0)
     cmp_dummy $mirror(DN1)
-    cmp_tie $mirror(M3A) -1
     cmp_tie $mirror(M4A) -1
-    cmp_tie $mirror(M4B) 1
+    cmp_tie $mirror(M3A) -1
     cmp_tie $mirror(M3B) 1
-    cmp_gate_bus $mirror(M3A) $mirror(M3B)
+    cmp_tie $mirror(M4B) 1
+    cmp_gate_bus $mirror(M4A) $mirror(M4B)
     cmp_bridge $mirror(M4A) 1
     cmp_bridge $mirror(M4B) -1
 
-    # Output and enable devices
-    set output(M5)  [cmp_device M5  nfet_01v8 0.5  1   34.5 $mirror_y viagb 100]
-    set output(M9)  [cmp_device M9  nfet_01v8 0.42 1   37.8 $mirror_y viagb 100]
-    set output(M11) [cmp_device M11 nfet_01v8 0.42 0.5 41.4 $mirror_y viagb 100]
-    foreach name {M5 M9 M11} {
-        cmp_tie $output($name) -1
-    }
-    cmp_ring_bar $mirror_y 1.0 43.33
+    # Enable devices, the pull-down under its pull-up
+    set output(M9)  [cmp_device M9  nfet_01v8 0.42 1   [expr {$row_end + 1.0}] $mirror_y viagb 100]
+    set output(M11) [cmp_device M11 nfet_01v8 0.42 0.5 [expr {$row_end + 4.42}] $mirror_y viagb 100]
+    cmp_tie $output(M9) -1
+    cmp_tie $output(M11) -1
+    cmp_ring_bar $mirror_y 1.0 [expr {[cmp_get $output(M11) cx] + [cmp_get $output(M11) hx]}]
+
+    # Second stage
+    # It has no ring of its own and sits on the centre line between the
+    # mirror and the pair, so the first-stage node is one short run. Its
+    # source reaches the mirror ring in local interconnect.
+    set center [expr {1.0 + 3 * 5.43}]
+    box [cmp_um [expr {$center - 0.79}]] [cmp_um [expr {$stage2_y - 0.38}]] \
+        [cmp_um [expr {$center - 0.79}]] [cmp_um [expr {$stage2_y - 0.38}]]
+    magic::gencell sky130::sky130_fd_pr__nfet_01v8 M5 w 0.5 l 1 nf 1 guard 0 botc 0
+    set output(M5) [dict create cx $center cy $stage2_y w 0.5 l 1 gate 0.16 hx 0.79]
+    set x [cmp_strip $output(M5) -1]
+    set ring_top [cmp_get $mirror(DN0) top]
+    cmp_rect locali [expr {$x - 0.085}] $ring_top [expr {$x + 0.085}] $stage2_y
 
     # Input pair, ABBA in the tail well with end dummies
-    set names {DP0 M1A M2A M2B M1B DP1}
+    set names {DP0 M2A M1A M1B M2B DP1}
     set x 1.0
     foreach name $names {
         set pair($name) [cmp_device $name pfet_01v8_lvt 3 4 $x $pair_y \
-            viagt [cmp_alternate $name $names]]
+            botc 0 viagt [cmp_alternate $name $names] \
+            viagb [expr {$name in {M1B DP1} ? 100 : 0}]]
         set x [expr {$x + 5.43}]
     }
     cmp_dummy $pair(DP0)
     cmp_dummy $pair(DP1)
-    cmp_tie $pair(M1A) -1
     cmp_tie $pair(M2A) -1
-    cmp_tie $pair(M2B) 1
+    cmp_tie $pair(M1A) -1
     cmp_tie $pair(M1B) 1
-    set tail_y [expr {[cmp_get $pair(DP0) cy] + [cmp_get $pair(DP0) hy]}]
-    cmp_ring_bar $tail_y 1.0 $mirror_end
+    cmp_tie $pair(M2B) 1
+    set tail_y [cmp_get $pair(DP0) top]
+    cmp_ring_bar $tail_y 1.0 $row_end
 
-    # Tail and output current sources, then the RDY inverter pull-up
+    # Tail metal along the lower ring shields the pair from the OUT run
+    # beneath it: 0.1 fF from OUT to INP made the slow ramp chatter.
+    cmp_ring_bar $pair_y [expr {$center + 0.5}] $row_end
+
+    # Tail and output current sources
     set names {M7A M7B M7C M7D M6A M6B}
     set x 1.0
     foreach name $names {
@@ -215,7 +235,7 @@ proc draw_anise_cmp {} {
         set x [expr {$x + 5.43}]
     }
     cmp_gate_bus $source(M7A) $source(M6B)
-    set supply_y [expr {[cmp_get $source(M7A) cy] + [cmp_get $source(M7A) hy]}]
+    set supply_y [cmp_get $source(M7A) top]
     cmp_ring_bar $supply_y 1.0 $x
     set height [expr {$supply_y - 0.16 + $rail}]
 
@@ -223,7 +243,7 @@ proc draw_anise_cmp {} {
     # pull-up stands 1 um apart in a filled well, tied up to the rail.
     set output(M8) [cmp_device M8 pfet_01v8 0.42 1 [expr {$x + 1.0}] $source_y viagt 100]
     cmp_tie $output(M8) -1
-    set top [expr {[cmp_get $output(M8) cy] + [cmp_get $output(M8) hy]}]
+    set top [cmp_get $output(M8) top]
     cmp_rect nwell $x [expr {$source_y - 0.265}] [expr {$x + 1.0}] [expr {$top + 0.265}]
     cmp_rect metal1 [expr {$x + 1.0}] [expr {$top - 0.115}] \
         [expr {$x + 1.0 + 2 * [cmp_get $output(M8) hx]}] [expr {$height - $rail}]
@@ -232,28 +252,23 @@ proc draw_anise_cmp {} {
     cmp_rect metal1 0 0 $width $rail
     cmp_rect metal1 0 [expr {$height - $rail}] $width $height
 
-    # mirror
-    set x [cmp_get $mirror(M4A) cx]
-    cmp_rect metal1 [expr {$x - 0.16}] [cmp_gate $mirror(M4A) 1] [expr {$x + 0.16}] $track_mirror
-    set xs [list $x]
-    foreach name {M2A M2B} {
-        set x [cmp_strip $pair($name) [expr {$name eq "M2A" ? 1 : -1}]]
-        cmp_drop $x [cmp_get $pair($name) cy] $track_mirror
-        lappend xs $x
+    # stage1
+    # A few fF here double the ramp lag, so the node is one run down the
+    # centre line, clear of OUT and of the mirror bus.
+    set y_pair   [expr {[cmp_get $pair(M1A) cy] - 1.3}]
+    set y_mirror [cmp_get $mirror(M3A) cy]
+    foreach {device y} [list $pair(M1A) $y_pair $mirror(M3A) $y_mirror] {
+        cmp_rect metal1 [expr {[cmp_strip $device 1] - 0.115}] [expr {$y - 0.16}] \
+            [expr {$center + ($center - [cmp_strip $device 1]) + 0.115}] [expr {$y + 0.16}]
     }
-    cmp_track $track_mirror [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+    cmp_drop $center $y_pair $y_mirror
+    cmp_via1 $center [cmp_gate $output(M5) 1]
 
-    # stage1, one run from each pair drain down to its mirror drain
-    foreach {upper lower side} {M1A M3A 1 M1B M3B -1} {
-        set x [cmp_strip $pair($upper) $side]
-        set y [cmp_get $mirror($lower) cy]
-        cmp_via1 $x $y
-        cmp_drop $x [cmp_get $pair($upper) cy] $y
-        cmp_via1 $x $track_stage1
+    # mirror
+    foreach {name side} {M2A 1 M2B -1} {
+        set x [cmp_strip $pair($name) $side]
+        cmp_drop $x [cmp_get $pair($name) cy] [expr {[cmp_get $mirror(M3A) cy] - 0.2}]
     }
-    set x_m5 [cmp_get $output(M5) cx]
-    cmp_drop $x_m5 [cmp_gate $output(M5) 1] $track_stage1
-    cmp_track $track_stage1 [cmp_strip $pair(M1A) 1] $x_m5
 
     # tail
     foreach name {M7A M7B M7C M7D} {
@@ -271,42 +286,37 @@ proc draw_anise_cmp {} {
         cmp_vwire $x $track $height 0.5
     }
 
-    # OUT
+    # OUT, the second-stage drain by a metal1 run under the pair
     set xs [list $port_out]
     foreach name {M6A M6B} {
         set x [cmp_strip $source($name) 1]
         cmp_drop $x [cmp_get $source($name) cy] $track_out
         lappend xs $x
     }
-    foreach name {M5 M11} {
-        set x [cmp_strip $output($name) 1]
-        cmp_drop $x [cmp_get $output($name) cy] $track_out
-        lappend xs $x
-    }
-    cmp_via1 $port_out $track_out
-    cmp_vwire $port_out $track_out $height 0.5
-    cmp_track $track_out [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
-
-    # rdy_n
-    set xs {}
-    foreach name {M8 M9} {
-        set x [cmp_strip $output($name) 1]
-        cmp_drop $x [cmp_get $output($name) cy] $track_rdyn
-        lappend xs $x
-    }
-    set x [cmp_gate_reach $output(M11) -1]
-    cmp_drop $x [cmp_gate $output(M11) 1] $track_rdyn
+    set x [cmp_strip $output(M11) 1]
+    cmp_drop $x [cmp_get $output(M11) cy] $track_out
     lappend xs $x
-    cmp_track $track_rdyn [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+    cmp_track $track_out [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+    cmp_rect metal1 [expr {[cmp_strip $output(M5) 1] - 0.115}] [expr {$stage2_y - 0.16}] \
+        [expr {$port_out + 0.16}] [expr {$stage2_y + 0.16}]
+    cmp_via1 $port_out $stage2_y
+    cmp_via1 $port_out $track_out
+    cmp_vwire $port_out $stage2_y $height 0.5
 
-    # RDY, one stub down past the pull-up gate to the pull-down gate
+    # RDY, one stub through the pull-up gate down to the pull-down gate
     set port_rdy [cmp_get $output(M8) cx]
     cmp_via1 $port_rdy [cmp_gate $output(M8) 1]
-    cmp_via1 $port_rdy $track_rdy
-    cmp_vwire $port_rdy $track_rdy $height 0.5
-    set x [cmp_get $output(M9) cx]
-    cmp_drop $x [cmp_gate $output(M9) 1] $track_rdy
-    cmp_track $track_rdy $port_rdy $x
+    cmp_via1 $port_rdy [cmp_gate $output(M9) 1]
+    cmp_vwire $port_rdy [cmp_gate $output(M9) 1] $height 0.5
+
+    # rdy_n
+    set x [cmp_strip $output(M8) 1]
+    cmp_via1 $x [cmp_get $output(M8) cy]
+    cmp_drop $x [cmp_get $output(M9) cy] [cmp_get $output(M8) cy]
+    cmp_via1 $x $track_rdyn
+    set reach [cmp_gate_reach $output(M11) -1]
+    cmp_drop $reach [cmp_gate $output(M11) 1] $track_rdyn
+    cmp_track $track_rdyn $x $reach
 
     # VBP
     cmp_via1 $port_vbp [cmp_gate $source(M7B) 1]
