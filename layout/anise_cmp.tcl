@@ -53,9 +53,9 @@ proc cmp_device {name model w l x0 y0 args} {
     set below [expr {$w / 2.0 + $ring}]
     set above $below
     if {[dict exists $args botc] && [dict get $args botc] == 0} {
-        # pfet without its lower gate contact
+        # without the lower gate contact
         set below [expr {$w / 2.0 + 0.475}]
-        set above [expr {$w / 2.0 + 0.835}]
+        set above [expr {$w / 2.0 + ($type eq "n" ? 0.785 : 0.835)}]
     }
     box [cmp_um $x0] [cmp_um $y0] [cmp_um $x0] [cmp_um $y0]
     magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l nf 1 {*}$args

@@ -44,17 +44,19 @@ proc vref_drop {x y track} {
 # ----------------------------------------------------------------------------
 
 # Places a generator device with its guard ring centre line at x0, y0 and
-# returns its geometry. Offsets are those of the kit generator for nf 1.
+# returns its geometry. Gates are contacted on top only, which keeps the
+# lower poly bars off the slow bias nodes. Offsets are those of the kit
+# generator for nf 1.
 proc vref_device {name model w l x0 y0 args} {
     set type  [string index $model 0]
-    set ring  [expr {$type eq "n" ? 0.785 : 0.830}]
     set gate  [expr {$type eq "n" ? 0.160 : 0.205}]
     set hx    [expr {$l / 2.0 + 0.715}]
-    set hy    [expr {$w / 2.0 + $ring}]
+    set below [expr {$w / 2.0 + 0.475}]
+    set above [expr {$w / 2.0 + ($type eq "n" ? 0.785 : 0.835)}]
     box [vref_um $x0] [vref_um $y0] [vref_um $x0] [vref_um $y0]
-    magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l nf 1 {*}$args
-    return [dict create cx [expr {$x0 + $hx}] cy [expr {$y0 + $hy}] hx $hx hy $hy \
-        w $w l $l gate $gate]
+    magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l nf 1 botc 0 {*}$args
+    return [dict create cx [expr {$x0 + $hx}] cy [expr {$y0 + $below}] hx $hx \
+        top [expr {$y0 + $below + $above}] w $w l $l gate $gate]
 }
 
 proc vref_get {device key} {
@@ -203,7 +205,7 @@ proc draw_anise_vref {} {
     # Bias mirror
     set mirror(MP1) [vref_device MP1 pfet_01v8 1 4 1.0 $pmos_y viagt 100]
     set mirror(MP5) [vref_device MP5 pfet_01v8 1 4 6.43 $pmos_y]
-    set ring_top [expr {[vref_get $mirror(MP1) cy] + [vref_get $mirror(MP1) hy]}]
+    set ring_top [vref_get $mirror(MP1) top]
     vref_ring_bar $ring_top 1.0 11.86
     vref_tie $mirror(MP1) -1
     vref_tie $mirror(MP5) -1
