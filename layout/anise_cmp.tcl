@@ -137,10 +137,24 @@ proc cmp_gate_reach {device side} {
 # anise_cmp
 # ----------------------------------------------------------------------------
 
+# Draws into build/layout and returns to the caller's folder and units,
+# also after an error.
 proc draw_anise_cmp {} {
-    set here [pwd]
+    set here  [pwd]
+    set units [lindex [units] 0]
+    set snap  [snap list]
     file mkdir build/layout
     cd build/layout
+    try {
+        cmp_layout
+    } finally {
+        cd $here
+        units $units
+        snap $snap
+    }
+}
+
+proc cmp_layout {} {
     file delete -force anise_cmp.mag
     load anise_cmp
     units microns
@@ -191,9 +205,8 @@ proc draw_anise_cmp {} {
     cmp_ring_bar $mirror_y 1.0 [expr {[cmp_get $output(M11) cx] + [cmp_get $output(M11) hx]}]
 
     # Second stage
-    # It has no ring of its own and sits on the centre line between the
-    # mirror and the pair, so the first-stage node is one short run. Its
-    # source reaches the mirror ring in local interconnect.
+    # Ringless on the centre line between mirror and pair, so that the
+    # first-stage node is one short run; its source reaches the mirror ring.
     set center [expr {1.0 + 3 * 5.43}]
     box [cmp_um [expr {$center - 0.79}]] [cmp_um [expr {$stage2_y - 0.38}]] \
         [cmp_um [expr {$center - 0.79}]] [cmp_um [expr {$stage2_y - 0.38}]]
@@ -253,8 +266,8 @@ proc draw_anise_cmp {} {
     cmp_rect metal1 0 [expr {$height - $rail}] $width $height
 
     # stage1
-    # A few fF here double the ramp lag, so the node is one run down the
-    # centre line, clear of OUT and of the mirror bus.
+    # The node holds only a few fF of its own, so its wiring shows directly
+    # in the ramp lag; it is one run down the centre line, clear of OUT.
     set y_pair   [expr {[cmp_get $pair(M1A) cy] - 1.3}]
     set y_mirror [cmp_get $mirror(M3A) cy]
     foreach {device y} [list $pair(M1A) $y_pair $mirror(M3A) $y_mirror] {
@@ -342,5 +355,4 @@ proc draw_anise_cmp {} {
     select top cell
     save anise_cmp
     writeall force
-    cd $here
 }

@@ -68,10 +68,9 @@ proc vref_strip {device side} {
     return [expr {[vref_get $device cx] + $side * ([vref_get $device l] / 2.0 + 0.145)}]
 }
 
-# Centre y of the gate contact bar (1 top, -1 bottom)
-proc vref_gate {device side} {
-    set offset [expr {[vref_get $device w] / 2.0 + [vref_get $device gate] + 0.115}]
-    return [expr {[vref_get $device cy] + $side * $offset}]
+# Centre y of the gate contact bar
+proc vref_gate {device} {
+    return [expr {[vref_get $device cy] + [vref_get $device w] / 2.0 + [vref_get $device gate] + 0.115}]
 }
 
 # Local interconnect from a strip to the guard ring
@@ -97,7 +96,7 @@ proc vref_bridge {device side} {
 
 # Metal1 joining the top gate bars of two devices in one row
 proc vref_gate_bus {first last} {
-    set y [vref_gate $first 1]
+    set y [vref_gate $first]
     set x1 [expr {[vref_get $first cx] - [vref_get $first l] / 2.0 + 0.02}]
     set x2 [expr {[vref_get $last cx] + [vref_get $last l] / 2.0 - 0.02}]
     vref_rect metal1 $x1 [expr {$y - 0.115}] $x2 [expr {$y + 0.115}]
@@ -124,10 +123,24 @@ proc vref_dummy {device} {
 # anise_vref
 # ----------------------------------------------------------------------------
 
+# Draws into build/layout and returns to the caller's folder and units,
+# also after an error.
 proc draw_anise_vref {} {
-    set here [pwd]
+    set here  [pwd]
+    set units [lindex [units] 0]
+    set snap  [snap list]
     file mkdir build/layout
     cd build/layout
+    try {
+        vref_layout
+    } finally {
+        cd $here
+        units $units
+        snap $snap
+    }
+}
+
+proc vref_layout {} {
     file delete -force anise_vref.mag
     load anise_vref
     units microns
@@ -189,6 +202,8 @@ proc draw_anise_vref {} {
     set follow_w 6.6
     set follow_l 2.5
     set pitch [expr {$follow_l + 1.43}]
+    # The source strip of M2 stands over the drain strip of MS2D, so one
+    # run serves both.
     set mid_x [vref_strip $sink(MS2D) 1]
     set x [expr {$mid_x - $pitch - 0.57}]
     foreach name {DC0 M2 M4 DC1} {
@@ -204,9 +219,9 @@ proc draw_anise_vref {} {
 
     # Bias mirror
     set mirror(MP1) [vref_device MP1 pfet_01v8 1 4 1.0 $pmos_y viagt 100]
-    set mirror(MP5) [vref_device MP5 pfet_01v8 1 4 6.43 $pmos_y]
+    set mirror(MP5) [vref_device MP5 pfet_01v8 1 4 [expr {1.0 + 5.43}] $pmos_y]
     set ring_top [vref_get $mirror(MP1) top]
-    vref_ring_bar $ring_top 1.0 11.86
+    vref_ring_bar $ring_top 1.0 [expr {1.0 + 2 * 5.43}]
     vref_tie $mirror(MP1) -1
     vref_tie $mirror(MP5) -1
     vref_gate_bus $mirror(MP1) $mirror(MP5)
@@ -226,7 +241,7 @@ proc draw_anise_vref {} {
 
     # VG1
     set x [vref_get $sink(MS4) cx]
-    vref_rect metal1 [expr {$x - 0.16}] [vref_gate $sink(MS4) 1] [expr {$x + 0.16}] $track_vg1
+    vref_rect metal1 [expr {$x - 0.16}] [vref_gate $sink(MS4)] [expr {$x + 0.16}] $track_vg1
     set x_m3 [vref_strip $delta(M3) -1]
     vref_drop $x_m3 [vref_get $delta(M3) cy] $track_vg1
     vref_track $track_vg1 $x_m3 $x
@@ -260,26 +275,24 @@ proc draw_anise_vref {} {
     set gate_x2 [expr {[vref_get $cascode(MC2) cx] - 1.6}]
     set gate_x4 [expr {[vref_get $cascode(MC4) cx] + 1.6}]
     foreach {device side} [list $cascode(MC2) -1 $cascode(MC4) 1] {
-        set y [vref_gate $device 1]
+        set y [vref_gate $device]
         set x [expr {[vref_get $device cx] + $side * 1.6}]
         vref_rect metal1 [vref_get $device cx] [expr {$y - 0.115}] $x [expr {$y + 0.115}]
     }
     set vg3 {}
     set vg5 {}
-    foreach {device list} [list $delta(M3) vg3 $delta(M5) vg5 $mirror(MP1) vg3 $mirror(MP5) vg5] {
+    foreach {device net} [list $delta(M3) vg3 $delta(M5) vg5 $mirror(MP1) vg3 $mirror(MP5) vg5] {
         set x [vref_strip $device 1]
-        set track [expr {$list eq "vg3" ? $track_vg3 : $track_vg5}]
-        vref_drop $x [vref_get $device cy] $track
-        lappend $list $x
+        vref_drop $x [vref_get $device cy] [set track_$net]
+        lappend $net $x
     }
-    foreach {x y list} [list \
-        [vref_get $follow(M2) cx] [vref_gate $follow(M2) 1] vg3 \
-        [vref_get $follow(M4) cx] [vref_gate $follow(M4) 1] vg5 \
-        $gate_x2 [vref_gate $cascode(MC2) 1] vg3 \
-        $gate_x4 [vref_gate $cascode(MC4) 1] vg5] {
-        set track [expr {$list eq "vg3" ? $track_vg3 : $track_vg5}]
-        vref_drop $x $y $track
-        lappend $list $x
+    foreach {x y net} [list \
+        [vref_get $follow(M2) cx] [vref_gate $follow(M2)] vg3 \
+        [vref_get $follow(M4) cx] [vref_gate $follow(M4)] vg5 \
+        $gate_x2 [vref_gate $cascode(MC2)] vg3 \
+        $gate_x4 [vref_gate $cascode(MC4)] vg5] {
+        vref_drop $x $y [set track_$net]
+        lappend $net $x
     }
     vref_track $track_vg3 [tcl::mathfunc::min {*}$vg3] [tcl::mathfunc::max {*}$vg3]
     vref_track $track_vg5 [tcl::mathfunc::min {*}$vg5] [tcl::mathfunc::max {*}$vg5]
@@ -303,7 +316,7 @@ proc draw_anise_vref {} {
 
     # VBP
     set x [vref_get $mirror(MP1) cx]
-    set y [vref_gate $mirror(MP1) 1]
+    set y [vref_gate $mirror(MP1)]
     vref_rect metal1 [expr {$x - 0.16}] [expr {$y - 0.115}] [expr {$x + 0.16}] [expr {$y + 0.205}]
     vref_via1 $x [expr {$y + 0.045}]
     vref_vwire $x [expr {$y + 0.045}] $height 0.5
@@ -322,5 +335,4 @@ proc draw_anise_vref {} {
     select top cell
     save anise_vref
     writeall force
-    cd $here
 }
