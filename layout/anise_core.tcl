@@ -1,9 +1,6 @@
 # ----------------------------------------------------------------------------
 # anise_core.tcl: reference, divider and comparator core layout
 # ----------------------------------------------------------------------------
-# Run from the project root by Magic with the kit's rc file. The blocks sit
-# in a row on one VSS bar; their port stubs rise in met2 into a met3 channel
-# above the row, and a met1 bus over the channel joins the VSTORE rails.
 
 # ----------------------------------------------------------------------------
 # Painting
@@ -16,6 +13,10 @@ proc core_um {value} {
 proc core_paint {layer x0 y0 x1 y1} {
     box [core_um $x0] [core_um $y0] [core_um $x1] [core_um $y1]
     paint $layer
+}
+
+proc core_via1 {x y} {
+    core_paint via1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
 proc core_via2 {x y} {
@@ -105,13 +106,23 @@ set width [expr {$x - $gap}]
 # Channel
 # ----------------------------------------------------------------------------
 
-# Tracks for the nets that join two blocks, then the VSTORE bus
-set tracks {VBP VBN RDY VREF VSENSE EN}
+# Port stubs rise in met2 into met3 tracks above the row, one track for
+# each net that joins two blocks; the VSTORE bus runs above the tracks.
+# VREF, VSENSE and the bias lines are nanoampere nodes: with RDY next to
+# VREF, RDY's edge kicked VREF by 15 % on a fast supply ramp, so grounded
+# shields (-) keep the logic tracks away from them.
+set tracks {VSENSE - VREF - VBP VBN - RDY EN}
 set ytrack [expr {$height + 2.0}]
+set shields {}
 foreach net $tracks {
-    set yof($net) $ytrack
+    if {$net eq "-"} {
+        lappend shields $ytrack
+    } else {
+        set yof($net) $ytrack
+    }
     set ytrack [expr {$ytrack + 1.5}]
 }
+set tracks [lsearch -all -inline -not $tracks -]
 set ybus  [expr {$ytrack + 0.5}]
 set ytop  [expr {$ybus + 2.0}]
 
@@ -174,6 +185,15 @@ foreach block $drawn {
     lassign [dict get $place $block] x0 w top
     core_paint metal1 $x0 [expr {$top - 2.0}] [expr {$x0 + 2.0}] $ybus
     core_paint metal1 [expr {$x0 + $w - 2.0}] [expr {$top - 2.0}] [expr {$x0 + $w}] $ybus
+}
+
+# Shields, tied to the last block's VSTORE strap
+foreach y $shields {
+    set xs [expr {$width - 1.0}]
+    core_paint metal3 0.5 [expr {$y - 0.2}] [expr {$width - 0.5}] [expr {$y + 0.2}]
+    core_via2 $xs $y
+    core_paint metal2 [expr {$xs - 0.2}] [expr {$y - 0.8}] [expr {$xs + 0.2}] [expr {$y + 0.2}]
+    core_via1 $xs [expr {$y - 0.6}]
 }
 
 # ----------------------------------------------------------------------------

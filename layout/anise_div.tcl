@@ -1,9 +1,6 @@
 # ----------------------------------------------------------------------------
 # anise_div.tcl: sense divider layout
 # ----------------------------------------------------------------------------
-# Units are um. The resistor row sits on the VSS rail with its contacts on
-# top; a met2 channel above it joins the taps to the switches, and a met3
-# channel above the device row carries the gate nets to the port stubs.
 
 # ----------------------------------------------------------------------------
 # Painting
@@ -153,7 +150,9 @@ proc draw_anise_div {} {
         }
     }
 
-    # Geometry
+    # Channels: met2 tracks between the resistor row and the device row join
+    # the taps to the switches, met3 tracks above the devices carry the
+    # gate nets to the port stubs
     set width   [expr {[div_run $total] + 2.2}]
     set trackv  28.0
     set lower   {VSS NH VSENSE N5 N4 N3 N2 N1 NT}
