@@ -154,3 +154,104 @@ A second review of the plan raised three cases, listed below with their state.
      - The model's state term is gated by EN and PG is forced low while EN is
        low; its bench adds an EN-low pulse at 1.26 V.
      - None yet: the model is not built (``model`` in the pending list).
+
+3 Third Review
+--------------
+
+The review of the first transistor-level cut at three corners and ten
+mismatch samples raised the fourteen items below. Figures are from
+``signoff sim signoff/anise.toml BENCH --corner C --samples 10`` on the
+schematic netlists of this landing, unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - Item
+     - Failing case
+     - Fix
+     - Covered by
+   * - R3.1
+     - Runs started from a false operating point of res_xhigh_po (VSENSE at
+       -20.6 kV in ``wake``, ss, sample 8) or stopped on an overflow in its
+       body (every bench of tt sample 7).
+     - Every transient starts from 0 V with ``uic`` and reaches a static
+       VSTORE by a ramp with EN low; the noise bench sets ``.nodeset`` on the
+       taps and checks them; Gear and a relative tolerance of 1e-4 for every
+       run; the EN-low time-step failures fixed in the circuit (notes on the
+       stack node, the NS clamp and the enable edge).
+     - Every saved node is checked against -0.1 V to VSTORE + 0.1 V
+       (``anise_meas.rails``, with a test record whose tap sits at -20 kV);
+       every run of every bench at tt, ss and ff completes.
+   * - R3.2
+     - The pending list hid the misses of rows that had an errored run.
+     - Pending reasons are taken from per-sample figures.
+     - ``signoff/pending``.
+   * - R3.3
+     - The trimmed threshold drifted +0.44 mV/K on the nominal tt die.
+     - Current reference rebuilt toward a PTAT current, reference followers
+       re-weighted (W=6.6).
+     - Block bench ``trim_tc``: the tt die trimmed at 27 C (code 15) rises at
+       1.3143, 1.3122 and 1.3114 V at 0, 27 and 70 C.
+   * - R3.4
+     - ss sample 5 rose at 1.276 V untrimmed and moved +50 mV to 0 C after
+       trim.
+     - VREF followed VSTORE through the current reference: I0 rose 31 % from
+       1.2 to 1.95 V. The MN2 units are cascoded (MCAS). The first loop was
+       replaced before that sample's own record was traced.
+     - Block bench ``vref_line``: VREF within 0.76 to 0.89 mV of its 1.5 V
+       value from 1.15 V up over ten samples at ss. ss sample 5 now gives
+       1.3654 V untrimmed and 1.3151 V trimmed.
+   * - R3.5
+     - Wake-up reached 176.4 us against 200 us.
+     - Bounded start-up injection and a ready delay set by I0.
+     - Row ``wakeup``: 31.9 to 84.3 us.
+   * - R3.6
+     - ``iq`` spread 74.7 to 144.3 nA at tt, because I0 spread by 2 to 1.
+     - Density ratio 64 from unit devices (note on the current spread).
+     - Rows ``iq`` and ``iq_150``: 91.2 to 116.7 nA at tt; block bench
+       ``iref_spread``.
+   * - R3.7
+     - The iq deck held PG low.
+     - ``iq`` prints the worse of PG low and PG high at 1.5 V.
+     - Row ``iq``.
+   * - R3.8
+     - ``startup`` read 0 us on the 1 V/ms ramp.
+     - A 10 us ramp from 0 V; RDY's lead over VREF settling is printed.
+     - Rows ``startup`` (31.7 to 114.2 us) and ``rdy_after_vref`` (18.9 to
+       63.6 us), nominal dies.
+   * - R3.9
+     - Trapezoidal ringing of the supply current and of PG after every edge.
+     - Gear for every run (note on the PG edge overshoot).
+     - Rail check of every record.
+   * - R3.10
+     - The macro's lag estimate reached 7.3 mV against the plan's 4 mV.
+     - Not fixed. The estimate is 3.5 to 4.4 mV at tt, 4.1 to 5.7 mV at ss and
+       2.4 to 3.3 mV at ff; the trim ramp runs at the specification's slope,
+       so the rising lag is trimmed out.
+     - Rows ``vth_fall_trimmed`` (at least 1.227 V) and
+       ``vth_fall_1vms_trimmed`` (at least 1.223 V).
+   * - R3.11
+     - VBN unused in the comparator; matched multiples written with ``mult``
+       shared one mismatch draw.
+     - Every matched multiple is a separate unit instance. VBN stays a port
+       of the comparator for the layout's bias channel and is marked unused
+       on its schematic.
+     - Schematics; block bench ``spread``.
+   * - R3.12
+     - Enable drew 166 pC at ff and 1.95 V.
+     - Starved logic on every slow node, bounded injection, bounded Schmitt
+       input (note on the enable inrush).
+     - Wake bench ``q_wake_pc``: at most 13.1 pC; block bench
+       ``iref_inrush``.
+   * - R3.13
+     - The headroom replica held HR high by only 8/7.
+     - Replica of 16 of the 32 MN2 units, ratio 2 (note on the headroom
+       margin).
+     - Block bench ``iref`` with 200 samples at ss: row ``iref_ready_mc``.
+   * - R3.14
+     - Start-up stacks follow VSTORE, not I0.
+     - The injection fades with a VBN copy and HR ends it; the flag stack
+       only has to beat leakage (note on the start-up stack).
+     - Block bench ``iref_margin`` at five crossings; crossing runs of the
+       wake bench.
