@@ -29,7 +29,7 @@ def main(run_folder, output):
     axis.set_ylabel("voltage (V)")
     axis.set_ylim(-0.05, 1.6)
     axis.legend(loc="upper right", frameon=False)
-    axis.set_title("Harvest record, tt, 27 C, transistor-level schematic", fontsize=9)
+    axis.set_title("Harvest record, tt, 27 C, extracted core and buffer schematic", fontsize=9)
     figure.tight_layout()
     figure.savefig(output)
     print(f"wrote {output} from {records[0]}")

@@ -18,41 +18,48 @@ and the comparator's decision reaches PG only while the current reference report
 ```
 
 The design, its pins and its figures are described in the datasheet (`doc/datasheet.rst`). The
-harvest record at tt (`doc/harvest_tt.png`) is written by `make demo` through
+harvest record at tt (`doc/harvest_tt.png`, drawn from the sign-off run named under Results) is
+written by `make demo` through
 `python/plot_harvest.py`.
 
 ## Results
 
 The figures below come from `signoff run signoff/anise.toml` on the netlists of this landing,
-run on 2026-12-23 outside CI before the landing (the same netlists and seeds as CI, which
-writes its own table to `build/signoff/anise/spec/table.md`).
-The run stopped in single mismatch samples on a solver overflow inside the kit's behavioural
-resistor, and a row with such a run reads "not measured" in the table that `signoff` writes. The
-figures of the runs that completed are therefore given here, from the run folders of the same run:
-three corners, ten fixed-seed mismatch samples where the row asks for them, transistor-level
-schematics with estimated wire loads, no layout.
+run on 2026-12-23 outside CI (the same netlists and seeds as CI, which writes its own table to
+`build/signoff/anise/spec/table.md`). The core is the extracted layout with its wiring
+capacitance and the buffer is its schematic, so `signoff` marks each row "met on the
+schematic". Rows with samples ran ten fixed-seed mismatch samples at each of tt, ss and ff.
+Every run of every bench completed.
 
-| Row | Limit | tt, completed runs | All corners, completed runs | Runs that stopped or missed |
-|---|---|---|---|---|
-| vth_rise_untrimmed | 1.10 to 1.55 V | 1.224 to 1.360 V | 1.119 to 1.452 V | tt sample 7 (solver) |
-| vth_rise_trimmed | 1.27 to 1.35 V | 1.302 to 1.323 V | 1.290 to 1.365 V | ff sample 5 at 1.365 V, tt sample 7 (solver) |
-| vth_fall_trimmed | 1.20 to 1.30 V | 1.233 to 1.249 V | 1.225 to 1.285 V | tt sample 7 (solver) |
-| hysteresis | at least 40 mV | 65.3 to 74.5 mV | 63.1 to 80.3 mV | tt sample 7 (solver) |
-| pg_low_ramp_1vms | at most 10 % | at most 0.256 % | at most 0.259 % | tt sample 7 (solver) |
-| pg_low_ramp_10vms | at most 10 % | at most 0.251 % | at most 0.257 % | tt sample 7 (solver) |
-| pg_low_below_cutoff | at most 10 % | at most 0.259 % | at most 0.264 % | tt sample 7, ss sample 4 (solver) |
-| pg_edges_window | exactly 2 | 2 | 2 | tt sample 7 (solver) |
-| pg_no_false_wake | 0 | 0 | 0 | ss samples 8 and 10 (no valid PG in 400 us), three runs (solver) |
-| chatter_estimate (estimate from .noise) | at least 10 | 30.0 | 20.6 to 30.0 | none |
-| pg_low_en_low | at most 10 % | at most 4.0e-07 % | at most 4.7e-07 % | ff sample 4 at 1.5 V (time step) |
-| iq | at most 300 nA | 74.7 to 144.3 nA | (tt only) | none |
-| iq_150 (stretch) | at most 150 nA | 74.7 to 144.3 nA | (tt only) | none |
-| ioff | at most 20 nA | (ff only) | 0.354 to 0.406 nA | none |
-| wakeup | at most 200 us | 50.1 to 134.5 us | 41.7 to 176.4 us | ss samples 8 and 10 (over 400 us), three runs (solver) |
-| function_typical | at least 3 cycles | 7 | (tt only) | none |
-| function | at least 3 cycles | 6 or 7 | 6 or 7 | ff sample 5 (0 cycles), two runs (solver) |
-| startup | at most 200 us | 0 us | 0 us | none |
-| model_agreement, model_harvest | | | | the model is not built |
+| Row | Limit | tt | tt, ss and ff |
+|---|---|---|---|
+| vth_rise_untrimmed | 1.10 to 1.55 V | 1.269 to 1.336 V | 1.195 to 1.405 V |
+| vth_rise_trimmed | 1.27 to 1.35 V | 1.303 to 1.317 V | 1.298 to 1.320 V |
+| vth_rise_trimmed_20mv (stretch) | 1.29 to 1.33 V | 1.303 to 1.317 V | 1.298 to 1.320 V |
+| vth_fall_trimmed | 1.20 to 1.30 V | 1.237 to 1.249 V | 1.229 to 1.253 V |
+| hysteresis | at least 40 mV | 65.7 to 69.2 mV | 65.2 to 72.8 mV |
+| pg_low_ramp_1vms | at most 10 % | at most 0.979 % | at most 0.979 % |
+| pg_low_ramp_10vms | at most 10 % | at most 0.977 % | at most 0.977 % |
+| pg_low_below_cutoff | at most 10 % | at most 0.980 % | at most 0.980 % |
+| pg_edges_window | exactly 2 | 2 | 2 |
+| pg_no_false_wake | 0 | 0 | 0 |
+| chatter_estimate (estimate from .noise) | at least 10 | 32.8 | 14.3 to 32.8 |
+| pg_low_en_low | at most 10 % | at most 3.9e-07 % | at most 4.7e-07 % |
+| iq | at most 300 nA | 90.6 to 114.0 nA | (tt only) |
+| iq_150 (stretch) | at most 150 nA | 90.6 to 114.0 nA | (tt only) |
+| ioff | at most 20 nA | (ff only) | 0.255 to 0.275 nA |
+| wakeup | at most 200 us | 59.3 to 80.5 us | 42.0 to 115.5 us |
+| function_typical | at least 3 cycles | 7 | (tt only) |
+| function | at least 3 cycles | 7 | 7 |
+| startup | at most 200 us | 65.2 to 95.0 us | 45.3 to 134.0 us |
+| rdy_after_vref (project) | at least 0 us | 40.8 to 48.9 us | 25.0 to 71.6 us |
+| vth_fall_1vms_trimmed (project) | at least 1.215 V | 1.225 to 1.237 V | 1.220 to 1.238 V |
+| model_agreement, model_harvest |  |  | the model is not built (pending) |
+
+`signoff run signoff/core.toml` passes DRC, LVS and extraction of the drawn core and its row on
+the core alone (CMPO trips at 1.227 to 1.364 V at code 16). The planted faults (the divider's
+power-down switch gated by EN, and a dropped via at the hysteresis tap of the drawn divider)
+are caught by `ioff` and by LVS.
 
 Rows that are not met yet, and parts of the specification that are not built yet, are listed
 in `signoff/pending`, which CI prints at the end of every run.
@@ -97,9 +104,12 @@ which installs the Debian packages that it needs, runs `make test`, and fails on
 ERROR. The clean-clone runs of `.ci/run` for this landing took 647 to 743 s of wall time on 8
 cores, almost all of it in the sign-off run.
 
-The block benches (`benches/blocks/blocks.toml`) are run by hand, outside CI, at the three
-corners and at the two crossings that the ranges allow (ss at 0 C and 1.95 V, ff at 70 C and
-1.2 V), for example `signoff sim benches/blocks/blocks.toml iref --corner ss_hv`.
+The block benches (`benches/blocks/blocks.toml`, schematic) are run by hand, outside CI, at the
+three corners and at the two crossings that the ranges allow (ss at 0 C and 1.95 V, ff at 70 C
+and 1.2 V), for example `signoff sim benches/blocks/blocks.toml iref --corner ss_hv`. The
+sign-off benches at the crossings and the trimmed drift from 0 to 70 C run on the drawn core
+from `benches/blocks/macro.toml`, for example
+`signoff sim benches/blocks/macro.toml wake --corner ff_lv --samples 10`.
 
 ## Layout of the Repository
 
