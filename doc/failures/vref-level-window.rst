@@ -14,6 +14,5 @@ at ff and at ff, 70 C, 1.2 V (0.380 V).
 
 The divider was re-centred on the new level (gain 3.20 at code 16), and the
 untrimmed and trimmed threshold rows hold at every corner and sample on the
-drawn core. The window is kept as it stands and the miss is recorded here,
-because a lower reference leaves less headroom for the comparator's input pair
-at 1.2 V, which the rows at ss cover.
+drawn core. The window of the block row is kept as it stands and its miss at
+ff is recorded here.
