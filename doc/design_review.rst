@@ -159,9 +159,10 @@ A second review of the plan raised three cases, listed below with their state.
 --------------
 
 The review of the first transistor-level cut at three corners and ten
-mismatch samples raised the fourteen items below. Figures are from
-``signoff sim signoff/anise.toml BENCH --corner C --samples 10`` on the
-schematic netlists of this landing, unless another run is named.
+mismatch samples raised the fourteen items below. Row figures are from the
+sign-off run of this landing (``signoff run signoff/anise.toml``, extracted
+core, ten samples at tt, ss and ff); block bench figures are from the
+schematic netlists, as named.
 
 .. list-table::
    :header-rows: 1
@@ -191,8 +192,9 @@ schematic netlists of this landing, unless another run is named.
      - The trimmed threshold drifted +0.44 mV/K on the nominal tt die.
      - Current reference rebuilt toward a PTAT current, reference followers
        re-weighted (W=6.6).
-     - Block bench ``trim_tc``: the tt die trimmed at 27 C (code 15) rises at
-       1.3143, 1.3122 and 1.3114 V at 0, 27 and 70 C.
+     - Block bench ``trim_tc`` (``benches/blocks/macro.toml``, extracted
+       core): the tt die trimmed at 27 C (code 15) rises at 1.3136, 1.3105
+       and 1.3103 V at 0, 27 and 70 C.
    * - R3.4
      - ss sample 5 rose at 1.276 V untrimmed and moved +50 mV to 0 C after
        trim.
@@ -200,17 +202,18 @@ schematic netlists of this landing, unless another run is named.
        1.2 to 1.95 V. The MN2 units are cascoded (MCAS). The first loop was
        replaced before that sample's own record was traced.
      - Block bench ``vref_line``: VREF within 0.76 to 0.89 mV of its 1.5 V
-       value from 1.15 V up over ten samples at ss. ss sample 5 now gives
-       1.3654 V untrimmed and 1.3151 V trimmed.
+       value from 1.15 V up over ten samples at ss. On the extracted core ss
+       sample 5 gives the highest untrimmed threshold of its corner,
+       1.4045 V, and trims to 1.3171 V like the others.
    * - R3.5
      - Wake-up reached 176.4 us against 200 us.
      - Bounded start-up injection and a ready delay set by I0.
-     - Row ``wakeup``: 31.9 to 84.3 us.
+     - Row ``wakeup``: 42.0 to 115.5 us; 48.8 to 97.0 us at the crossings.
    * - R3.6
      - ``iq`` spread 74.7 to 144.3 nA at tt, because I0 spread by 2 to 1.
      - Density ratio 64 from unit devices (note on the current spread).
-     - Rows ``iq`` and ``iq_150``: 91.2 to 116.7 nA at tt; block bench
-       ``iref_spread``.
+     - Rows ``iq`` and ``iq_150``: 90.6 to 114.0 nA at tt; block bench
+       ``iref_spread`` (one sigma of I0, 6.4 %).
    * - R3.7
      - The iq deck held PG low.
      - ``iq`` prints the worse of PG low and PG high at 1.5 V.
@@ -218,8 +221,8 @@ schematic netlists of this landing, unless another run is named.
    * - R3.8
      - ``startup`` read 0 us on the 1 V/ms ramp.
      - A 10 us ramp from 0 V; RDY's lead over VREF settling is printed.
-     - Rows ``startup`` (31.7 to 114.2 us) and ``rdy_after_vref`` (18.9 to
-       63.6 us), nominal dies.
+     - Rows ``startup`` (45.3 to 134.0 us) and ``rdy_after_vref`` (25.0 to
+       71.6 us), nominal dies.
    * - R3.9
      - Trapezoidal ringing of the supply current and of PG after every edge.
      - Gear for every run (note on the PG edge overshoot).
@@ -242,16 +245,18 @@ schematic netlists of this landing, unless another run is named.
      - Enable drew 166 pC at ff and 1.95 V.
      - Starved logic on every slow node, bounded injection, bounded Schmitt
        input (note on the enable inrush).
-     - Wake bench ``q_wake_pc``: at most 13.1 pC; block bench
-       ``iref_inrush``.
+     - Wake bench ``q_wake_pc``: at most 16.9 pC; block bench
+       ``iref_inrush``: at most 15.9 pC.
    * - R3.13
      - The headroom replica held HR high by only 8/7.
      - Replica of 16 of the 32 MN2 units, ratio 2 (note on the headroom
        margin).
-     - Block bench ``iref`` with 200 samples at ss: row ``iref_ready_mc``.
+     - Block bench ``iref`` with 200 samples at ss, 0 C: no die whose RDY
+       never rises (row ``iref_ready_mc``).
    * - R3.14
      - Start-up stacks follow VSTORE, not I0.
      - The injection fades with a VBN copy and HR ends it; the flag stack
        only has to beat leakage (note on the start-up stack).
-     - Block bench ``iref_margin`` at five crossings; crossing runs of the
-       wake bench.
+     - Block bench ``iref_margin`` at five corners (flag margin at least
+       4.1, at ss, 0 C, 1.95 V); wake bench at ss, 0 C, 1.95 V: 69.2 to 97.0 us, no false edge,
+       at most 16.3 pC.
