@@ -101,8 +101,9 @@ no figure, since `signoff` voids a run whose `post` exits non-zero.
 `make` builds the xschem netlists into `build/xschem/`. The Python requirements are pinned in
 `python/requirements.txt` and installed into `build/venv` on first use. CI calls `.ci/run`,
 which installs the Debian packages that it needs, runs `make test`, and fails on SIGNOFF FAIL or
-ERROR. The clean-clone runs of `.ci/run` for this landing took 647 to 743 s of wall time on 8
-cores, almost all of it in the sign-off run.
+ERROR. Almost all of its time is the sign-off run on the extracted core: the run named under
+Results took 1,257 s of wall time with five runs in parallel on 8 cores, and
+`signoff run signoff/core.toml` took 20 s.
 
 The block benches (`benches/blocks/blocks.toml`, schematic) are run by hand, outside CI, at the
 three corners and at the two crossings that the ranges allow (ss at 0 C and 1.95 V, ff at 70 C
