@@ -30,3 +30,12 @@ put CMPO 90 mV above VSTORE there. The pull-up of the inverter stays at
 L=0.5 and MCP is now W=0.42, L=4, which lifts VBP over a few tenths of a
 microsecond, after RDY has fallen: CMPO stays within 1.8 mV of VSTORE in the
 same run.
+
+On the schematic the step was still lost once after this fix, in the crossing
+run at ff, 70 C and 1.2 V (sample 6, static 1.26 V, node NR5 of the same
+chain), where 0.5 fF at each inner node of the chain let the run complete. The
+chain's inner nodes carry only junction and overlap capacitance, so the solver
+has almost nothing to hold them while NG and NS let go. On the extracted core,
+whose wiring loads those nodes, all ten samples at that crossing complete
+(``signoff sim benches/blocks/macro.toml wake --corner ff_lv --samples 10``),
+as do the thirty of the ``wakeup`` row at tt, ss and ff.
