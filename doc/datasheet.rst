@@ -243,10 +243,12 @@ capacitance) and ff (70 C, 1.95 V, low resistance and capacitance).
      - at least 10
 
 The trimmed rising threshold meets the 20 mV stretch row at every corner. The
-comparator's lag, estimated from the 0.1 and 1 V/ms ramps, is 3.5 to 5.7 mV at
-VSTORE on the schematic, over the plan's 4 mV budget at ss; the trim ramp runs
-at the specification's slope, so the rising lag is trimmed out, and the
-falling thresholds keep 29 mV to 1.20 V.
+comparator's lag, estimated from the 0.1 and 1 V/ms ramps of the ``ramp``
+bench, is 4.5 to 5.8 mV at VSTORE at tt, 6.1 to 7.5 mV at ss and 3.1 to
+4.4 mV at ff on the extracted core (3.5 to 5.7 mV on the schematic), over the
+plan's 4 mV budget. The trim ramp runs at the specification's slope, so the
+rising lag is trimmed out, and the falling thresholds keep 28 mV to 1.20 V
+at 0.1 V/ms and 20 mV at 1 V/ms.
 
 5.2 Temperature
 ~~~~~~~~~~~~~~~

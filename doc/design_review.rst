@@ -229,11 +229,14 @@ schematic netlists, as named.
      - Rail check of every record.
    * - R3.10
      - The macro's lag estimate reached 7.3 mV against the plan's 4 mV.
-     - Not fixed. The estimate is 3.5 to 4.4 mV at tt, 4.1 to 5.7 mV at ss and
-       2.4 to 3.3 mV at ff; the trim ramp runs at the specification's slope,
-       so the rising lag is trimmed out.
-     - Rows ``vth_fall_trimmed`` (at least 1.227 V) and
-       ``vth_fall_1vms_trimmed`` (at least 1.223 V).
+     - Not fixed. On the extracted core the estimate is 4.5 to 5.8 mV at
+       tt, 6.1 to 7.5 mV at ss and 3.1 to 4.4 mV at ff (3.5 to 5.7 mV on the
+       schematic); the wiring of the first-stage node slows the comparator.
+       The trim ramp runs at the specification's slope, so the rising lag is
+       trimmed out.
+     - Rows ``vth_fall_trimmed`` (at least 1.2285 V) and
+       ``vth_fall_1vms_trimmed`` (at least 1.220 V); no row holds the lag
+       itself.
    * - R3.11
      - VBN unused in the comparator; matched multiples written with ``mult``
        shared one mismatch draw.
