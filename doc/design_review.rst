@@ -34,8 +34,9 @@ covers a finding yet, the table says so, and the item stands in
        bench prints the rising threshold at 0.1 and 1 V/ms and the lag
        estimate; the comparator block bench prints the lag at three slopes.
        The block bench meets the budget (0.29 mV at the input, tt), but the
-       macro's lag estimate reaches 7.3 mV at VSTORE in slow mismatch samples,
-       over the 4 mV budget; no row holds the lag itself.
+       macro's lag estimate reaches 7.5 mV at VSTORE in slow mismatch samples
+       on the extracted core, over the 4 mV budget (R3.10); no row holds the
+       lag itself.
    * - DR2
      - A 1 uA harvester and a 2 uA load discharge the store at about
        0.9 V/ms, so PG falls below 1.20 V even on a nominal die.
