@@ -368,10 +368,10 @@ VSTORE, VSS, EN, TRIM0 to TRIM4, PG, RDY and CMPO are labelled on metal in the
 top cell. ``signoff run signoff/core.toml`` passes DRC (Magic and KLayout),
 LVS and extraction, and the core alone trips CMPO at 1.227 to 1.364 V over
 the three corners at code 16 on a 0.1 V/ms ramp. The buffer is not drawn.
-The current reference's script places its devices and assigns its channel
-tracks from its netlist by a left-edge packing, where the other blocks and the
-core channel write every wire out; that cell's routing is listed in
-``signoff/pending`` until its wires are written out.
+Each block's script writes its wires out: the current reference lists its
+devices, the met3 track of each net in each of its six channels and the met4
+spines between them, and stops when a terminal has no track or two nets
+share one. No router or generator library draws any wire.
 
 7 Limitations
 -------------

@@ -2,6 +2,13 @@
 # anise_iref.tcl: current reference layout
 # ----------------------------------------------------------------------------
 
+# The cell is written out as tables: the devices with their nets, the bands
+# of abutted devices between routing channels, the local straps (gate buses
+# and jumpers), the met3 track of every net in every channel, the met4
+# spines between channels and the port stubs. The drawing code places the
+# devices, drops each routed terminal in met2 straight to its net's track,
+# and stops on any terminal, track or spine that the tables leave open.
+
 # ----------------------------------------------------------------------------
 # Floorplan
 # ----------------------------------------------------------------------------
@@ -163,53 +170,122 @@ proc iref_mcon {x y} {
 }
 
 # ----------------------------------------------------------------------------
-# Schematic netlist
+# Devices
 # ----------------------------------------------------------------------------
 
-# Reads every instance of the subcircuit: model, W, L and nets.
-proc iref_read_netlist {path cell} {
+# Every instance of the schematic with its size and nets, drain gate source
+# body (a capacitor: top plate, bottom plate). LVS holds this list to the
+# schematic. The matched units are written one by one in the schematic too,
+# so each gets its own mismatch draw.
+proc iref_devices {} {
     global iref
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    regsub -all {\n\+} $text { } text
-    set inside 0
-    set iref(devices) {}
-    foreach line [split $text "\n"] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] == 0} continue
-        set first [string tolower [lindex $words 0]]
-        if {$first eq ".subckt" && [lindex $words 1] eq $cell} {
-            set inside 1
-            continue
-        }
-        if {$first eq ".ends"} {
-            set inside 0
-            continue
-        }
-        if {!$inside || ![string match x* $first]} continue
-        set name [string range [lindex $words 0] 1 end]
-        set nets {}
-        set model {}
-        set params {}
-        foreach word [lrange $words 1 end] {
-            if {[string first = $word] > 0} {
-                lassign [split $word =] key value
-                dict set params [string tolower $key] $value
-            } elseif {[string match sky130_fd_pr__* $word]} {
-                set model [string range $word 14 end]
-            } else {
-                lappend nets $word
-            }
-        }
-        if {[dict exists $params nf] && [dict get $params nf] != 1} {
-            error "$name: nf [dict get $params nf] is not drawn by this script"
-        }
-        set record [dict create model $model \
-            w [dict get $params w] l [dict get $params l] nets $nets]
-        set iref(dev,$name) $record
-        lappend iref(devices) $name
+    set table {
+        MP1   pfet_01v8      1    4    VBP   VBP   VSTORE VSTORE
+        MP2A  pfet_01v8      1    4    VBN   VBP   VSTORE VSTORE
+        MP2B  pfet_01v8      1    4    VBN   VBP   VSTORE VSTORE
+        MP3A  pfet_01v8      1    4    NG    VBP   VSTORE VSTORE
+        MP3B  pfet_01v8      1    4    NG    VBP   VSTORE VSTORE
+        MN1   nfet_01v8      1    4    VBN   VBN   VSS    VSS
+        MD1   nfet_01v8      0.42 8.71 NG    NG    ND1    VSS
+        MD2   nfet_01v8      0.42 8.71 ND1   NG    ND2    VSS
+        MD3   nfet_01v8      0.42 8.71 ND2   NG    NS     VSS
+        MR1   nfet_01v8      0.42 8.71 NS    NG    NR1    VSS
+        MR2   nfet_01v8      0.42 8.71 NR1   NG    NR2    VSS
+        MR3   nfet_01v8      0.42 8.71 NR2   NG    NR3    VSS
+        MR4   nfet_01v8      0.42 8.71 NR3   NG    NR4    VSS
+        MR5   nfet_01v8      0.42 8.71 NR4   NG    NR5    VSS
+        MR6   nfet_01v8      0.42 8.71 NR5   NG    NR6    VSS
+        MR7   nfet_01v8      0.42 8.71 NR6   NG    NR7    VSS
+        MR8   nfet_01v8      0.42 8.71 NR7   NG    NR8    VSS
+        MR9   nfet_01v8      0.42 8.71 NR8   NG    NR9    VSS
+        MR10  nfet_01v8      0.42 8.71 NR9   NG    VSS    VSS
+        MCP   pfet_01v8      0.42 4    VBP   EN    VSTORE VSTORE
+        MCN   nfet_01v8      1    0.5  VBN   ENB   VSS    VSS
+        MCG   nfet_01v8      0.42 0.5  NG    ENB   VSS    VSS
+        MCS   nfet_01v8      2    0.5  NS    ENB   VSS    VSS
+        MPI   pfet_01v8      0.42 0.5  ENB   EN    VSTORE VSTORE
+        MNI   nfet_01v8      0.42 2    ENB   EN    VSS    VSS
+        MSL1  pfet_01v8      0.42 20   SL1   VSS   VSTORE VSTORE
+        MSL2  pfet_01v8      0.42 20   SL2   VSS   SL1    VSTORE
+        MSL3  pfet_01v8      0.42 20   SL3   VSS   SL2    VSTORE
+        MSL4  pfet_01v8      0.42 20   SL4   VSS   SL3    VSTORE
+        MSL5  pfet_01v8      0.42 20   SL5   VSS   SL4    VSTORE
+        MSL6  pfet_01v8      0.42 20   SL6   VSS   SL5    VSTORE
+        MSRN  pfet_01v8      0.42 0.5  SR    NSUB  SL6    VSTORE
+        MSRH  pfet_01v8      0.42 0.5  SR    HR    SL6    VSTORE
+        MSE   nfet_01v8      0.42 0.5  SR    EN    KX     VSS
+        MSD   nfet_01v8      0.42 4    KX    KX    VSS    VSS
+        MSK1  nfet_01v8      1    4    KX    VBN   VSS    VSS
+        MSK2  nfet_01v8      1    4    KX    VBN   VSS    VSS
+        MS1   nfet_01v8      0.42 4    VBP   KX    VSS    VSS
+        MSH1  nfet_01v8      0.42 4    HR    KX    VSS    VSS
+        MSH2  nfet_01v8      0.42 4    HR    KX    VSS    VSS
+        MSH3  nfet_01v8      0.42 4    HR    KX    VSS    VSS
+        MTL1  pfet_01v8      0.42 20   TL1   VSS   VSTORE VSTORE
+        MTL2  pfet_01v8      0.42 20   TL2   VSS   TL1    VSTORE
+        MTL3  pfet_01v8      0.42 20   TL3   VSS   TL2    VSTORE
+        MTL4  pfet_01v8      0.42 20   TL4   VSS   TL3    VSTORE
+        MTL5  pfet_01v8      0.42 20   TL5   VSS   TL4    VSTORE
+        MTL6  pfet_01v8      0.42 20   TL6   VSS   TL5    VSTORE
+        MTL7  pfet_01v8      0.42 20   TL7   VSS   TL6    VSTORE
+        MTL8  pfet_01v8      0.42 20   TL8   VSS   TL7    VSTORE
+        MTSN  pfet_01v8      0.42 0.5  NSU   NSUB  TL8    VSTORE
+        MTSH  pfet_01v8      0.42 0.5  NSU   HR    TL8    VSTORE
+        MNU   nfet_01v8      16   1    NSU   VBN   VSS    VSS
+        MPH   pfet_01v8      0.42 0.5  NSU   EN    VSTORE VSTORE
+        CSU   cap_mim_m3_1   6    6    VSTORE NSU
+        MIP   pfet_01v8      0.42 0.5  NSUB  NSU   NX     VSTORE
+        MIS   pfet_01v8      1    4    NX    VBP   VSTORE VSTORE
+        MIE   pfet_01v8      0.42 0.5  NX    EN    VSTORE VSTORE
+        MIN   nfet_01v8      0.42 0.5  NSUB  NSU   VSS    VSS
+        MRP   pfet_01v8      1    4    HR    VBP   VSTORE VSTORE
+        MRE   nfet_01v8      0.42 0.5  HR    ENB   VSS    VSS
+        MHP   pfet_01v8      0.42 0.5  HL    HR    VSTORE VSTORE
+        MHN   nfet_01v8      0.42 0.5  HL    HR    HX     VSS
+        MHS   nfet_01v8      1    4    HX    VBN   VSS    VSS
+        MHE   nfet_01v8      0.42 0.5  HX    ENB   VSS    VSS
+        MPC   pfet_01v8      1    4    VC    VBP   VSTORE VSTORE
+        MND   nfet_01v8      0.42 0.5  VC    NSU   VSS    VSS
+        MND2  nfet_01v8      0.42 0.5  VC    HL    VSS    VSS
+        MNDK  nfet_01v8      0.42 0.5  VC    KX    VSS    VSS
+        MNE   nfet_01v8      0.42 0.5  VC    ENB   VSS    VSS
+        C1    cap_mim_m3_1   15   15   VC    VSS
+        MNV   nfet_01v8      1    4    VCB   VC    VSS    VSS
+        MPVS  pfet_01v8      1    4    VX    VBP   VSTORE VSTORE
+        MPV   pfet_01v8      0.42 0.5  VCB   RDY   VX     VSTORE
+        MPVE  pfet_01v8      0.42 0.5  VCB   EN    VSTORE VSTORE
+        MPVN  pfet_01v8      0.42 0.5  VCB   NSUB  VSTORE VSTORE
+        MPVH  pfet_01v8      0.42 0.5  VCB   HR    VSTORE VSTORE
+        MPR1  pfet_01v8      0.42 0.5  RX    VCB   VSTORE VSTORE
+        MPR2  pfet_01v8      0.42 0.5  RDY   ENB   RX     VSTORE
+        MPRE  pfet_01v8      0.42 0.5  RX    EN    VSTORE VSTORE
+        MNR1  nfet_01v8      0.42 0.5  RDY   VCB   VSS    VSS
+        MNR2  nfet_01v8      0.42 0.5  RDY   ENB   VSS    VSS
+        MCAS  nfet_01v8_lvt  16   1    VBP   VBN   D2     VSS
     }
+    set iref(devices) {}
+    while {[llength $table] > 0} {
+        set name [lindex $table 0]
+        set model [lindex $table 1]
+        set count [expr {[string match cap_* $model] ? 6 : 8}]
+        lassign [lrange $table 1 $count-1] model w l
+        iref_device $name $model $w $l [lrange $table 4 $count-1]
+        set table [lrange $table $count end]
+    }
+    # the 32 MN2 units of the 1:K pair and the 16 MRN units of the replica
+    for {set i 1} {$i <= 32} {incr i} {
+        iref_device [format MN2%02d $i] nfet_01v8 1 4 {D2 VBN NS VSS}
+    }
+    for {set i 1} {$i <= 16} {incr i} {
+        iref_device [format MRN%02d $i] nfet_01v8 1 4 {HR VBN NS VSS}
+    }
+}
+
+proc iref_device {name model w l nets} {
+    global iref
+    if {[info exists iref(dev,$name)]} { error "$name is listed twice" }
+    set iref(dev,$name) [dict create model $model w $w l $l nets $nets]
+    lappend iref(devices) $name
 }
 
 # ----------------------------------------------------------------------------
@@ -379,65 +455,103 @@ proc iref_build_band {index dir entries} {
         height $height width $cursor]
 }
 
-# Facing pads of abutted units on one routed net are joined by a met1 jumper
-# across the shared ring, and only the left one is routed.
+# Local straps inside a band. A gate bus is a met1 bar along the gate
+# strips of abutted units of one width and gate net, with a single stub
+# from the named unit: first, last, stub.
+proc iref_gate_bus_table {} {
+    return {
+        MD1   MR5   MR2
+        MR6   MR10  MR8
+        MRN01 MRN08 MRN05
+        MRN09 MRN16 MRN13
+        MHS   MSK2  MSK1
+        MSD   MS1   MS1
+        MSH1  MSH3  MSH2
+        MIS   MRP   MP1
+        MHP   MPVH  MTSH
+        MPRE  MCP   MPI
+        MSL1  MSL5  MSL3
+        MSL6  MTL4  MTL2
+        MTL5  MTL8  MTL7
+    }
+}
+
+# A jumper is a met1 bar across the shared ring of two abutted units, from
+# the right pad of the named unit to the left pad of its neighbour on the
+# same net; only the left pad is routed.
+proc iref_jumper_table {} {
+    return {
+        MD1 MD2 MD3 MR1 MR2 MR3 MR4
+        MR6 MR7 MR8 MR9
+        MRN01 MRN02 MRN03 MRN04 MRN05 MRN06 MRN07
+        MRN09 MRN10 MRN11 MRN12 MRN13 MRN14 MRN15
+        MPR1 MIE
+        MSL1 MSL2 MSL3 MSL4
+        MTL1 MTL2 MTL3
+        MTL5 MTL6 MTL7
+    }
+}
+
+proc iref_index {items name} {
+    for {set i 0} {$i < [llength $items]} {incr i} {
+        if {[dict get [lindex $items $i] name] eq $name} { return $i }
+    }
+    return -1
+}
+
 proc iref_pad_jumpers {items} {
-    for {set i 1} {$i < [llength $items]} {incr i} {
-        set left [lindex $items [expr {$i - 1}]]
-        set right [lindex $items $i]
-        if {[dict get $left kind] ne "mos" || [dict get $right kind] ne "mos"} continue
-        if {[dict exists $right bridge]} continue
-        if {[dict get $left geometry bottom] != [dict get $right geometry bottom]} continue
+    foreach name [iref_jumper_table] {
+        set i [iref_index $items $name]
+        if {$i < 0} continue
+        set left [lindex $items $i]
+        set right [lindex $items [expr {$i + 1}]]
+        if {$right eq "" || [dict get $left kind] ne "mos" || [dict get $right kind] ne "mos" \
+                || [dict exists $right bridge] \
+                || [dict get $left geometry bottom] != [dict get $right geometry bottom]} {
+            error "$name: no abutted unit on its right to jump to"
+        }
         lassign [dict get [iref_mos_roles $left] right] action_left net_left
         lassign [dict get [iref_mos_roles $right] left] action_right net_right
-        if {$action_left ne "route" || $action_right ne "route" || $net_left ne $net_right} continue
+        if {$action_left ne "route" || $action_right ne "route" || $net_left ne $net_right} {
+            error "$name: the jumper joins $net_left to $net_right"
+        }
         dict set left jumper [expr {[dict get $right x] - [dict get $right geometry pad_x]}]
         dict set right joined 1
-        lset items [expr {$i - 1}] $left
-        lset items $i $right
+        lset items $i $left
+        lset items [expr {$i + 1}] $right
     }
     return $items
 }
 
-# Abutted units of one width whose gates share a routed net get one met1 bus
-# along their gate strips and a single stub from the middle unit.
 proc iref_gate_buses {items} {
-    set groups {}
-    set current {}
-    set key ""
-    for {set i 0} {$i < [llength $items]} {incr i} {
-        set item [lindex $items $i]
-        set this ""
-        if {[dict get $item kind] eq "mos"} {
-            lassign [dict get [iref_mos_roles $item] gate] action net
-            if {$action eq "route"} {
-                set this [list $net [dict get $item w] [dict get $item model]]
-            }
+    foreach {first last stub} [iref_gate_bus_table] {
+        set i1 [iref_index $items $first]
+        if {$i1 < 0} continue
+        set i2 [iref_index $items $last]
+        set is [iref_index $items $stub]
+        if {$i2 <= $i1 || $is < $i1 || $is > $i2} {
+            error "gate bus $first to $last: not one row with $stub inside"
         }
-        if {$this ne "" && $this eq $key && ![dict exists $item bridge]} {
-            lappend current $i
-        } else {
-            if {[llength $current] > 0} { lappend groups $current }
-            set current [expr {$this eq "" ? {} : [list $i]}]
-        }
-        set key $this
-    }
-    if {[llength $current] > 0} { lappend groups $current }
-    foreach group $groups {
-        if {[llength $group] < 2} continue
-        set first [lindex $group 0]
-        set last [lindex $group end]
-        set middle [lindex $group [expr {[llength $group] / 2}]]
-        foreach i $group {
+        set key ""
+        for {set i $i1} {$i <= $i2} {incr i} {
             set item [lindex $items $i]
-            dict set item gate_stub [expr {$i == $middle}]
-            if {$i == $first} {
-                dict set item gate_bus [list [dict get [lindex $items $first] x] \
-                    [dict get [lindex $items $first] l] [dict get [lindex $items $last] x] \
-                    [dict get [lindex $items $last] l]]
+            if {[dict get $item kind] ne "mos" || ($i > $i1 && [dict exists $item bridge])} {
+                error "gate bus $first to $last: [dict get $item name] is not an abutted unit"
+            }
+            lassign [dict get [iref_mos_roles $item] gate] action net
+            set this [list $action $net [dict get $item w] [dict get $item model]]
+            if {$key ne "" && $this ne $key} {
+                error "gate bus $first to $last: [dict get $item name] differs"
+            }
+            set key $this
+            dict set item gate_stub [expr {$i == $is}]
+            if {$i == $i1} {
+                dict set item gate_bus [list [dict get $item x] [dict get $item l] \
+                    [dict get [lindex $items $i2] x] [dict get [lindex $items $i2] l]]
             }
             lset items $i $item
         }
+        if {[lindex $key 0] ne "route"} { error "gate bus $first to $last: gates are tied" }
     }
     return $items
 }
@@ -520,164 +634,196 @@ proc iref_collect_terminals {} {
 }
 
 # ----------------------------------------------------------------------------
-# Spines
+# Wiring
 # ----------------------------------------------------------------------------
 
-# A net seen in more than one channel gets a vertical met4 spine at a free
-# slot near the middle of its terminals.
-proc iref_place_spines {top_nets top_channel} {
+# Met3 tracks of each channel as net and track, counted from the bottom.
+# A routed terminal drops in met2 straight to its net's track in the channel
+# on its band's side, and a track runs between its net's outermost terminals
+# and spine. Where a stub rising from below meets a stub coming down from
+# above at the same x, the lower net takes the lower track. Channel 3 is the
+# logic channel; the slow nodes HR, VC and VCB take its lowest tracks, next
+# to the devices they join.
+proc iref_tracks {} {
+    return {
+        0 {VSS 0  NR3 0  NR4 0  NR5 0
+           ND1 1  ND2 1  NG 1   NR2 1
+           NS 2
+           NR1 3}
+        1 {NR5 0
+           NG 1   NR6 1  NR7 1  NR8 1  NR9 1  VBN 1  VSTORE 1
+           D2 2
+           NSU 3  VBP 3
+           VSS 4
+           NS 5
+           VC 6}
+        2 {NS 0
+           HR 1
+           VBN 2}
+        3 {HR 0   NG 0   VCB 0
+           VBN 1  VC 1
+           HX 2   TL8 2
+           NX 3
+           VX 4
+           KX 5   NSUB 5
+           VBP 6
+           NS 7
+           HL 8   NSU 8
+           SL6 9
+           RDY 10
+           ENB 11
+           EN 12
+           SR 13
+           RX 14}
+        4 {SL5 0
+           SL1 1  SL2 1  SL3 1  SL4 1  TL4 1  VSS 1
+           SL6 2  TL3 2
+           TL1 3  TL2 3}
+        5 {TL4 0
+           EN 1   RDY 1  TL5 1  TL6 1  TL7 1  TL8 1  VBN 1  VSS 1
+           VBP 2  VSTORE 2}
+    }
+}
+
+# Met4 spines joining one net's tracks in several channels: net, x, and the
+# lowest and highest channel joined. They sit on a 0.8 um pitch from the
+# left edge (x = 2.5 + 0.8 k), near the middle of the net's terminals, and
+# stay clear of the capacitors' met4.
+proc iref_spines {} {
+    return {
+        NG      28.1  0 3
+        NS      44.9  0 3
+        NR5     87.3  0 1
+        VSS     56.1  0 5
+        VBN     48.1  1 5
+        VBP     55.3  1 5
+        VSTORE  82.5  1 5
+        NSU     88.1  1 3
+        VC      68.9  1 3
+        HR      52.9  2 3
+        EN      85.7  3 5
+        RDY     81.7  3 5
+        TL8     87.3  3 5
+        SL6     65.7  3 4
+        TL4     108.9 4 5
+    }
+}
+
+# Met2 port stubs at the top edge, each 0.4 um right of its spine, and the
+# VSTORE stub from its spine's track to the top rail, clear of RDY's port.
+proc iref_ports {} {
+    return {VBN 48.5  VBP 55.7  RDY 82.1  EN 86.1}
+}
+
+proc iref_vstore_stub {} {
+    return 83.1
+}
+
+# Nets that leave the cell through the top channel.
+proc iref_top_nets {} {
+    return {VSTORE EN VBP VBN RDY}
+}
+
+# ----------------------------------------------------------------------------
+# Wire extents and checks
+# ----------------------------------------------------------------------------
+
+# Loads the tables and gives each track its extent.
+proc iref_wire_channels {} {
     global iref
-    array set low {}
-    array set high {}
-    array set xs {}
+    set iref(spines) {}
+    foreach {net x low high} [iref_spines] {
+        dict set iref(spines) $net [list $x $low $high]
+    }
+    set tracks [iref_tracks]
     for {set c 0} {$c < $iref(channels)} {incr c} {
+        set iref(channel,$c) {}
+        set count 0
+        foreach {net track} [dict get $tracks $c] {
+            set xs {}
+            foreach term $iref(terms,$c) {
+                if {[dict get $term net] eq $net} { lappend xs [dict get $term x] }
+            }
+            if {[llength $xs] == 0} { error "channel $c: track of $net joins no terminal" }
+            if {[dict exists $iref(spines) $net]} {
+                lappend xs [lindex [dict get $iref(spines) $net] 0]
+            }
+            set a [expr {[tcl::mathfunc::min {*}$xs] - $iref(track_end)}]
+            set b [expr {[tcl::mathfunc::max {*}$xs] + $iref(track_end)}]
+            if {$b - $a < 1.0} { set b [expr {$a + 1.0}] }
+            if {[dict exists $iref(channel,$c) $net]} { error "channel $c: $net listed twice" }
+            dict set iref(channel,$c) $net [list $track $a $b]
+            set count [expr {max($count, $track + 1)}]
+        }
+        set iref(tracks,$c) $count
+    }
+}
+
+# Stops the drawing on a terminal without a track, two nets on one track,
+# a stub crossing another net's track, or a net in two channels without a
+# spine. The written tables are not changed here.
+proc iref_check_wiring {} {
+    global iref
+    array set seen {}
+    for {set c 0} {$c < $iref(channels)} {incr c} {
+        set table $iref(channel,$c)
         foreach term $iref(terms,$c) {
             set net [dict get $term net]
-            lappend xs($net) [dict get $term x]
-            if {![info exists low($net)] || $c < $low($net)} { set low($net) $c }
-            if {![info exists high($net)] || $c > $high($net)} { set high($net) $c }
+            if {![dict exists $table $net]} { error "channel $c: $net has no track" }
+            lappend seen($net) $c
         }
-    }
-    foreach net $top_nets {
-        set high($net) $top_channel
-        if {![info exists low($net)]} { set low($net) $top_channel }
-    }
-    set iref(spines) {}
-    set taken {}
-    foreach net [lsort [array names low]] {
-        if {$low($net) == $high($net)} continue
-        set sorted [lsort -real $xs($net)]
-        set middle [lindex $sorted [expr {[llength $sorted] / 2}]]
-        set best {}
-        for {set step 0} {$step < 400} {incr step} {
-            foreach sign {1 -1} {
-                set slot [expr {round(($middle - $iref(x0)) / $iref(spine_pitch)) + $sign * $step}]
-                set x [expr {$iref(x0) + $slot * $iref(spine_pitch)}]
-                if {$x < $iref(x0) || $x > $iref(spine_max)} continue
-                if {[iref_spine_blocked $x $low($net) $high($net) $taken]} continue
-                set best $x
-                break
+        set rows {}
+        dict for {net record} $table { lappend rows [list {*}$record $net] }
+        foreach first $rows {
+            lassign $first t1 a1 b1 n1
+            foreach second $rows {
+                lassign $second t2 a2 b2 n2
+                if {$n1 ne $n2 && $t1 == $t2 && $a1 <= $a2 && $a2 < $b1 + 0.31} {
+                    error "channel $c: $n1 and $n2 share track $t1"
+                }
             }
-            if {$best ne ""} break
         }
-        if {$best eq ""} { error "no spine slot for $net" }
-        lappend taken [list $best $low($net) $high($net)]
-        dict set iref(spines) $net [list $best $low($net) $high($net)]
-    }
-}
-
-proc iref_spine_blocked {x low high taken} {
-    global iref
-    foreach other $taken {
-        lassign $other ox olow ohigh
-        if {abs($ox - $x) < $iref(spine_pitch) - 0.01 && $low <= $ohigh && $olow <= $high} {
-            return 1
-        }
-    }
-    foreach block $iref(m4_blocks) {
-        lassign $block x1 x2 blow bhigh
-        if {$x > $x1 - 0.8 && $x < $x2 + 0.8 && $low <= $bhigh && $blow <= $high} {
-            return 1
-        }
-    }
-    return 0
-}
-
-# ----------------------------------------------------------------------------
-# Channel routing
-# ----------------------------------------------------------------------------
-
-# Tracks are packed from the bottom by left edge. A stub from below must end
-# on a lower track than a stub from above at the same x, unless both carry
-# the same net.
-proc iref_route_channel {c} {
-    global iref
-    set terms $iref(terms,$c)
-    array set span {}
-    foreach term $terms {
-        set net [dict get $term net]
-        set x [dict get $term x]
-        if {![info exists span($net)]} {
-            set span($net) [list $x $x]
-        }
-        lassign $span($net) a b
-        set span($net) [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
-    }
-    foreach net [array names span] {
-        if {[dict exists $iref(spines) $net]} {
-            set sx [lindex [dict get $iref(spines) $net] 0]
-            lassign $span($net) a b
-            set span($net) [list [expr {min($a, $sx)}] [expr {max($b, $sx)}]]
-        }
-        lassign $span($net) a b
-        set a [expr {$a - $iref(track_end)}]
-        set b [expr {$b + $iref(track_end)}]
-        if {$b - $a < 1.0} {
-            set b [expr {$a + 1.0}]
-        }
-        set span($net) [list $a $b]
-    }
-
-    # vertical constraints
-    array set below {}
-    foreach net [array names span] { set below($net) {} }
-    foreach low $terms {
-        if {[dict get $low side] ne "below"} continue
-        foreach high $terms {
-            if {[dict get $high side] ne "above"} continue
-            set net_low [dict get $low net]
-            set net_high [dict get $high net]
-            if {$net_low eq $net_high} continue
-            set reach [expr {max([dict get $low half], $iref(land_half)) + \
-                max([dict get $high half], $iref(land_half)) + $iref(clearance)}]
-            if {abs([dict get $low x] - [dict get $high x]) < $reach} {
-                lappend iref(clashes,$c) [list $net_low [dict get $low x] $net_high [dict get $high x]]
-                if {[lsearch -exact $below($net_high) $net_low] < 0} {
-                    lappend below($net_high) $net_low
+        foreach low $iref(terms,$c) {
+            if {[dict get $low side] ne "below"} continue
+            foreach high $iref(terms,$c) {
+                if {[dict get $high side] ne "above"} continue
+                set net_low [dict get $low net]
+                set net_high [dict get $high net]
+                if {$net_low eq $net_high} continue
+                set reach [expr {max([dict get $low half], $iref(land_half)) + \
+                    max([dict get $high half], $iref(land_half)) + $iref(clearance)}]
+                if {abs([dict get $low x] - [dict get $high x]) >= $reach} continue
+                if {[lindex [dict get $table $net_low] 0] >= [lindex [dict get $table $net_high] 0]} {
+                    error "channel $c: the stub of $net_low at [dict get $low x] crosses $net_high"
                 }
             }
         }
     }
-
-    # constrained left-edge packing
-    set left [array names span]
-    set track 0
-    array set assigned {}
-    while {[llength $left] > 0} {
-        set ready {}
-        foreach net $left {
-            set ok 1
-            foreach other $below($net) {
-                if {![info exists assigned($other)] || $assigned($other) >= $track} {
-                    set ok 0
-                    break
-                }
-            }
-            if {$ok} { lappend ready [list [lindex $span($net) 0] $net] }
+    foreach net [array names seen] {
+        set channels [lsort -integer -unique $seen($net)]
+        if {[llength $channels] < 2 && [lsearch [iref_top_nets] $net] < 0} continue
+        if {![dict exists $iref(spines) $net]} { error "$net has tracks in $channels and no spine" }
+        lassign [dict get $iref(spines) $net] x low high
+        if {$low > [lindex $channels 0] || $high < [lindex $channels end]} {
+            error "the spine of $net misses a channel of $channels"
         }
-        if {[llength $ready] == 0} {
-            error "channel $c: cyclic stub constraints among $left: $iref(clashes,$c)"
-        }
-        set edge -1e9
-        set placed {}
-        foreach pair [lsort -real -index 0 $ready] {
-            lassign $pair a net
-            if {$a >= $edge} {
-                set assigned($net) $track
-                lappend placed $net
-                set edge [expr {[lindex $span($net) 1] + 0.31}]
-            }
-        }
-        set remaining {}
-        foreach net $left {
-            if {[lsearch -exact $placed $net] < 0} { lappend remaining $net }
-        }
-        set left $remaining
-        incr track
     }
-    set iref(tracks,$c) $track
-    foreach net [array names span] {
-        dict set iref(channel,$c) $net [list $assigned($net) {*}$span($net)]
+    dict for {net record} $iref(spines) {
+        lassign $record x low high
+        if {$x < $iref(x0) || $x > $iref(spine_max)} { error "the spine of $net leaves the cell" }
+        dict for {other record2} $iref(spines) {
+            lassign $record2 x2 low2 high2
+            if {$other ne $net && abs($x - $x2) < $iref(spine_pitch) - 0.01 \
+                    && $low <= $high2 && $low2 <= $high} {
+                error "the spines of $net and $other are too close"
+            }
+        }
+        foreach block $iref(m4_blocks) {
+            lassign $block x1 x2 blow bhigh
+            if {$x > $x1 - 0.8 && $x < $x2 + 0.8 && $low <= $bhigh && $blow <= $high} {
+                error "the spine of $net crosses a capacitor"
+            }
+        }
     }
 }
 
@@ -946,7 +1092,7 @@ proc draw_anise_iref {} {
     iref_rules
     set iref(dummies) 0
     set iref(collector_rows) {}
-    iref_read_netlist build/xschem/anise_iref.spice anise_iref
+    iref_devices
 
     # bands and channels
     set iref(bands) 0
@@ -1002,30 +1148,22 @@ proc draw_anise_iref {} {
 
     # rail terminals and port stubs
     iref_add_terminal 0 VSS $iref(x0) below $iref(stub_half) rail rail 0.0
-    iref_place_spines {VSTORE EN VBP VBN RDY} $top_channel
-    set port_x {}
-    foreach net {EN VBP VBN RDY} {
-        lappend port_x [list [lindex [dict get $iref(spines) $net] 0] $net]
-    }
+    set iref(ports) [iref_ports]
     set last -1e9
-    set iref(ports) {}
-    foreach pair [lsort -real -index 0 $port_x] {
-        lassign $pair x net
-        set x [expr {max($x + 0.4, $last + $iref(port_space))}]
+    foreach {net x} $iref(ports) {
+        if {$x < $last + $iref(port_space)} { error "port $net is too close to its neighbour" }
         set last $x
-        dict set iref(ports) $net $x
         iref_add_terminal $top_channel $net $x above $iref(port_half) port rail 0.0
     }
-    set vstore_x [expr {[lindex [dict get $iref(spines) VSTORE] 0] + 0.4}]
+    set vstore_x [iref_vstore_stub]
     dict for {net x} $iref(ports) {
-        if {abs($x - $vstore_x) < 1.0} { set vstore_x [expr {$x + 1.0}] }
+        if {abs($x - $vstore_x) < 1.0} { error "the VSTORE stub is too close to port $net" }
     }
     iref_add_terminal $top_channel VSTORE $vstore_x above $iref(stub_half) rail rail 0.0
 
-    # channel routing and vertical placement
-    for {set c 0} {$c < $iref(channels)} {incr c} {
-        iref_route_channel $c
-    }
+    # tracks, checks and vertical placement
+    iref_wire_channels
+    iref_check_wiring
     set y $iref(rail)
     foreach entry $iref(sequence) {
         lassign $entry kind index
