@@ -2,13 +2,6 @@
 # anise_iref.tcl: current reference layout
 # ----------------------------------------------------------------------------
 
-# The cell is written out as tables: the devices with their nets, the bands
-# of abutted devices between routing channels, the local straps (gate buses
-# and jumpers), the met3 track of every net in every channel, the met4
-# spines between channels and the port stubs. The drawing code places the
-# devices, drops each routed terminal in met2 straight to its net's track,
-# and stops on any terminal, track or spine that the tables leave open.
-
 # ----------------------------------------------------------------------------
 # Floorplan
 # ----------------------------------------------------------------------------
