@@ -15,7 +15,7 @@ CORE       := anise_iref anise_vref anise_cmp anise_div
 PYTHON_EXE ?= python3
 LIMITS     := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all netlists layout png venv test pytest signoff demo clean
+.PHONY: all netlists layout model png venv test pytest signoff demo plot-model clean
 
 all: netlists
 
@@ -49,6 +49,13 @@ build/spice/anise_core.spice: spice/anise_core.spice $(CORE:%=build/xschem/%.spi
 	cat $(CORE:%=build/xschem/%.spice) > $@
 	grep -v '^xwires' spice/anise_core.spice >> $@
 
+# Behavioural model
+model: build/model/anise.osdi
+
+build/model/anise.osdi: model/anise.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
 # Picture of the drawn core
 png: doc/anise_core.png
 
@@ -67,12 +74,12 @@ pytest: venv
 	$(VPY) -m pytest -q python/tests
 
 # Sign-off, every configuration but the included limits
-signoff: netlists layout venv
+signoff: netlists layout model venv
 	@status=0; for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
 	  PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $$config || status=1; \
 	done; echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
 
-test: netlists layout pytest signoff
+test: netlists layout model pytest signoff
 
 # Harvest record at the typical corner, with its plot
 # signoff sim exits non-zero when a row is missed; the plot is made either

@@ -44,6 +44,23 @@ def die_mark(netlist):
             return f"@m.xdut.xcore.{words[0]}.m{DIE_MODEL}[delvto]"
     return DIE_MARK
 
+def signoff_init():
+    """Lines of the .spiceinit that signoff gives its own runs.
+
+    ngspice reads the run folder's .spiceinit in place of the one in
+    SPICE_USERINIT_DIR, so the bench's own file repeats signoff's lines, or
+    the compiled models that they load are missing.
+    """
+    folder = os.environ.get("SPICE_USERINIT_DIR")
+    if not folder:
+        return ""
+    path = pathlib.Path(folder) / ".spiceinit"
+    if not path.is_file():
+        raise BenchError(f"SPICE_USERINIT_DIR is set but {path} does not exist")
+    text = path.read_text()
+    return text if text.endswith("\n") else text + "\n"
+
+
 TRIM_TEMP = 27.0
 
 # Nodes saved in every run, all of them checked against the rails
@@ -62,6 +79,39 @@ RAMP_SLOW = "0 0 0.9m 0.9 1.4m 0.9 7.4m 1.5 13.4m 0.9"
 RAMP_FAST = "13.6m 0.9 14.2m 1.5 14.4m 1.5 15.0m 0.9"
 RAMP_SPLIT = 13.4e-3
 
+# Harvester and PG-switched load give about +0.3 and -0.3 V/ms on the store.
+# After 6 ms (three or more cycles) the harvester stops while PG is low and
+# a 1 Mohm bleed takes the store to 0.3 V. The harvester then resumes, PG
+# must rise normally and fall once more, and the harvester stops again while
+# PG is low. The bleed then takes the store to 10 mV, which ends the run.
+# The load, like a processor, draws nothing at 0 V. The latches are bench
+# state: currents into 1 pF that only ever charge.
+HARVEST_STIMULUS = """
+cstore vsrc 0 1.2n
+bharv  0 vsrc i = 0.5u * max(0, min(1, (1 - v(stop1)) + v(low) * (1 - v(stop2))))
+bload  vsrc 0 i = 0.75u * 0.5 * (1 + tanh((v(pg) - 0.5 * v(vstore)) / 0.02)) * max(0, min(1, v(vsrc) / 0.1))
+bbleed vsrc 0 i = v(vsrc) / 1meg * max(0, min(1, v(stop1) * (1 - v(low)) + v(stop2)))
+een    enx 0 vstore 0 1
+
+* state latches: once past 0.3 a latch holds itself and settles at 1 in
+* microseconds, so a condition that ends early cannot leave it half set
+cstop1 stop1 0 1p
+bstop1 0 stop1 i = 1u * max((time > 6m) * (v(pg) < 0.5 * v(vstore)), v(stop1) > 0.3) * (1 - v(stop1))
+clow   low 0 1p
+blow   0 low i = 1u * max((v(stop1) > 0.5) * (v(vsrc) < 0.3), v(low) > 0.3) * (1 - v(low))
+crose  rose 0 1p
+brose  0 rose i = 1u * max((v(low) > 0.5) * (v(pg) > 0.5 * v(vstore)), v(rose) > 0.3) * (1 - v(rose))
+cstop2 stop2 0 1p
+bstop2 0 stop2 i = 1u * max((v(rose) > 0.5) * (v(pg) < 0.5 * v(vstore)), v(stop2) > 0.3) * (1 - v(stop2))
+cdone  done 0 1p
+bdone  0 done i = 1u * max((v(stop2) > 0.5) * (v(vsrc) < 0.01), v(done) > 0.3) * (1 - v(done))
+.ic v(vsrc)=0 v(stop1)=0 v(low)=0 v(rose)=0 v(stop2)=0 v(done)=0
+"""
+
+# latch states run from 0 to 1 V whatever VSTORE is, so they are bench
+# nodes outside the rail check
+HARVEST_LATCHES = ("v(low)", "v(done)")
+
 
 class BenchError(RuntimeError):
     pass
@@ -78,7 +128,7 @@ class Bench:
             self.vdd = float(os.environ["SIGNOFF_VDD"])
         except KeyError as missing:
             raise BenchError(f"{name}: {missing} is not set; run through signoff") from None
-        (self.folder / ".spiceinit").write_text(SPICEINIT)
+        (self.folder / ".spiceinit").write_text(signoff_init() + SPICEINIT)
         self.die_mark = die_mark(pathlib.Path(self.netlist).read_text())
         self.marks = []
 
@@ -125,7 +175,7 @@ class Bench:
         return path
 
     # Run and check
-    def run(self, path):
+    def run(self, path, mark=True):
         result = subprocess.run(
             ["ngspice", "-b", path.name],
             cwd=self.folder,
@@ -138,7 +188,8 @@ class Bench:
         if result.returncode != 0:
             raise BenchError(f"{path.name}: ngspice exited {result.returncode}")
         check_log(log)
-        self.marks.append(self.read_mark(path.stem))
+        if mark:
+            self.marks.append(self.read_mark(path.stem))
         return log
 
     def read_mark(self, tag):

@@ -1,0 +1,69 @@
+// ----------------------------------------------------------------------------
+// anise.va: behavioural model of the ANISE power-good monitor
+// ----------------------------------------------------------------------------
+`include "disciplines.vams"
+
+module anise_pg(vstore, vss, en, pg);
+    inout vstore, vss, en, pg;
+    electrical vstore, vss, en, pg;
+    electrical s, r;
+
+    // Hysteresis loop
+    parameter real v_rise  = 1.33    from (0:inf);
+    parameter real hyst    = 0.2     from (0:inf);
+    parameter real width   = 0.02    from (0:inf);
+    parameter real tau     = 10e-6   from (0:inf);
+
+    // Start-up and enable
+    parameter real t_start = 60e-6   from (0:inf);
+    parameter real t_reset = 100e-9  from (0:inf);
+    parameter real v_edge  = 0.02    from (0:inf);
+
+    // Supply current and output
+    parameter real iq      = 100e-9  from [0:inf);
+    parameter real ioff    = 0.3e-9  from [0:inf);
+    parameter real r_out   = 10e3    from (0:inf);
+    parameter real i_floor = 1e-12   from (0:inf);
+
+    real supply, enable, ready, drive, lifetime, target, i_out, i_up, i_down;
+
+    analog function real sigmoid;
+        input x;
+        real x;
+        sigmoid = 0.5 * (1.0 + tanh(0.5 * x));
+    endfunction
+
+    analog begin
+        supply = V(vstore, vss);
+
+        // EN against half of VSTORE, as a CMOS input
+        enable = sigmoid((V(en, vss) - 0.5 * supply) / v_edge);
+
+        // Each state relaxes with its own time constant while EN is high
+        // and within t_reset while EN is low, so a short EN-low pulse
+        // clears both and a re-enable starts from the rising threshold.
+        lifetime = enable * tau + (1.0 - enable) * t_reset;
+
+        // Hysteresis state: tau * ds/dt = EN * sigma((VSTORE - V_rise + s * H) / w) - s
+        drive = enable * sigmoid((supply - v_rise + V(s) * hyst) / width);
+        I(s) <+ ddt(V(s)) + (V(s) - drive) / lifetime;
+
+        // Start-up state: r crosses 1/2 at t_start after EN rises
+        I(r) <+ ddt(V(r)) + (V(r) - enable) / (enable * t_start / ln(2.0) + (1.0 - enable) * t_reset);
+        ready = sigmoid((V(r) - 0.5) / 0.01);
+
+        // Supply current, none at 0 V
+        I(vstore, vss) <+ (enable * iq + (1.0 - enable) * ioff) * tanh(supply / v_edge);
+
+        // PG = EN * RDY * s * VSTORE behind r_out. The pull-up takes its
+        // current from VSTORE and the pull-down returns it to VSS; the
+        // smooth half-wave split keeps the net current exact with no
+        // crowbar current between them.
+        target = enable * ready * V(s) * supply;
+        i_out  = (target - V(pg, vss)) / r_out;
+        i_up   = 0.5 * (i_out + sqrt(i_out * i_out + i_floor * i_floor)) - 0.5 * i_floor;
+        i_down = i_up - i_out;
+        I(vstore, pg) <+ i_up;
+        I(pg, vss)    <+ i_down;
+    end
+endmodule
