@@ -36,7 +36,11 @@ EDGE          = 10e-9
 
 MODEL_NAME     = "anise_die"
 MODEL_NODES    = ("v(vstore)", "v(pg)", "v(en)")
-CYCLES_RECORD  = 120
+
+# The record is sized for 130 cycles of the static window; the lag at about
+# 0.3 V/ms widens each swing, so fewer cycles fit and the count must still
+# pass 100.
+CYCLES_RECORD  = 130
 STORE          = 1.2e-9 + 10e-12
 I_HARVEST      = 0.5e-6
 I_LOAD         = 0.75e-6

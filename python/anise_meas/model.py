@@ -13,7 +13,7 @@ from .trim import predicted_rise
 
 SLOPE_SLOW  = 100.0   # V/s, the threshold ramp
 SLOPE_FAST  = 1000.0  # V/s, the lag swing
-WIDTH_RATIO = 0.05    # w / H of the loop, well under the bistable bound of 1/4
+WIDTH_RATIO = 0.02    # w / H of the loop, well under the bistable bound of 1/4
 TAU_MIN     = 1e-8
 TAU_MAX     = 1e-3
 
