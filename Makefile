@@ -88,5 +88,14 @@ demo: netlists venv
 	-PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/anise.toml harvest --corner tt --samples 0
 	$(VPY) python/plot_harvest.py build/signoff/anise.sim.harvest/spec/harvest/tt doc/harvest_tt.png
 
+# Harvest record of the transistors and of the model at tt, overlaid
+# Both runs are made here and the plot fails when either left no record.
+PLOT_RUNS := build/plot-model
+
+plot-model: netlists layout model venv
+	-PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/anise.toml harvest --corner tt --samples 0 --out $(PLOT_RUNS)/harvest
+	-PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/anise.toml model --corner tt --samples 0 --out $(PLOT_RUNS)/model
+	$(VPY) python/plot_harvest_model.py $(PLOT_RUNS)/harvest/spec/harvest/tt $(PLOT_RUNS)/model/spec/model/tt doc/harvest_model.png
+
 clean:
 	rm -rf build spec

@@ -50,7 +50,8 @@ covers a finding yet, the table says so, and the item stands in
        ramps PG across the window.
      - serious
      - Positive feedback, s = 1 selects the falling threshold, w < H/4.
-     - None yet: the model is not built (``model`` in the pending list).
+     - Model bench (w = H/50), rows ``model_agreement`` and
+       ``model_harvest``; Python tests of the loop's two folds.
    * - DR4
      - The ramp stops at 1.5 V, so an untrimmed die above about 1.495 V has
        no value and no trim input.
@@ -152,9 +153,12 @@ A second review of the plan raised three cases, listed below with their state.
      - Python test of a record with an early pulse at 1.22 V.
    * - R2.3
      - The planned model drives PG high with EN low.
-     - The model's state term is gated by EN and PG is forced low while EN is
-       low; its bench adds an EN-low pulse at 1.26 V.
-     - None yet: the model is not built (``model`` in the pending list).
+     - The model's state term is gated by EN, and while EN is low the state
+       and the start-up delay relax to 0 within 100 ns and PG is forced low,
+       so a re-enable inside the window starts from the rising threshold.
+     - Model bench: a 10 us EN-low pulse at 1.26 V from PG high, figure
+       ``pg_after_en_pulse_pct``; the bench fails when PG rises again after
+       the pulse.
 
 3 Third Review
 --------------
