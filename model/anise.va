@@ -50,7 +50,7 @@ module anise_pg(vstore, vss, en, pg);
 
         // Start-up state: r crosses 1/2 at t_start after EN rises
         I(r) <+ ddt(V(r)) + (V(r) - enable) / (enable * t_start / ln(2.0) + (1.0 - enable) * t_reset);
-        ready = sigmoid((V(r) - 0.5) / 0.01);
+        ready = sigmoid((V(r) - 0.5) / 0.002);
 
         // Supply current, none at 0 V
         I(vstore, vss) <+ (enable * iq + (1.0 - enable) * ioff) * tanh(supply / v_edge);

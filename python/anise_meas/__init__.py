@@ -14,6 +14,7 @@ from .harvest import HarvestResult, harvest_figures
 from .glitch import peak_ratio_pct
 from .wake import WakeError, enable_time, false_rises, ready_time, wake_charge, wake_time
 from .mc import FigureStats, McSummary, summarise
+from .model import ModelError, loop_parameters, model_card, static_thresholds, tau_for_lag, trimmed_rise
 from .settle import Settle, startup_settle
 
 __all__ = [
@@ -22,6 +23,7 @@ __all__ = [
     "FigureStats",
     "HarvestResult",
     "McSummary",
+    "ModelError",
     "NoCrossing",
     "OperatingPointError",
     "RampResult",
@@ -38,11 +40,15 @@ __all__ = [
     "false_rises",
     "first_rise",
     "harvest_figures",
+    "loop_parameters",
+    "model_card",
     "peak_ratio_pct",
     "pg_edges",
     "pg_state",
     "predicted_rise",
     "startup_settle",
+    "static_thresholds",
+    "tau_for_lag",
     "quiescent_figures",
     "ramp_pair",
     "ramp_thresholds",
@@ -52,6 +58,7 @@ __all__ = [
     "ready_time",
     "summarise",
     "trim_code",
+    "trimmed_rise",
     "wake_charge",
     "wake_time",
     "window_mean",
