@@ -207,17 +207,22 @@ class Bench:
 
     # Trim: one rising ramp at 27 C from 0.9 V, up to 1.95 V, stopped once PG
     # has risen. A ramp on which PG never rises fails the bench.
-    def trim(self):
+    def trim(self, extra=()):
+        self.trim_record = self.untrimmed_ramp("trim", TRIM_TEMP, extra)
+        record = self.trim_record
+        self.v_untrimmed = first_rise(record["time"], record["v(vstore)"], record["v(pg)"])
+        self.code = trim_code(self.v_untrimmed)
+        return self.code
+
+    # The trim ramp at code 16, at temp or at the corner's own temperature
+    def untrimmed_ramp(self, tag, temp=None, extra=()):
         stimulus = """
 vsrc vsrc 0 pwl(0 0 0.9m 0.9 1.4m 0.9 11.9m 1.95)
 een  enx 0 vstore 0 1
 """
-        record = self.simulate(
-            "trim", 16, stimulus, "2u", "11.9m", stop_when="v(pg) > 0.9", temp=TRIM_TEMP
+        return self.simulate(
+            tag, 16, stimulus, "2u", "11.9m", extra=extra, stop_when="v(pg) > 0.9", temp=temp
         )
-        self.v_untrimmed = first_rise(record["time"], record["v(vstore)"], record["v(pg)"])
-        self.code = trim_code(self.v_untrimmed)
-        return self.code
 
     # The specification's threshold ramp at this corner, with the 1 V/ms
     # swing after it when fast is set

@@ -9,11 +9,12 @@ from anise_bench import (
 )
 from anise_meas.harvest import harvest_figures
 from anise_meas.model import (
-    SLOPE_SLOW, harvest_duration, loop_parameters, model_card, static_thresholds, tau_for_lag, trimmed_rise,
+    SLOPE_SLOW, harvest_duration, loop_parameters, model_card, static_thresholds, supply_on,
+    tau_for_lag, trimmed_rise,
 )
 from anise_meas.rails import read_checked
 from anise_meas.supply import window_mean
-from anise_meas.thresholds import first_rise, pg_edges, ramp_pair
+from anise_meas.thresholds import first_rise, ramp_pair
 from anise_meas.wake import false_rises, wake_time
 
 # ----------------------------------------------------------------------------
@@ -51,13 +52,11 @@ PG_LOW_PCT     = 10.0
 def untrimmed_at_corner(bench):
     # The trim ramp at the corner's own temperature; at 27 C it is the trim run.
     if math.isclose(bench.temp, TRIM_TEMP):
-        return bench.v_untrimmed
-    stimulus = """
-vsrc vsrc 0 pwl(0 0 0.9m 0.9 1.4m 0.9 11.9m 1.95)
-een  enx 0 vstore 0 1
-"""
-    record = bench.simulate("untrimmed", 16, stimulus, "2u", "11.9m", stop_when="v(pg) > 0.9")
-    return first_rise(record["time"], record["v(vstore)"], record["v(pg)"])
+        record = bench.trim_record
+    else:
+        record = bench.untrimmed_ramp("untrimmed", extra=("i(vsrc)",))
+    threshold = first_rise(record["time"], record["v(vstore)"], record["v(pg)"])
+    return threshold, record
 
 
 def transistor_wake(bench, code):
@@ -195,10 +194,11 @@ def body():
     bench = Bench("model")
 
     # Transistors: trim, ramps, wake and currents
-    code = bench.trim()
+    code = bench.trim(extra=("i(vsrc)",))
     slow, fast = bench.corner_ramp("ramp", code, fast=True)
-    untrimmed = untrimmed_at_corner(bench)
+    untrimmed, ramp16 = untrimmed_at_corner(bench)
     t_wake, iq, ioff = transistor_wake(bench, code)
+    v_on = supply_on(ramp16["time"], ramp16["v(vstore)"], -ramp16["i(vsrc)"], iq)
     same_die = bench.same_die()
 
     # Parameters: static thresholds less the lag, the rising one by the law
@@ -207,7 +207,7 @@ def body():
     hysteresis = static.rise - static.fall
     loop = loop_parameters(rise, hysteresis)
     tau = tau_for_lag(loop, SLOPE_SLOW * static.delay_rise)
-    card = model_card(MODEL_NAME, loop, tau, t_wake, iq, ioff)
+    card = model_card(MODEL_NAME, loop, tau, t_wake, v_on, iq, ioff)
     (bench.folder / "model_card.spice").write_text(card + "\n")
 
     # Model runs
@@ -231,6 +231,7 @@ def body():
     figure("t_wake_us", 1e6 * t_wake)
     figure("iq_na", 1e9 * iq)
     figure("ioff_na", 1e9 * ioff)
+    figure("v_on_v", v_on)
     figure("same_die", same_die)
 
     figure("model_rise_law_v", rise)

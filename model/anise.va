@@ -17,6 +17,7 @@ module anise_pg(vstore, vss, en, pg);
     // Start-up and enable
     parameter real t_start = 60e-6   from (0:inf);
     parameter real t_reset = 100e-9  from (0:inf);
+    parameter real v_on    = 0.95    from (0:inf);
     parameter real v_edge  = 0.02    from (0:inf);
 
     // Supply current and output
@@ -36,8 +37,10 @@ module anise_pg(vstore, vss, en, pg);
     analog begin
         supply = V(vstore, vss);
 
-        // EN against half of VSTORE, as a CMOS input
-        enable = sigmoid((V(en, vss) - 0.5 * supply) / v_edge);
+        // EN against half of VSTORE, as a CMOS input; below v_on the
+        // reference cannot start and the macro stays disabled
+        enable = sigmoid((V(en, vss) - 0.5 * supply) / v_edge)
+               * sigmoid((supply - v_on) / v_edge);
 
         // Each state relaxes with its own time constant while EN is high
         // and within t_reset while EN is low, so a short EN-low pulse

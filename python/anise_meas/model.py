@@ -5,6 +5,9 @@
 import math
 from typing import NamedTuple
 
+import numpy as np
+
+from .thresholds import _arrays
 from .trim import predicted_rise
 
 # ----------------------------------------------------------------------------
@@ -76,6 +79,24 @@ def trimmed_rise(untrimmed_rise, delay_rise, code, slope=SLOPE_SLOW):
     """Static rising threshold at a code, from a code-16 ramp by the divider law."""
     static = _finite("untrimmed_rise", untrimmed_rise) - slope * _finite("delay_rise", delay_rise)
     return predicted_rise(static, code)
+
+
+def supply_on(time, vstore, current, iq):
+    """VSTORE at which a rising supply first draws half the quiescent current."""
+    time, vstore, current = _arrays(time, vstore, current)
+    iq = _finite("iq", iq)
+    if iq <= 0.0:
+        raise ModelError(f"quiescent current must be positive, got {iq}")
+    if not (np.all(np.isfinite(vstore)) and np.all(np.isfinite(current))):
+        raise ModelError("supply record is not finite")
+    above = np.flatnonzero(current >= 0.5 * iq)
+    if above.size == 0:
+        raise ModelError(f"the supply current never reaches {0.5 * iq:.4g} A")
+    index = above[0]
+    if index == 0:
+        raise ModelError("the supply current is above half of Iq from the first point")
+    fraction = (0.5 * iq - current[index - 1]) / (current[index] - current[index - 1])
+    return float(vstore[index - 1] + fraction * (vstore[index] - vstore[index - 1]))
 
 
 # ----------------------------------------------------------------------------
@@ -164,7 +185,7 @@ def tau_for_lag(loop, lag, slope=SLOPE_SLOW):
 # Model card
 # ----------------------------------------------------------------------------
 
-def model_card(name, loop, tau, t_start, iq, ioff, module="anise_pg"):
+def model_card(name, loop, tau, t_start, v_on, iq, ioff, module="anise_pg"):
     """ngspice .model line for the compiled model."""
     values = {
         "v_rise":  loop.v_rise,
@@ -172,12 +193,13 @@ def model_card(name, loop, tau, t_start, iq, ioff, module="anise_pg"):
         "width":   loop.width,
         "tau":     tau,
         "t_start": t_start,
+        "v_on":    v_on,
         "iq":      iq,
         "ioff":    ioff,
     }
     for key, value in values.items():
         _finite(key, value)
-    if tau <= 0.0 or t_start <= 0.0 or iq < 0.0 or ioff < 0.0:
+    if tau <= 0.0 or t_start <= 0.0 or v_on <= 0.0 or iq < 0.0 or ioff < 0.0:
         raise ModelError(f"model values out of range: {values}")
     words = " ".join(f"{key}={value:.9g}" for key, value in values.items())
     return f".model {name} {module} {words}"

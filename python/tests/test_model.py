@@ -4,12 +4,13 @@
 
 import math
 
+import numpy as np
 import pytest
 
 from anise_meas import RampResult
 from anise_meas.model import (
     Loop, ModelError, fold_offset, harvest_duration, loop_lag, loop_parameters, model_card,
-    static_thresholds, tau_for_lag, trimmed_rise,
+    static_thresholds, supply_on, tau_for_lag, trimmed_rise,
 )
 
 V_RISE = 1.31
@@ -65,6 +66,25 @@ def test_trimmed_rise_follows_the_law():
     assert trimmed_rise(1.30 + 1.2e-3, 12e-6, 16) == pytest.approx(1.30, abs=1e-9)
     assert trimmed_rise(1.30 + 1.2e-3, 12e-6, 0) == pytest.approx(1.30 * 1.2, abs=1e-9)
     assert trimmed_rise(1.30, 0.0, 15) == pytest.approx(1.30 * 81 / 80)
+
+
+def test_supply_on():
+    time = np.linspace(0.0, 1e-3, 1001)
+    vstore = 1500.0 * time
+    current = np.where(vstore < 0.9, 5e-9, 100e-9)
+    assert supply_on(time, vstore, current, 100e-9) == pytest.approx(0.9, abs=2e-3)
+    assert supply_on(time, vstore, current, 40e-9) == pytest.approx(0.9, abs=2e-3)
+
+
+def test_supply_on_needs_a_rise():
+    time = np.linspace(0.0, 1e-3, 1001)
+    vstore = 1500.0 * time
+    with pytest.raises(ModelError):
+        supply_on(time, vstore, np.full_like(time, 20e-9), 100e-9)
+    with pytest.raises(ModelError):
+        supply_on(time, vstore, np.full_like(time, 80e-9), 100e-9)
+    with pytest.raises(ValueError):
+        supply_on(time, vstore[:-1], np.full_like(time, 80e-9), 100e-9)
 
 
 # ----------------------------------------------------------------------------
@@ -139,13 +159,14 @@ def test_harvest_duration_without_discharge_fails():
 
 def test_model_card():
     loop = Loop(1.33, 0.11, 0.0055)
-    card = model_card("die", loop, 1.2e-6, 60e-6, 92e-9, 0.09e-9)
+    card = model_card("die", loop, 1.2e-6, 60e-6, 0.95, 92e-9, 0.09e-9)
     words = card.split()
     assert words[:3] == [".model", "die", "anise_pg"]
     assert "v_rise=1.33" in words and "tau=1.2e-06" in words and "iq=9.2e-08" in words
+    assert "v_on=0.95" in words
 
 
 @pytest.mark.parametrize("tau, iq", [(math.nan, 92e-9), (1e-6, -1e-9), (0.0, 92e-9)])
 def test_model_card_refuses_bad_values(tau, iq):
     with pytest.raises(ModelError):
-        model_card("die", Loop(1.33, 0.11, 0.0055), tau, 60e-6, iq, 0.1e-9)
+        model_card("die", Loop(1.33, 0.11, 0.0055), tau, 60e-6, 0.95, iq, 0.1e-9)
