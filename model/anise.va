@@ -8,7 +8,9 @@ module anise_pg(vstore, vss, en, pg);
     electrical vstore, vss, en, pg;
     electrical s, r;
 
-    // Hysteresis loop
+    // Hysteresis loop. The static thresholds lie inside v_rise and
+    // v_rise - hyst, where each state's branch folds; loop_parameters in
+    // the Python package anise_meas.model maps thresholds to these values.
     parameter real v_rise  = 1.33    from (0:inf);
     parameter real hyst    = 0.2     from (0:inf);
     parameter real width   = 0.02    from (0:inf);
