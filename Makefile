@@ -15,7 +15,7 @@ CORE       := anise_iref anise_vref anise_cmp anise_div
 PYTHON_EXE ?= python3
 LIMITS     := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all netlists layout png venv test pytest signoff demo clean
+.PHONY: all netlists layout png venv test pytest signoff demo plots clean
 
 all: netlists
 
@@ -80,6 +80,46 @@ test: netlists layout pytest signoff
 demo: netlists venv
 	-PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/anise.toml harvest --corner tt --samples 0
 	$(VPY) python/plot_harvest.py build/signoff/anise.sim.harvest/spec/harvest/tt doc/harvest_tt.png
+
+# ----------------------------------------------------------------------------
+# Datasheet runs and plots
+# ----------------------------------------------------------------------------
+# A run- target simulates into build/runs/NAME and writes run.txt there with
+# the command, the date and the exit status. signoff sim exits non-zero on a
+# missed row, and such a run is still plotted, so the status is kept rather
+# than stopping make. A plot- target reads only its run folder and fails when
+# the folder is missing or garbled.
+RUNS  := build/runs
+JOBS  ?= 2
+SIM    = PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim
+
+RUN_temperature       := benches/blocks/macro.toml trim_tc --corner tt,ss,ff -j $(JOBS)
+RUN_iq                := signoff/anise.toml iq --corner tt,ss,ff --at vdd=1.2,1.35,1.5,1.65,1.8,1.95 --samples 0 -j $(JOBS)
+RUN_wake              := signoff/anise.toml wake --corner tt --samples 0
+RUN_discharge         := benches/blocks/macro.toml discharge --corner tt,ss,ff --samples 0 -j $(JOBS)
+RUN_corners           := signoff/anise.toml ramp trim glitch wake harvest iq ioff startup noise --corner tt,ss,ff --samples 0 -j $(JOBS)
+RUN_discharge-samples := benches/blocks/macro.toml discharge --corner tt,ss,ff --samples 10 -j $(JOBS)
+
+PNG_temperature       := doc/vth_temperature.png
+PNG_iq                := doc/iq_vstore.png
+PNG_wake              := doc/wake_tt.png
+PNG_discharge         := doc/discharge_slope.png
+
+DATASHEET_PLOTS := temperature iq wake discharge
+DATASHEET_RUNS  := $(DATASHEET_PLOTS) corners discharge-samples
+
+.PHONY: $(DATASHEET_RUNS:%=run-%) $(DATASHEET_PLOTS:%=plot-%)
+
+$(DATASHEET_RUNS:%=run-%): run-%: netlists layout venv
+	@mkdir -p $(RUNS)
+	$(SIM) $(RUN_$*) --out $(RUNS)/$*; status=$$?; \
+	printf 'command = signoff sim %s --out %s\ndate = %s\nstatus = %s\n' \
+	  '$(RUN_$*)' '$(RUNS)/$*' "$$(date -u +%F)" $$status > $(RUNS)/$*/run.txt
+
+$(DATASHEET_PLOTS:%=plot-%): plot-%: venv
+	$(VPY) python/plot_datasheet.py $* $(RUNS)/$* $(PNG_$*)
+
+plots: $(DATASHEET_PLOTS:%=plot-%)
 
 clean:
 	rm -rf build spec

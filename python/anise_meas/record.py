@@ -93,6 +93,25 @@ def read_printed(path, names):
     Every requested name must appear exactly once with a finite number.
     """
     path = Path(path)
+    found = read_figures(path)
+
+    values = {}
+    for name in names:
+        key = name.lower()
+        if key not in found:
+            raise RecordError(f"{path}: no value of {name}")
+        if not np.isfinite(found[key]):
+            raise RecordError(f"{path}: {name} is {found[key]}")
+        values[name] = found[key]
+    return values
+
+
+def read_figures(path):
+    """Every "name = number" line of a file, keyed by lower-case name.
+
+    A line of any other form, or a name printed twice, fails the read.
+    """
+    path = Path(path)
     try:
         text = path.read_text()
     except OSError as error:
@@ -112,13 +131,6 @@ def read_printed(path, names):
             found[name] = float(match.group(2))
         except ValueError:
             raise RecordError(f"{path}: {name} = {match.group(2)!r} is no number") from None
-
-    values = {}
-    for name in names:
-        key = name.lower()
-        if key not in found:
-            raise RecordError(f"{path}: no value of {name}")
-        if not np.isfinite(found[key]):
-            raise RecordError(f"{path}: {name} is {found[key]}")
-        values[name] = found[key]
-    return values
+    if not found:
+        raise RecordError(f"{path} holds no figure")
+    return found
