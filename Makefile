@@ -97,7 +97,8 @@ RUN_temperature       := benches/blocks/macro.toml trim_tc --corner tt,ss,ff -j 
 RUN_iq                := signoff/anise.toml iq --corner tt,ss,ff --at vdd=1.2,1.35,1.5,1.65,1.8,1.95 --samples 0 -j $(JOBS)
 RUN_wake              := signoff/anise.toml wake --corner tt --samples 0
 RUN_discharge         := benches/blocks/macro.toml discharge --corner tt,ss,ff --samples 0 -j $(JOBS)
-RUN_corners           := signoff/anise.toml ramp trim glitch wake harvest iq ioff startup noise --corner tt,ss,ff --samples 0 -j $(JOBS)
+RUN_corners           := signoff/anise.toml trim glitch wake harvest iq ioff startup noise --corner tt,ss,ff --samples 0 -j $(JOBS)
+RUN_untrimmed         := benches/blocks/macro.toml ramp --corner tt,ss,ff --samples 0 -j $(JOBS)
 RUN_discharge-samples := benches/blocks/macro.toml discharge --corner tt,ss,ff --samples 10 -j $(JOBS)
 
 PNG_temperature       := doc/vth_temperature.png
@@ -106,7 +107,7 @@ PNG_wake              := doc/wake_tt.png
 PNG_discharge         := doc/discharge_slope.png
 
 DATASHEET_PLOTS := temperature iq wake discharge
-DATASHEET_RUNS  := $(DATASHEET_PLOTS) corners discharge-samples
+DATASHEET_RUNS  := $(DATASHEET_PLOTS) corners untrimmed discharge-samples
 
 .PHONY: $(DATASHEET_RUNS:%=run-%) $(DATASHEET_PLOTS:%=plot-%)
 

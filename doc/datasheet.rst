@@ -21,8 +21,38 @@ gives VREF near 0.40 V. A two-stage comparator compares VREF with a tap of a
 trimmed resistive divider of VSTORE, and a Schmitt buffer passes its decision to
 PG only while EN is high and the current reference reports itself ready.
 
-2 Pins
-------
+The macro contains no clocked logic. The gating by EN and RDY is done by
+transistors, so there is no logic bench and no OpenROAD flow, because there is
+no logic to place.
+
+Its main figures, over ten mismatch samples at each of the three corners on the
+extracted core, are listed below (section 5.1 gives their runs).
+
+- Rising threshold 1.298 to 1.320 V after one trim at 27 C (1.31 V within
+  40 mV, and within the 20 mV stretch row).
+- Falling threshold 1.229 to 1.253 V, hysteresis 65.2 to 72.8 mV.
+- Quiescent current 90.6 to 114.0 nA at 1.5 V and 27 C, power-down current
+  below 0.28 nA at 1.95 V and 70 C.
+- Wake-up from EN to a valid PG within 115.5 us.
+- PG below 1 % of VSTORE on supply ramps from 0 V at 1 and 10 V/ms.
+- Five-bit static trim in 1.25 % steps, from +20 % to -18.75 %.
+
+2 Block Diagram and Pins
+------------------------
+
+The blocks and the nets between them are shown below. Every block is supplied
+from VSTORE and VSS.
+
+::
+
+            +----------+ VBP, VBN +----------+  VREF  +----------+  CMPO  +----------+
+   EN ----->|   iref   |--------->|   vref   |------->| cmp  (-) |------->|   buf    |--+--> PG
+            | start-up |-- RDY ---------------------->|      (+) | RDY -->| Schmitt  |  |
+            +----------+                              +----^-----+ EN --->+----------+  |
+   EN, TRIM[4:0] --------------->+----------+  VSENSE      |                            |
+                                 |   div    |--------------+                            |
+                                 +----^-----+                                           |
+                                      +---------------- tap select ---------------------+
 
 The macro has the pins below. TRIM code 16 (10000) is the untrimmed code.
 
@@ -57,87 +87,79 @@ The macro has the pins below. TRIM code 16 (10000) is the untrimmed code.
 The top subcircuit is ``anise VSTORE VSS EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 PG``
 in ``spice/anise.spice``.
 
-3 Operation
------------
+3 Absolute Maximum Ratings
+--------------------------
 
-3.1 Thresholds
-~~~~~~~~~~~~~~
-
-The divider places VSENSE at VSTORE times R_low over R_total, and the
-comparator raises PG once VSENSE exceeds VREF. Every resistor of the divider
-is a whole number of identical res_xhigh_po units: 160 in the upper leg, 60 in
-the trim segments at code 16, 100 in the lower leg and 8 in the hysteresis
-segment, about 51 Mohm in all. While PG is high the hysteresis segment joins
-the lower leg, so the falling threshold is 95 % of the rising one (5.1 % of
-hysteresis in the divider block bench at tt). The comparator trips a few
-millivolts late on a ramp (the lag), which adds to the hysteresis measured on
-a ramp.
-
-3.2 Trim
-~~~~~~~~
-
-The five trim segments sit at the top of the divider. Each step is 1.25 % of
-the total resistance at code 16, so the rising threshold follows
-
-   V_rise(code) = V_rise(16) (96 - code) / 80
-
-and code 0 raises it by 20 % while code 31 lowers it by 18.75 %. A die is
-trimmed once, from one rising ramp at 0.1 V/ms and 27 C, with
-
-   code = round(96 - 80 x 1.31 V / V_rise(16)), clipped to 0 to 31.
-
-The computation is ``anise_meas.trim.trim_code``.
-
-3.3 Power-Up, Enable and Low Supply
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-RDY rises once the loop has settled and C1 has then charged to the gate voltage
-of an NMOS unit at I0, 45 to 134 us after a 10 us supply ramp from 0 V, and
-25 to 72 us after VREF is within 1 % of its final value (extracted core, nominal
-dies). Until RDY, the comparator output and PG are held
-low. RDY falls as soon as the loop loses its headroom on a falling supply, at
-VSTORE of 0.85 to 0.95 V, and the start-up and the delay are re-armed whenever
-the loop current is low, so a store that sags and recovers restarts the
-reference. Enabling the macro draws at most 15.9 pC from the store above its
-settled current (block bench ``iref_inrush``, schematic), 13 mV on 1.2 nF. EN low opens the divider, clamps the bias lines, forces RDY and
-PG low and leaves the macro drawing only leakage.
-
-4 Blocks
---------
-
-The five leaf cells are xschem schematics in ``xschem/``. The table below gives
-their function and their supply current at tt, 27 C and 1.5 V from the block
-benches in ``benches/blocks/`` (``signoff sim benches/blocks/blocks.toml
-BENCH --corner tt``, schematic).
+The macro holds only SKY130 1.8 V devices (nfet_01v8, pfet_01v8 and
+pfet_01v8_lvt), res_xhigh_po resistors and MIM capacitors, and its pins are
+internal to the chip, with no ESD protection. The kit's ratings for those
+devices bound every pin. No stress beyond the recommended conditions below was
+simulated, and the macro states no rating of its own.
 
 .. list-table::
    :header-rows: 1
 
-   * - Cell
-     - Function
-     - Current
-   * - ``anise_iref``
-     - self-biased loop whose 1:32 pair at a 2:1 current ratio drops VT ln 64
-       across the triode half of a self-cascode, with a cascode on the 32
-       units; dead-loop flag and an injection that fades with the loop
-       current; headroom replica; RDY delay on a 0.46 pF MIM capacitor
-     - 27.4 nA
-   * - ``anise_vref``
-     - VREF = VGS1 + (VGS3 - VGS2) + (VGS5 - VGS4), every device in weak
-       inversion, cascoded followers
-     - 17.4 nA
-   * - ``anise_div``
-     - 51 Mohm res_xhigh_po divider with a standard-Vt power-down switch, five
-       binary trim segments and a PG-switched hysteresis segment
-     - 29.5 nA
-   * - ``anise_cmp``
-     - pfet_01v8_lvt input pair (two W=3, L=4 units a side), NMOS mirror load, common-source
-       second stage, outputs held low by RDY
-     - 30.1 nA
-   * - ``anise_buf``
-     - six-device Schmitt input between two L=20 current limits, NAND of the
-       input, EN and RDY, inverter driving PG
-     - under 0.1 nA
+   * - Quantity
+     - Rating
+   * - VSTORE to VSS
+     - the kit's rating for 1.8 V devices
+   * - EN, TRIM[4:0] and PG
+     - VSS to VSTORE
+   * - junction temperature
+     - the kit's rating
+
+4 Recommended Operating Conditions
+----------------------------------
+
+Every figure of this datasheet was simulated inside the conditions below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - VSTORE, static
+     - 0
+     - 1.5
+     - 1.95
+     - V
+   * - temperature
+     - 0
+     - 27
+     - 70
+     - C
+   * - storage capacitor on VSTORE
+     -
+     - 1.2
+     -
+     - nF
+   * - VSTORE rising slope from 0 V
+     -
+     -
+     - 10
+     - V/ms
+   * - VSTORE falling slope, PG above 1.20 V on every sample
+     -
+     -
+     - 1
+     - V/ms
+   * - PG load capacitance, besides a CMOS input
+     -
+     -
+     - 2
+     - pF
+   * - EN and TRIM levels
+     - VSS
+     -
+     - VSTORE
+     - V
+
+EN and TRIM are driven rail to rail, through 10 kohm with 10 ns edges in the
+testbenches, and TRIM does not change while the macro is enabled. The
+testbenches drive VSTORE through 100 ohm with 10 pF at the macro.
 
 5 Characteristics
 -----------------
@@ -145,102 +167,22 @@ BENCH --corner tt``, schematic).
 5.1 Electrical Characteristics
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The table below is from the sign-off run of this landing
-(``signoff run signoff/anise.toml``, run on 2026-12-23 outside CI on the same
-netlists and seeds as CI). The core is the extracted layout with its wiring
-capacitance, and the buffer is its schematic, so ``signoff`` marks the rows
-"met on the schematic". Rows with samples ran ten fixed-seed mismatch samples
-at each corner: tt (27 C, 1.5 V), ss (0 C, 1.2 V, high resistance and
-capacitance) and ff (70 C, 1.95 V, low resistance and capacitance).
+The table below gives each figure on the nominal die (no mismatch) at tt
+(27 C, 1.5 V), ss (0 C, 1.2 V, high resistance and capacitance) and ff
+(70 C, 1.95 V, low resistance and capacitance), and its range over ten
+fixed-seed mismatch samples at each of the three corners. Every figure is from
+the extracted core with its wiring capacitance and the buffer's schematic, so
+``signoff`` marks the rows "met on the schematic".
 
-.. list-table::
-   :header-rows: 1
+The corner columns are from ``signoff sim signoff/anise.toml ramp trim glitch
+wake harvest iq ioff startup noise --corner tt,ss,ff --samples 0 -j 2 --out
+build/runs/corners`` (``make run-corners``, 2026-12-23). The samples column is
+from the sign-off run of this landing (``signoff run signoff/anise.toml``, run
+on 2026-12-23 outside CI on the same netlists and seeds as CI), except where
+the row says tt only or ff only, or nominal, which are the sign-off's own
+conditions.
 
-   * - Figure
-     - Condition
-     - tt
-     - tt, ss and ff
-     - Limit
-   * - rising threshold, untrimmed
-     - code 16, 0.1 V/ms
-     - 1.269 to 1.336 V
-     - 1.195 to 1.405 V
-     - 1.10 to 1.55 V
-   * - rising threshold, trimmed
-     - one trim at 27 C, 0.1 V/ms
-     - 1.303 to 1.317 V
-     - 1.298 to 1.320 V
-     - 1.27 to 1.35 V
-   * - falling threshold, trimmed
-     - 0.1 V/ms
-     - 1.237 to 1.249 V
-     - 1.229 to 1.253 V
-     - 1.20 to 1.30 V
-   * - falling threshold, trimmed
-     - 1 V/ms
-     - 1.225 to 1.237 V
-     - 1.220 to 1.238 V
-     - at least 1.215 V (project)
-   * - hysteresis, trimmed
-     - 0.1 V/ms
-     - 65.7 to 69.2 mV
-     - 65.2 to 72.8 mV
-     - at least 40 mV
-   * - PG on a ramp from 0 V
-     - 1 and 10 V/ms to 1.15 V
-     - at most 0.98 % of VSTORE
-     - at most 0.98 %
-     - at most 10 %
-   * - PG below the cut-off
-     - harvest record down to 0 V
-     - at most 0.98 %
-     - at most 0.98 %
-     - at most 10 %
-   * - PG with EN low
-     - static 1.2, 1.5, 1.95 V
-     - at most 3.9e-7 %
-     - at most 4.7e-7 %
-     - at most 10 %
-   * - quiescent current
-     - 27 C, 1.5 V, worse PG state
-     - 90.6 to 114.0 nA
-     - (tt only)
-     - at most 300 nA
-   * - power-down current
-     - EN low, 70 C, 1.95 V
-     - (ff only)
-     - 0.255 to 0.275 nA
-     - at most 20 nA
-   * - wake-up, EN to valid PG
-     - static 1.2 to 1.95 V
-     - 59.3 to 80.5 us
-     - 42.0 to 115.5 us
-     - at most 200 us
-   * - enable charge above the settled current
-     - static 1.2 to 1.95 V
-     - 12.9 to 16.4 pC
-     - 10.6 to 16.9 pC
-     - aim 20 pC (project)
-   * - start-up, 10 us ramp to RDY and VREF
-     - 1.2, 1.5, 1.95 V, nominal
-     - 65.2 to 95.0 us
-     - 45.3 to 134.0 us
-     - at most 200 us
-   * - RDY after VREF within 1 %
-     - 1.2, 1.5, 1.95 V, nominal
-     - 40.8 to 48.9 us
-     - 25.0 to 71.6 us
-     - at least 0 (project)
-   * - harvest cycles
-     - harvest record
-     - 7
-     - 7
-     - at least 3
-   * - chatter margin, estimate from .noise
-     - at the trip point, nominal
-     - 32.8
-     - 14.3 to 32.8
-     - at least 10
+@ELECTRICAL@
 
 The trimmed rising threshold meets the 20 mV stretch row at every corner. The
 comparator's lag, estimated from the 0.1 and 1 V/ms ramps of the ``ramp``
@@ -255,9 +197,9 @@ at 0.1 V/ms and 20 mV at 1 V/ms.
 
 One die trimmed at 27 C and ramped at 0, 27 and 70 C (block bench
 ``trim_tc``, nominal die, ``signoff sim benches/blocks/macro.toml trim_tc
---corner C``) rises at the thresholds below.
-
-The figures are from the extracted core with the buffer's schematic.
+--corner tt,ss,ff -j 2 --out build/runs/temperature``, ``make
+run-temperature``, 2026-12-23) rises at the thresholds below. The figures are
+from the extracted core with the buffer's schematic.
 
 .. list-table::
    :header-rows: 1
@@ -284,16 +226,57 @@ The figures are from the extracted core with the buffer's schematic.
      - 1.3023 V
 
 The nominal tt die moves by at most 3.1 mV from its 27 C threshold between 0
-and 70 C.
+and 70 C, and the ff die by at most 3.9 mV.
 
-5.3 Corner Crossings
+5.3 Supply Current against VSTORE
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The quiescent current of the nominal die with EN high, in the PG state that
+draws more, is listed below (``iq`` bench, ``signoff sim signoff/anise.toml iq
+--corner tt,ss,ff --at vdd=1.2,1.35,1.5,1.65,1.8,1.95 --samples 0 -j 2 --out
+build/runs/iq``, ``make run-iq``, 2026-12-23, extracted core). The ss and ff
+corners keep their own temperatures (0 C and 70 C) at every supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - VSTORE
+     - tt, 27 C
+     - ss, 0 C
+     - ff, 70 C
+   * - 1.20 V
+     - 92.7 nA
+     - 75.0 nA
+     - 124.0 nA
+   * - 1.35 V
+     - 95.5 nA
+     - 77.9 nA
+     - 132.5 nA
+   * - 1.50 V
+     - 99.2 nA
+     - 81.2 nA
+     - 142.4 nA
+   * - 1.65 V
+     - 103.1 nA
+     - 84.6 nA
+     - 154.2 nA
+   * - 1.80 V
+     - 107.0 nA
+     - 87.9 nA
+     - 168.5 nA
+   * - 1.95 V
+     - 111.0 nA
+     - 91.2 nA
+     - 186.4 nA
+
+5.4 Corner Crossings
 ~~~~~~~~~~~~~~~~~~~~
 
 The ranges allow two crossings beyond the specification's corners: ss at 0 C
 and 1.95 V, and ff at 70 C and 1.2 V. The threshold, glitch, wake and
 power-down benches were run there with ten samples
 (``signoff sim benches/blocks/macro.toml BENCH --corner ss_hv`` and
-``--corner ff_lv``).
+``--corner ff_lv``, 2026-12-23).
 
 The figures are from the extracted core with the buffer's schematic, and every
 run completed.
@@ -342,7 +325,7 @@ run completed.
      - at most 4.7e-7 %
      - at most 10 %
 
-5.4 Mismatch
+5.5 Mismatch
 ~~~~~~~~~~~~
 
 The untrimmed trip point spreads by 20.4 mV (one sigma at VSTORE, tt) from
@@ -355,27 +338,470 @@ sigma, block bench ``iref_spread``), and 200 samples of the current reference
 at ss and 0 C all raise RDY (``signoff sim benches/blocks/blocks.toml iref
 --corner ss --samples 200``, schematic).
 
-6 Layout
---------
+@MONTECARLO@
+
+6 Typical Characteristics
+-------------------------
+
+Each plot below is drawn by a make target from a recorded run folder under
+``build/runs/``, and its title names the run's command and date.
+
+.. figure:: vth_temperature.png
+
+   Trimmed rising threshold against temperature at each corner, one nominal
+   die trimmed at 27 C, extracted core (``make plot-temperature`` from
+   ``make run-temperature``). The dotted lines are the 20 mV stretch window
+   around 1.31 V.
+
+.. figure:: iq_vstore.png
+
+   Quiescent current against VSTORE at each corner, nominal die, extracted
+   core (``make plot-iq`` from ``make run-iq``).
+
+.. figure:: wake_tt.png
+
+   Wake-up at tt, nominal die, extracted core (``make plot-wake`` from ``make
+   run-wake``). VSTORE ramps to 1.5 V with EN low, EN rises at 0.2 ms and PG
+   follows once RDY rises. A 10 us EN-low pulse at 0.6 ms takes PG low and
+   back high. VSTORE is then lowered into the window (1.26 V), where a second
+   EN-low pulse at 1.4 ms leaves PG low, since a re-enable starts from the
+   rising threshold.
+
+.. figure:: discharge_slope.png
+
+   Trimmed falling threshold against the discharge slope of VSTORE, nominal
+   die at each corner, extracted core (``make plot-discharge`` from ``make
+   run-discharge``). At 30 V/ms PG falls only once VSTORE has stopped at the
+   ramp's 0.9 V floor (section 8.4).
+
+.. figure:: harvest_tt.png
+
+   Harvest record at tt, 27 C, nominal die, extracted core (``make demo``,
+   which runs ``signoff sim signoff/anise.toml harvest --corner tt --samples
+   0``).
+
+@MODELFIGURE@
+
+@MCFIGURE@
+
+7 Operation
+-----------
+
+7.1 Thresholds
+~~~~~~~~~~~~~~
+
+The divider places VSENSE at VSTORE times R_low over R_total, and the
+comparator raises PG once VSENSE exceeds VREF. Every resistor of the divider
+is a whole number of identical res_xhigh_po units: 160 in the upper leg
+(RU), 4, 8, 16, 32 and 64 in the five trim segments (RS0 to RS4), 100 in the
+lower leg (RL) and 8 in the hysteresis segment (RH), about 51 Mohm in all at
+code 16. While PG is low, MH shorts the hysteresis segment. While PG is high
+the segment joins the lower leg, so the falling threshold is 95 % of the
+rising one (5.1 % of hysteresis in the divider block bench at tt). The
+comparator trips a few millivolts late on a ramp (the lag), which adds to the
+hysteresis measured on a ramp.
+
+7.2 Trim
+~~~~~~~~
+
+The five trim segments sit at the top of the divider, and TRIM bit k shorts
+the segment of 4 x 2^k units. Each step is therefore 1.25 % of the total
+resistance at code 16 (4 of 320 units), and the rising threshold follows
+
+   V_rise(code) = V_rise(16) (96 - code) / 80
+
+so code 0 raises it by 20 % while code 31 lowers it by 18.75 %. A die is
+trimmed once, at 27 C, by the procedure below.
+
+1. Tie TRIM[4:0] to code 16 (10000) and EN to VSTORE.
+2. Ramp VSTORE from 0 V to 0.9 V, hold it, and ramp it from 0.9 V upward at
+   0.1 V/ms, to 1.95 V at most.
+3. Record VSTORE where PG crosses half of VSTORE on its first rise. This is
+   V_rise(16). A ramp on which PG never rises fails the die.
+4. Take the code from the table below, or compute it as
+
+      code = round(96 - 80 x 1.31 V / V_rise(16)), clipped to 0 to 31,
+
+   rounding halves up, and tie TRIM[4:0] to it for good.
+
+The computation is ``anise_meas.trim.trim_code``, which the trim testbench
+runs on every die. The code table follows from the divider law and the
+segment units above. A die is left within half a step (0.625 %, 8.2 mV at
+1.31 V) of 1.31 V when its untrimmed threshold lies between 1.097 and 1.600 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - TRIM[4:0]
+     - Trim units in series
+     - V_rise / V_rise(16)
+     - Chosen for V_rise(16) from
+     - to below
+   * - 0
+     - 00000
+     - 124
+     - 1.2000
+     - (any lower)
+     - 1.097 V
+   * - 1
+     - 00001
+     - 120
+     - 1.1875
+     - 1.097 V
+     - 1.109 V
+   * - 2
+     - 00010
+     - 116
+     - 1.1750
+     - 1.109 V
+     - 1.121 V
+   * - 3
+     - 00011
+     - 112
+     - 1.1625
+     - 1.121 V
+     - 1.133 V
+   * - 4
+     - 00100
+     - 108
+     - 1.1500
+     - 1.133 V
+     - 1.145 V
+   * - 5
+     - 00101
+     - 104
+     - 1.1375
+     - 1.145 V
+     - 1.158 V
+   * - 6
+     - 00110
+     - 100
+     - 1.1250
+     - 1.158 V
+     - 1.171 V
+   * - 7
+     - 00111
+     - 96
+     - 1.1125
+     - 1.171 V
+     - 1.184 V
+   * - 8
+     - 01000
+     - 92
+     - 1.1000
+     - 1.184 V
+     - 1.198 V
+   * - 9
+     - 01001
+     - 88
+     - 1.0875
+     - 1.198 V
+     - 1.212 V
+   * - 10
+     - 01010
+     - 84
+     - 1.0750
+     - 1.212 V
+     - 1.226 V
+   * - 11
+     - 01011
+     - 80
+     - 1.0625
+     - 1.226 V
+     - 1.240 V
+   * - 12
+     - 01100
+     - 76
+     - 1.0500
+     - 1.240 V
+     - 1.255 V
+   * - 13
+     - 01101
+     - 72
+     - 1.0375
+     - 1.255 V
+     - 1.270 V
+   * - 14
+     - 01110
+     - 68
+     - 1.0250
+     - 1.270 V
+     - 1.286 V
+   * - 15
+     - 01111
+     - 64
+     - 1.0125
+     - 1.286 V
+     - 1.302 V
+   * - 16
+     - 10000
+     - 60
+     - 1.0000
+     - 1.302 V
+     - 1.318 V
+   * - 17
+     - 10001
+     - 56
+     - 0.9875
+     - 1.318 V
+     - 1.335 V
+   * - 18
+     - 10010
+     - 52
+     - 0.9750
+     - 1.335 V
+     - 1.352 V
+   * - 19
+     - 10011
+     - 48
+     - 0.9625
+     - 1.352 V
+     - 1.370 V
+   * - 20
+     - 10100
+     - 44
+     - 0.9500
+     - 1.370 V
+     - 1.388 V
+   * - 21
+     - 10101
+     - 40
+     - 0.9375
+     - 1.388 V
+     - 1.407 V
+   * - 22
+     - 10110
+     - 36
+     - 0.9250
+     - 1.407 V
+     - 1.426 V
+   * - 23
+     - 10111
+     - 32
+     - 0.9125
+     - 1.426 V
+     - 1.446 V
+   * - 24
+     - 11000
+     - 28
+     - 0.9000
+     - 1.446 V
+     - 1.466 V
+   * - 25
+     - 11001
+     - 24
+     - 0.8875
+     - 1.466 V
+     - 1.487 V
+   * - 26
+     - 11010
+     - 20
+     - 0.8750
+     - 1.487 V
+     - 1.508 V
+   * - 27
+     - 11011
+     - 16
+     - 0.8625
+     - 1.508 V
+     - 1.530 V
+   * - 28
+     - 11100
+     - 12
+     - 0.8500
+     - 1.530 V
+     - 1.553 V
+   * - 29
+     - 11101
+     - 8
+     - 0.8375
+     - 1.553 V
+     - 1.576 V
+   * - 30
+     - 11110
+     - 4
+     - 0.8250
+     - 1.576 V
+     - 1.600 V
+   * - 31
+     - 11111
+     - 0
+     - 0.8125
+     - 1.600 V
+     - (any higher)
+
+The trim ramp runs at the specification's slope, so the comparator's rising
+lag is trimmed out with the divider's ratio. The nominal dies take code 15 at
+tt, 19 at ss and 11 at ff.
+
+7.3 Power-Up, Enable and Low Supply
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+RDY rises once the loop has settled and C1 has then charged to the gate voltage
+of an NMOS unit at I0, 45 to 134 us after a 10 us supply ramp from 0 V, and
+25 to 72 us after VREF is within 1 % of its final value (extracted core, nominal
+dies). Until RDY, the comparator output and PG are held low. RDY falls as soon
+as the loop loses its headroom on a falling supply, at VSTORE of 0.85 to
+0.95 V, and the start-up and the delay are re-armed whenever the loop current
+is low, so a store that sags and recovers restarts the reference. Enabling the
+macro draws at most 15.9 pC from the store above its settled current (block
+bench ``iref_inrush``, schematic), 13 mV on 1.2 nF. EN low opens the divider,
+clamps the bias lines, forces RDY and PG low and leaves the macro drawing only
+leakage.
+
+8 Application Notes
+-------------------
+
+8.1 Storage Capacitor
+~~~~~~~~~~~~~~~~~~~~~
+
+The macro is designed for a 1.2 nF store, and it is the store's only monitor.
+Its own current discharges 1.2 nF at about 0.08 V/ms (100 nA), so from the
+cut-in at 1.31 V the macro alone would take the store to the cut-off in about
+1.3 ms. Enabling the macro draws up to 16.9 pC above its settled current
+(section 5.1), a step of 14 mV on 1.2 nF, which is well inside the 65 mV
+hysteresis. The testbenches place 10 pF at the macro's VSTORE pin and drive
+the store through 100 ohm.
+
+8.2 Harvester
+~~~~~~~~~~~~~
+
+A current-source harvester charges the store at its current, less the
+macro's, over 1.2 nF. The harvest testbench charges from 0 V with 0.5 uA
+(about 0.33 V/ms net), so VSTORE passes the rising threshold well inside the
+10 V/ms for which PG is shown to stay low on a ramp from 0 V. Below about
+0.9 V nothing is biased, and PG stays below 1 % of VSTORE because the buffer's
+pull-down conducts by default. The harvest record (section 6) shows seven
+charge and discharge cycles at every corner, each with PG rising between 1.27
+and 1.35 V and falling between 1.20 and 1.30 V.
+
+8.3 Load
+~~~~~~~~
+
+PG is a push-pull output referenced to VSTORE, for a CMOS reset input and up
+to 2 pF. Every testbench loads it with a SKY130 inverter input and 2 pF. The
+load on the store is usually switched by PG: in the harvest testbench a
+0.75 uA load follows PG, which discharges the store at about 0.29 V/ms once
+PG is high.
+
+8.4 Steepest Discharge
+~~~~~~~~~~~~~~~~~~~~~~
+
+PG falls a fixed delay after VSTORE crosses the static falling threshold, so
+a steeper discharge lowers the VSTORE at which PG falls. The table below gives
+that VSTORE for one nominal die at each corner, trimmed at 27 C, after a rise
+to 1.5 V and a linear fall to 0.9 V at each slope (bench ``discharge``,
+``signoff sim benches/blocks/macro.toml discharge --corner tt,ss,ff --samples
+0 -j 2 --out build/runs/discharge``, ``make run-discharge``, 2026-12-23,
+extracted core).
+
+@DISCHARGE@
+
+The last row is interpolated in the logarithm of the slope between the two
+slopes that straddle 1.20 V (``anise_meas.discharge.steepest_slope``), which
+errs low. From 0.1 to 5 V/ms the falling threshold drops by 11.3 mV per V/ms at
+tt, 14.0 mV at ss and 9.2 mV at ff, that is a delay of 11 to 14 us. At 30 V/ms
+the comparator has not resolved before VSTORE reaches 0.9 V.
+
+@DISCHARGESAMPLES@
+
+A design should therefore keep the net discharge of the store while PG is high
+at or below 1 V/ms, which is 1.2 uA from 1.2 nF. There the trimmed falling
+threshold is at least 1.220 V in every sample at every corner (row
+``vth_fall_1vms_trimmed``).
+
+8.5 Enable
+~~~~~~~~~~
+
+EN is a CMOS input referenced to VSTORE, active high. With EN high the macro
+monitors VSTORE as described above. EN low opens the divider at its top, opens
+the start-up branch, forces RDY low, clamps the bias lines and holds PG low
+at once. The macro then draws only leakage, at most 0.28 nA at ff, 70 C and
+1.95 V, with PG below 1e-6 % of VSTORE. EN low also returns the divider to
+its rising tap, so a re-enable inside the hysteresis window starts from the
+rising threshold and leaves PG low. The wake bench shows this with a 10 us
+EN-low pulse at 1.26 V from PG high, after which PG stays low with no false
+edge in any sample. After EN rises, PG is valid within 115.5 us at every
+corner and sample. TRIM is static, and a change while the macro is enabled is
+not specified.
+
+9 Behavioural Model
+-------------------
+
+The Verilog-A model ``model/anise.va`` (module ``anise_pg``, ports VSTORE,
+VSS, EN and PG) is compiled by OpenVAF into ``build/model/anise.osdi`` with
+``make model``. It keeps the hysteresis as a continuous state s with
+tau ds/dt = EN sigma((VSTORE - V_rise + s H) / w) - s, and drives PG to
+EN RDY s VSTORE, where RDY follows EN after the measured start-up delay. It
+draws the measured quiescent current while EN is high and the power-down
+current while EN is low. It takes no trim input, because its V_rise is the
+trimmed threshold of the die whose parameters it carries.
+
+ngspice loads the compiled model from ``.spiceinit``, because an ``osdi``
+command in a deck's ``.control`` block runs after the deck is parsed.
+
+::
+
+   * .spiceinit
+   osdi build/model/anise.osdi
+
+   * deck
+   .model anise_typ anise_pg
+   nmon vstore 0 en pg anise_typ
+
+An instance name starts with N, as for every OSDI device. The ``model``
+bench extracts V_rise, H, tau, the wake delay and Iq at each corner from the
+transistors in the same run, writes them into the model's deck, and compares
+the model's trimmed rising threshold with the transistors'.
+
+@MODELTABLE@
+
+10 Layout
+---------
 
 The core (anise_iref, anise_vref, anise_cmp and anise_div) is drawn by
 ``make layout`` in 572 um by 108 um (61,871 um2), with the blocks in one row
-under a met3 channel (``doc/anise_core.png``). The 1:K pair of the current
-reference and its mirrors, the pairs and sinks of the voltage reference and
-the comparator's pair and mirror are matched arrays with dummies, and the
-divider is built from identical res_xhigh_po units with end dummies. The ports
-VSTORE, VSS, EN, TRIM0 to TRIM4, PG, RDY and CMPO are labelled on metal in the
-top cell. ``signoff run signoff/core.toml`` passes DRC (Magic and KLayout),
-LVS and extraction, and the core alone trips CMPO at 1.227 to 1.364 V over
-the three corners at code 16 on a 0.1 V/ms ramp. The buffer is not drawn.
-Each block's script writes its wires out: the current reference lists its
-devices, the met3 track of each net in each of its six channels and the met4
-spines between them, and stops when a terminal has no track or two nets
-share one. No router or generator library draws any wire.
+under a met3 channel. The 1:K pair of the current reference and its mirrors,
+the pairs and sinks of the voltage reference and the comparator's pair and
+mirror are matched arrays with dummies, and the divider is built from
+identical res_xhigh_po units with end dummies. ``signoff run
+signoff/core.toml`` passes DRC (Magic and KLayout), LVS and extraction, and
+the core alone trips CMPO at 1.227 to 1.364 V over the three corners at code
+16 on a 0.1 V/ms ramp. The buffer is not drawn. Each block's script writes its
+wires out: the current reference lists its devices, the met3 track of each net
+in each of its six channels and the met4 spines between them, and stops when a
+terminal has no track or two nets share one. No router or generator library
+draws any wire.
 
-7 Limitations
--------------
+The ports below are labelled on metal in the top cell ``anise_core``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Function
+   * - VSTORE, VSS
+     - supply and ground
+   * - EN
+     - enable
+   * - TRIM0 to TRIM4
+     - trim code
+   * - PG
+     - power good from the buffer, which selects the divider's hysteresis tap
+   * - RDY
+     - reference ready, to the buffer
+   * - CMPO
+     - comparator output, to the buffer
+
+.. figure:: anise_core.png
+
+   The drawn core, from left to right anise_iref, anise_vref, anise_cmp and
+   anise_div (``make png`` from ``make layout``).
+
+11 Limitations
+--------------
 
 The buffer is simulated from its schematic. The behavioural model and the
-200-sample Monte Carlo target are not built yet, and they stand in
-``signoff/pending``.
+200-sample Monte Carlo target stand in ``signoff/pending`` until their rows
+are recorded.

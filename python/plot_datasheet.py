@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 import pathlib
 import sys
+import textwrap
 
 import matplotlib
 
@@ -16,6 +17,7 @@ from anise_meas.runfolder import (  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff")
 COLOURS = {"tt": "tab:blue", "ss": "tab:green", "ff": "tab:red"}
+LABELS  = {"tt": "tt, 27 C", "ss": "ss, 0 C", "ff": "ff, 70 C"}
 NETLIST = "extracted core, buffer schematic"
 
 # Wake record: EN rises at 0.2 ms on a static 1.5 V, then two 10 us EN-low
@@ -25,7 +27,8 @@ WAKE_NODES = ("v(vstore)", "v(en)", "v(pg)", "v(xdut.rdy)", "v(xdut.xcore.vref)"
 
 
 def caption(note, what):
-    return f"{what}, {NETLIST}\n{note.command} ({note.date})"
+    run = textwrap.fill(f"{note.command} ({note.date})", 92)
+    return f"{what}, {NETLIST}\n{run}"
 
 
 def temperature(run, axis, note):
@@ -42,7 +45,7 @@ def temperature(run, axis, note):
 def iq(run, axis, note):
     sweep = supply_sweep(run, "iq", "iq_na", CORNERS)
     for corner, (vdd, current) in sweep.items():
-        axis.plot(vdd, current, marker="o", color=COLOURS[corner], label=corner)
+        axis.plot(vdd, current, marker="o", color=COLOURS[corner], label=LABELS[corner])
     axis.set_xlabel("VSTORE (V)")
     axis.set_ylabel("quiescent current (nA)")
     axis.set_ylim(bottom=0)
@@ -52,7 +55,7 @@ def iq(run, axis, note):
 def discharge(run, axis, note):
     series = slope_series(run, CORNERS)
     for corner, (slopes, falls) in series.items():
-        axis.semilogx(slopes, falls, marker="o", color=COLOURS[corner], label=corner)
+        axis.semilogx(slopes, falls, marker="o", color=COLOURS[corner], label=LABELS[corner])
     axis.axhline(1.20, color="grey", linestyle=":", linewidth=0.8)
     axis.set_xlabel("discharge slope of VSTORE (V/ms)")
     axis.set_ylabel("VSTORE at PG fall (V)")

@@ -5,6 +5,10 @@ storage capacitor of an RF energy harvester (VSTORE), holds a battery-less micro
 reset with PG low until VSTORE passes 1.31 V, and pulls PG low again before VSTORE falls below
 1.20 V. A MOS-only subthreshold reference is compared with a trimmed resistive divider of VSTORE,
 and the comparator's decision reaches PG only while the current reference reports itself ready.
+It draws about 100 nA at 1.5 V, is trimmed once by a static 5-bit code, and is drawn in 572 um by
+108 um (the core, without the output buffer).
+
+The blocks and their nets are shown below. Every block is supplied from VSTORE and VSS.
 
 ```
           ┌──────────┐ VBP, VBN ┌──────────┐  VREF  ┌──────────┐  CMPO  ┌──────────┐
@@ -17,10 +21,15 @@ and the comparator's decision reaches PG only while the current reference report
                                     └──────────────── tap select ─────────────────────┘
 ```
 
-The design, its pins and its figures are described in the datasheet (`doc/datasheet.rst`). The
-harvest record at tt (`doc/harvest_tt.png`, drawn from the sign-off run named under Results) is
-written by `make demo` through
-`python/plot_harvest.py`.
+The macro contains no clocked logic. Its gating by EN and RDY is done by transistors, so there is
+no logic bench and no OpenROAD flow, because there is no logic to place.
+
+The project needs the sign-off tool `signoff`, which judges every row of the specification. The
+project does not check what `signoff` checks. Only a final line of SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that every failing item is on the pending list (`signoff/pending`).
+
+The design, its pins, its figures and its application notes are in the datasheet
+(`doc/datasheet.rst`).
 
 ## Results
 
@@ -67,17 +76,31 @@ in `signoff/pending`, which CI prints at the end of every run.
 ## Setting Up
 
 The machine needs the tools of its image (ngspice, xschem, Magic, KLayout, the sky130A kit under
-`PDK_ROOT`) and
-the sign-off command `signoff`, which judges every row of the specification. The project does not
-check what `signoff` checks. Only a final line of SIGNOFF PASS is signed off; SIGNOFF OPEN means
-that every failing item is on the pending list.
-
-Two commands set everything up and run it on a fresh machine:
+`PDK_ROOT`) and `signoff`. Two commands set everything up and run it on a fresh machine:
 
 ```
 make demo    # builds the netlists, runs the harvest record at tt and writes doc/harvest_tt.png
-make test    # builds, runs the Python tests, signoff run on each configuration, prints pending
+.ci/run      # builds, runs the Python tests, signoff run on each configuration, prints pending
 ```
+
+The other commands are listed in the next table. A `run-` target simulates into
+`build/runs/NAME/` and writes the command, the date and the exit status beside the run in
+`run.txt`. A `plot-` target draws one datasheet plot from that folder only, names the run in the
+plot's title, and fails when the folder is missing or garbled.
+
+| Command | Does |
+|---|---|
+| `make netlists layout venv` | xschem netlists, the drawn core and its LVS schematic, the Python environment |
+| `make test` | what `.ci/run` runs, without the package checks |
+| `make pytest` | the Python tests alone |
+| `make png` | `doc/anise_core.png` from the drawn core |
+| `make run-temperature`, `make plot-temperature` | one trimmed die at 0, 27 and 70 C at each corner, `doc/vth_temperature.png` |
+| `make run-iq`, `make plot-iq` | quiescent current at VSTORE of 1.2 to 1.95 V at each corner, `doc/iq_vstore.png` |
+| `make run-wake`, `make plot-wake` | the wake bench at tt, `doc/wake_tt.png` |
+| `make run-discharge`, `make plot-discharge` | trimmed falling threshold on discharges of 0.1 to 30 V/ms, `doc/discharge_slope.png` |
+| `make run-discharge-samples` | the same with ten mismatch samples at each corner |
+| `make run-corners` | every sign-off bench on the nominal die at tt, ss and ff (the datasheet's corner columns) |
+| `make plots` | every `plot-` target above |
 
 `make layout` draws the core (`anise_iref`, `anise_vref`, `anise_cmp` and `anise_div` in a row,
 joined by a met3 channel above them) with Magic into `build/layout/`, and writes the core's LVS
