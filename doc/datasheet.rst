@@ -174,13 +174,16 @@ fixed-seed mismatch samples at each of the three corners. Every figure is from
 the extracted core with its wiring capacitance and the buffer's schematic, so
 ``signoff`` marks the rows "met on the schematic".
 
-The corner columns are from ``signoff sim signoff/anise.toml ramp trim glitch
-wake harvest iq ioff startup noise --corner tt,ss,ff --samples 0 -j 2 --out
-build/runs/corners`` (``make run-corners``, 2026-12-23). The samples column is
-from the sign-off run of this landing (``signoff run signoff/anise.toml``, run
-on 2026-12-23 outside CI on the same netlists and seeds as CI), except where
-the row says tt only or ff only, or nominal, which are the sign-off's own
-conditions.
+The corner columns are from ``signoff sim signoff/anise.toml trim glitch wake
+harvest iq ioff startup noise --corner tt,ss,ff --samples 0 -j 2 --out
+build/runs/corners`` (``make run-corners``, 2026-12-23), and the untrimmed
+threshold from ``signoff sim benches/blocks/macro.toml ramp --corner tt,ss,ff
+--samples 0 -j 2 --out build/runs/untrimmed`` (``make run-untrimmed``,
+2026-12-23). Static figures there are taken at the corner's own VSTORE. The
+samples column is from the sign-off run of this landing (``signoff run
+signoff/anise.toml``, run on 2026-12-23 outside CI on the same netlists and
+seeds as CI). Where a row of the sign-off is taken at one corner, at other
+supplies or on the nominal die only, the column says so.
 
 @ELECTRICAL@
 
@@ -188,9 +191,11 @@ The trimmed rising threshold meets the 20 mV stretch row at every corner. The
 comparator's lag, estimated from the 0.1 and 1 V/ms ramps of the ``ramp``
 bench, is 4.5 to 5.8 mV at VSTORE at tt, 6.1 to 7.5 mV at ss and 3.1 to
 4.4 mV at ff on the extracted core (3.5 to 5.7 mV on the schematic), over the
-plan's 4 mV budget. The trim ramp runs at the specification's slope, so the
-rising lag is trimmed out, and the falling thresholds keep 28 mV to 1.20 V
-at 0.1 V/ms and 20 mV at 1 V/ms.
+plan's 4 mV budget. That estimate assumes a lag that grows with the square
+root of the slope. On falling ramps the lag grows in proportion to the slope
+(section 8.4), which would put it near 1.2 mV at 0.1 V/ms. The trim ramp runs
+at the specification's slope, so the rising lag is trimmed out, and the
+falling thresholds keep 28 mV to 1.20 V at 0.1 V/ms and 20 mV at 1 V/ms.
 
 5.2 Temperature
 ~~~~~~~~~~~~~~~
@@ -338,7 +343,9 @@ sigma, block bench ``iref_spread``), and 200 samples of the current reference
 at ss and 0 C all raise RDY (``signoff sim benches/blocks/blocks.toml iref
 --corner ss --samples 200``, schematic).
 
-@MONTECARLO@
+The 200-sample Monte Carlo run at ss and 0 C is ``make mc``. Each sample is
+trimmed and runs the threshold ramp, glitch, wake and Iq benches, and the
+summary of every row's yield is recorded under ``runs/``.
 
 6 Typical Characteristics
 -------------------------
@@ -380,9 +387,17 @@ Each plot below is drawn by a make target from a recorded run folder under
    which runs ``signoff sim signoff/anise.toml harvest --corner tt --samples
    0``).
 
-@MODELFIGURE@
+.. figure:: harvest_model.png
 
-@MCFIGURE@
+   Harvest record at tt with the transistors and the behavioural model
+   overlaid, drawn by ``make plot-model`` from the run of the ``model`` bench
+   at tt.
+
+.. figure:: mc_thresholds.png
+
+   Untrimmed and trimmed rising thresholds of the 200 Monte Carlo samples at
+   ss and 0 C, extracted core, drawn by ``make plot-mc`` from the summary that
+   ``make mc`` records under ``runs/``.
 
 7 Operation
 -----------
@@ -696,13 +711,72 @@ to 1.5 V and a linear fall to 0.9 V at each slope (bench ``discharge``,
 0 -j 2 --out build/runs/discharge``, ``make run-discharge``, 2026-12-23,
 extracted core).
 
-@DISCHARGE@
+.. list-table::
+   :header-rows: 1
+
+   * - Slope of VSTORE
+     - Net current from 1.2 nF
+     - tt, 27 C
+     - ss, 0 C
+     - ff, 70 C
+   * - 0.1 V/ms
+     - 0.12 uA
+     - 1.2432 V
+     - 1.2442 V
+     - 1.2327 V
+   * - 0.3 V/ms
+     - 0.36 uA
+     - 1.2407 V
+     - 1.2408 V
+     - 1.2311 V
+   * - 1 V/ms
+     - 1.2 uA
+     - 1.2316 V
+     - 1.2298 V
+     - 1.2255 V
+   * - 2 V/ms
+     - 2.4 uA
+     - 1.2197 V
+     - 1.2153 V
+     - 1.2158 V
+   * - 3 V/ms
+     - 3.6 uA
+     - 1.2084 V
+     - 1.2014 V
+     - 1.2061 V
+   * - 4 V/ms
+     - 4.8 uA
+     - 1.1974 V
+     - 1.1875 V
+     - 1.1966 V
+   * - 5 V/ms
+     - 6.0 uA
+     - 1.1865 V
+     - 1.1739 V
+     - 1.1871 V
+   * - 10 V/ms
+     - 12 uA
+     - 1.1330 V
+     - 1.1056 V
+     - 1.1399 V
+   * - 30 V/ms
+     - 36 uA
+     - 0.900 V (floor)
+     - 0.900 V (floor)
+     - 0.9314 V
+   * - steepest slope with PG above 1.20 V
+     -
+     - 3.73 V/ms (4.5 uA)
+     - 3.09 V/ms (3.7 uA)
+     - 3.60 V/ms (4.3 uA)
 
 The last row is interpolated in the logarithm of the slope between the two
 slopes that straddle 1.20 V (``anise_meas.discharge.steepest_slope``), which
-errs low. From 0.1 to 5 V/ms the falling threshold drops by 11.3 mV per V/ms at
-tt, 14.0 mV at ss and 9.2 mV at ff, that is a delay of 11 to 14 us. At 30 V/ms
-the comparator has not resolved before VSTORE reaches 0.9 V.
+errs low. From 0.1 to 5 V/ms the falling threshold drops in proportion to the
+slope, within 0.9 mV of a straight line, by 11.6 mV per V/ms at tt, 14.3 mV at
+ss and 9.4 mV at ff. PG thus falls 9 to 14 us after VSTORE crosses the static
+falling threshold. At 30 V/ms the comparator has not resolved before VSTORE
+reaches the ramp's 0.9 V floor, where PG then falls.
 
 @DISCHARGESAMPLES@
 
@@ -754,8 +828,6 @@ An instance name starts with N, as for every OSDI device. The ``model``
 bench extracts V_rise, H, tau, the wake delay and Iq at each corner from the
 transistors in the same run, writes them into the model's deck, and compares
 the model's trimmed rising threshold with the transistors'.
-
-@MODELTABLE@
 
 10 Layout
 ---------

@@ -73,6 +73,14 @@ are caught by `ioff` and by LVS.
 Rows that are not met yet, and parts of the specification that are not built yet, are listed
 in `signoff/pending`, which CI prints at the end of every run.
 
+The datasheet adds figures outside the sign-off, each from a `make run-` target on the extracted
+core, run on 2026-12-23: the nominal die at each corner (`make run-corners`, `make
+run-untrimmed`), the trimmed threshold from 0 to 70 C (`make run-temperature`), the quiescent
+current from 1.2 to 1.95 V (`make run-iq`), the wake-up waveform (`make run-wake`) and the
+falling threshold against discharge slope (`make run-discharge`). PG still falls above 1.20 V on
+discharges up to 3.09 V/ms at ss, 3.60 V/ms at ff and 3.73 V/ms at tt on the nominal die, that is
+3.7 uA or more of net discharge from 1.2 nF.
+
 ## Setting Up
 
 The machine needs the tools of its image (ngspice, xschem, Magic, KLayout, the sky130A kit under
@@ -144,8 +152,9 @@ The folders are used as follows.
 | `xschem/` | the five leaf cells |
 | `spice/` | `anise_core.spice`, `anise.spice` and the wire-load estimate `anise_wires.spice`, which only the schematic-level block benches still use |
 | `layout/` | Magic scripts of the four core blocks and of the core, and the PNG renderer |
-| `benches/` | sign-off decks and command benches, `blocks/` for the block benches |
-| `python/` | threshold extraction, trim, harvest and wake figures, Monte Carlo summary, tests |
+| `benches/` | sign-off decks and command benches, `blocks/` for the block benches and the macro benches run by hand |
+| `python/` | threshold extraction, trim, harvest, wake and discharge figures, Monte Carlo summary, readers of recorded runs, the datasheet plots, tests |
 | `signoff/` | `anise.toml`, the locked `anise.limits.toml`, `core.toml` for the drawn core, `pending` |
 | `tests/cases/` | test inputs written here |
 | `doc/` | datasheet, design review, notes on design failures, plots |
+| `build/runs/` | run folders of the `run-` targets, not committed |
