@@ -22,7 +22,8 @@ NETLIST = "extracted core, buffer schematic"
 
 # Wake record: EN rises at 0.2 ms on a static 1.5 V, then two 10 us EN-low
 # pulses from PG high, at 1.5 V and inside the window
-WAKE_TAG = "en150"
+WAKE_TAG   = "en150"
+WAKE_END   = 1.8e-3
 WAKE_NODES = ("v(vstore)", "v(en)", "v(pg)", "v(xdut.rdy)", "v(xdut.xcore.vref)")
 
 
@@ -63,7 +64,7 @@ def discharge(run, axis, note):
 
 
 def wake(run, axes, note):
-    wave = record(run, "wake", "tt", WAKE_TAG, WAKE_NODES)
+    wave = record(run, "wake", "tt", WAKE_TAG, WAKE_NODES, until=WAKE_END)
     time_ms = 1e3 * wave["time"]
     upper, lower = axes
     upper.plot(time_ms, wave["v(vstore)"], color="tab:blue", label="VSTORE")

@@ -78,13 +78,16 @@ def figures(folder, bench, where):
     raise RunFolderError(f"{path} holds no {' or '.join(FIGURE_LOGS)}")
 
 
-def record(folder, bench, where, tag, names):
-    """One wrdata record of a bench run."""
+def record(folder, bench, where, tag, names, until=None):
+    """One wrdata record of a bench run, which must reach time until."""
     path = bench_folder(folder, bench, where) / f"{tag}.txt"
     try:
-        return read_record(path, names)
+        wave = read_record(path, names)
     except RecordError as error:
         raise RunFolderError(str(error)) from None
+    if until is not None and wave["time"][-1] < until:
+        raise RunFolderError(f"{path} ends at {wave['time'][-1]:g} s, before {until:g} s")
+    return wave
 
 
 def split_where(where):

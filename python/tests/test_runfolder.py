@@ -141,6 +141,9 @@ def test_record(tmp_path):
     write(tmp_path / "spec" / "wake" / "tt" / "en150.txt", " time v(vstore) v(pg)\n 0 0 0\n 1e-6 1.5 0\n 2e-6 1.5 1.5\n")
     wave = record(tmp_path, "wake", "tt", "en150", ["v(vstore)", "v(pg)"])
     assert np.array_equal(wave["v(pg)"], [0.0, 0.0, 1.5])
+    assert record(tmp_path, "wake", "tt", "en150", ["v(pg)"], until=2e-6)["time"][-1] == 2e-6
+    with pytest.raises(RunFolderError):
+        record(tmp_path, "wake", "tt", "en150", ["v(pg)"], until=3e-6)
     with pytest.raises(RunFolderError):
         record(tmp_path, "wake", "tt", "en150", ["v(en)"])
     with pytest.raises(RunFolderError):
