@@ -185,7 +185,149 @@ signoff/anise.toml``, run on 2026-12-23 outside CI on the same netlists and
 seeds as CI). Where a row of the sign-off is taken at one corner, at other
 supplies or on the nominal die only, the column says so.
 
-@ELECTRICAL@
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Condition
+     - tt
+     - ss
+     - ff
+     - Samples, tt, ss and ff
+     - Limit
+   * - rising threshold, untrimmed
+     - code 16, 0.1 V/ms
+     - 1.296 V
+     - 1.362 V
+     - 1.225 V
+     - 1.195 to 1.405 V
+     - 1.10 to 1.55 V
+   * - trim code
+     - one rising ramp at 27 C
+     - 15
+     - 19
+     - 11
+     -
+     - 0 to 31
+   * - rising threshold, trimmed
+     - one trim at 27 C, 0.1 V/ms
+     - 1.310 V
+     - 1.311 V
+     - 1.302 V
+     - 1.298 to 1.320 V
+     - 1.27 to 1.35 V
+   * - falling threshold, trimmed
+     - 0.1 V/ms
+     - 1.243 V
+     - 1.244 V
+     - 1.233 V
+     - 1.229 to 1.253 V
+     - 1.20 to 1.30 V
+   * - falling threshold, trimmed
+     - 1 V/ms
+     - 1.232 V
+     - 1.230 V
+     - 1.226 V
+     - 1.220 to 1.238 V
+     - at least 1.215 V (project)
+   * - hysteresis, trimmed
+     - 0.1 V/ms
+     - 67.2 mV
+     - 67.1 mV
+     - 69.6 mV
+     - 65.2 to 72.8 mV
+     - at least 40 mV
+   * - PG edges on the threshold ramp
+     - 0.1 V/ms, up and down
+     - 2
+     - 2
+     - 2
+     - 2
+     - exactly 2
+   * - PG on a ramp from 0 V
+     - 1 and 10 V/ms to 1.15 V
+     - 0.98 %
+     - 0.96 %
+     - 0.96 %
+     - at most 0.98 %
+     - at most 10 %
+   * - PG below the cut-off
+     - harvest record down to 0 V
+     - 0.98 %
+     - 0.96 %
+     - 0.96 %
+     - at most 0.98 %
+     - at most 10 %
+   * - harvest cycles
+     - harvest record
+     - 7
+     - 7
+     - 7
+     - 7
+     - at least 3
+   * - PG with EN low
+     - static VSTORE at the corner
+     - 2.7e-7 %
+     - 3.8e-7 %
+     - 4.3e-7 %
+     - at most 4.7e-7 % (1.2, 1.5 and 1.95 V)
+     - at most 10 %
+   * - quiescent current
+     - EN high, worse PG state
+     - 99.2 nA
+     - 75.0 nA
+     - 186.4 nA
+     - 90.6 to 114.0 nA (tt only)
+     - at most 300 nA (tt, 1.5 V)
+   * - power-down current
+     - EN low
+     - 0.088 nA
+     - 0.064 nA
+     - 0.259 nA
+     - 0.255 to 0.275 nA (ff only)
+     - at most 20 nA (ff, 1.95 V)
+   * - wake-up, EN to valid PG
+     - static 1.2 to 1.95 V
+     - 69.0 us
+     - 97.1 us
+     - 47.7 us
+     - 42.0 to 115.5 us
+     - at most 200 us
+   * - false PG edges on enable
+     - static 1.2 to 1.95 V
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - enable charge above the settled current
+     - static 1.2 to 1.95 V
+     - 15.8 pC
+     - 16.2 pC
+     - 12.1 pC
+     - 10.6 to 16.9 pC
+     - aim 20 pC (project)
+   * - start-up, 10 us ramp to RDY and VREF
+     - 1.2, 1.5 and 1.95 V, longest
+     - 95.0 us
+     - 134.0 us
+     - 61.6 us
+     - 45.3 to 134.0 us (nominal, 1.2, 1.5 and 1.95 V)
+     - at most 200 us
+   * - RDY after VREF within 1 %
+     - 1.2, 1.5 and 1.95 V, shortest
+     - 40.8 us
+     - 63.4 us
+     - 25.0 us
+     - 25.0 to 71.6 us (nominal, 1.2, 1.5 and 1.95 V)
+     - at least 0 (project)
+   * - chatter margin, estimate from .noise
+     - at the trip point
+     - 32.8
+     - 21.9
+     - 14.3
+     - 14.3 to 32.8 (nominal)
+     - at least 10
 
 The trimmed rising threshold meets the 20 mV stretch row at every corner. The
 comparator's lag, estimated from the 0.1 and 1 V/ms ramps of the ``ramp``
@@ -368,9 +510,9 @@ Each plot below is drawn by a make target from a recorded run folder under
 .. figure:: wake_tt.png
 
    Wake-up at tt, nominal die, extracted core (``make plot-wake`` from ``make
-   run-wake``). VSTORE ramps to 1.5 V with EN low, EN rises at 0.2 ms and PG
-   follows once RDY rises. A 10 us EN-low pulse at 0.6 ms takes PG low and
-   back high. VSTORE is then lowered into the window (1.26 V), where a second
+   run-wake``). VSTORE ramps to 1.5 V with EN low, and EN rises at 0.2 ms.
+   VREF overshoots as the reference starts and settles before RDY rises, and
+   PG follows RDY. A 10 us EN-low pulse at 0.6 ms takes PG low and back high. VSTORE is then lowered into the window (1.26 V), where a second
    EN-low pulse at 1.4 ms leaves PG low, since a re-enable starts from the
    rising threshold.
 
