@@ -21,8 +21,8 @@ gives VREF near 0.40 V. A two-stage comparator compares VREF with a tap of a
 trimmed resistive divider of VSTORE, and a Schmitt buffer passes its decision to
 PG only while EN is high and the current reference reports itself ready.
 
-The macro contains no clocked logic. The gating by EN and RDY is done by
-transistors, so there is no logic bench and no OpenROAD flow, because there is
+The macro contains no clocked logic, since its gating by EN and RDY is done
+by transistors. There is no logic bench and no OpenROAD flow, because there is
 no logic to place.
 
 Its main figures, over ten mismatch samples at each of the three corners on the
@@ -512,7 +512,8 @@ Each plot below is drawn by a make target from a recorded run folder under
    Wake-up at tt, nominal die, extracted core (``make plot-wake`` from ``make
    run-wake``). VSTORE ramps to 1.5 V with EN low, and EN rises at 0.2 ms.
    VREF overshoots as the reference starts and settles before RDY rises, and
-   PG follows RDY. A 10 us EN-low pulse at 0.6 ms takes PG low and back high. VSTORE is then lowered into the window (1.26 V), where a second
+   PG follows RDY. A 10 us EN-low pulse at 0.6 ms takes PG low and back
+   high. VSTORE is then lowered into the window (1.26 V), where a second
    EN-low pulse at 1.4 ms leaves PG low, since a re-enable starts from the
    rising threshold.
 
@@ -527,7 +528,7 @@ Each plot below is drawn by a make target from a recorded run folder under
 
    Harvest record at tt, 27 C, nominal die, extracted core (``make demo``,
    which runs ``signoff sim signoff/anise.toml harvest --corner tt --samples
-   0``).
+   0``, 2026-12-23).
 
 .. figure:: harvest_model.png
 
@@ -813,8 +814,8 @@ leakage.
 8.1 Storage Capacitor
 ~~~~~~~~~~~~~~~~~~~~~
 
-The macro is designed for a 1.2 nF store, and it is the store's only monitor.
-Its own current discharges 1.2 nF at about 0.08 V/ms (100 nA), so from the
+The macro is designed for a 1.2 nF store. Its own current discharges 1.2 nF
+at about 0.08 V/ms (100 nA), so from the
 cut-in at 1.31 V the macro alone would take the store to the cut-off in about
 1.3 ms. Enabling the macro draws up to 16.9 pC above its settled current
 (section 5.1), a step of 14 mV on 1.2 nF, which is well inside the 65 mV
@@ -837,10 +838,10 @@ and 1.35 V and falling between 1.20 and 1.30 V.
 ~~~~~~~~
 
 PG is a push-pull output referenced to VSTORE, for a CMOS reset input and up
-to 2 pF. Every testbench loads it with a SKY130 inverter input and 2 pF. The
-load on the store is usually switched by PG: in the harvest testbench a
-0.75 uA load follows PG, which discharges the store at about 0.29 V/ms once
-PG is high.
+to 2 pF. Every testbench loads it with a SKY130 inverter input and 2 pF. A
+load that PG switches on adds to the discharge while PG is high. In the
+harvest testbench a 0.75 uA load follows PG, and the store then discharges at
+about 0.29 V/ms net.
 
 8.4 Steepest Discharge
 ~~~~~~~~~~~~~~~~~~~~~~

@@ -21,8 +21,8 @@ The blocks and their nets are shown below. Every block is supplied from VSTORE a
                                     └──────────────── tap select ─────────────────────┘
 ```
 
-The macro contains no clocked logic. Its gating by EN and RDY is done by transistors, so there is
-no logic bench and no OpenROAD flow, because there is no logic to place.
+The macro contains no clocked logic, since its gating by EN and RDY is done by transistors. There
+is no logic bench and no OpenROAD flow, because there is no logic to place.
 
 The project needs the sign-off tool `signoff`, which judges every row of the specification. The
 project does not check what `signoff` checks. Only a final line of SIGNOFF PASS is signed off.
