@@ -921,7 +921,37 @@ ss and 9.4 mV at ff. PG thus falls 9 to 14 us after VSTORE crosses the static
 falling threshold. At 30 V/ms the comparator has not resolved before VSTORE
 reaches the ramp's 0.9 V floor, where PG then falls.
 
-@DISCHARGESAMPLES@
+Mismatch moves the steepest slope both ways. Ten fixed-seed mismatch samples
+at each corner (``signoff sim benches/blocks/macro.toml discharge --corner
+tt,ss,ff --samples 10 -j 2 --out build/runs/discharge-samples``, ``make
+run-discharge-samples``, 2026-12-23, extracted core) give the ranges below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, 27 C
+     - ss, 0 C
+     - ff, 70 C
+   * - steepest slope with PG above 1.20 V
+     - 2.97 to 4.52 V/ms
+     - 2.29 to 4.00 V/ms
+     - 3.01 to 5.25 V/ms
+   * - falling threshold at 0.1 V/ms
+     - 1.2373 to 1.2490 V
+     - 1.2365 to 1.2525 V
+     - 1.2285 to 1.2447 V
+   * - falling threshold at 1 V/ms
+     - 1.2252 to 1.2372 V
+     - 1.2208 to 1.2380 V
+     - 1.2200 to 1.2379 V
+
+The worst sample (ss, sample 1, code 18) falls at 1.2365 V at 0.1 V/ms and
+1.2208 V at 1 V/ms, 7.7 and 9.0 mV below the nominal ss die, and keeps PG
+above 1.20 V up to 2.29 V/ms, a net discharge of 2.7 uA from 1.2 nF. The
+falling thresholds at 0.1 and 1 V/ms agree with the sign-off rows
+``vth_fall_trimmed`` and ``vth_fall_1vms_trimmed``, whose samples are the same
+dies.
 
 A design should therefore keep the net discharge of the store while PG is high
 at or below 1 V/ms, which is 1.2 uA from 1.2 nF. There the trimmed falling

@@ -77,9 +77,10 @@ The datasheet adds figures outside the sign-off, each from a `make run-` target 
 core, run on 2026-12-23: the nominal die at each corner (`make run-corners`, `make
 run-untrimmed`), the trimmed threshold from 0 to 70 C (`make run-temperature`), the quiescent
 current from 1.2 to 1.95 V (`make run-iq`), the wake-up waveform (`make run-wake`) and the
-falling threshold against discharge slope (`make run-discharge`). PG still falls above 1.20 V on
-discharges up to 3.09 V/ms at ss, 3.60 V/ms at ff and 3.73 V/ms at tt on the nominal die, that is
-3.7 uA or more of net discharge from 1.2 nF.
+falling threshold against discharge slope (`make run-discharge`, and `make run-discharge-samples`
+with ten mismatch samples at each corner). PG still falls above 1.20 V on discharges up to
+3.09 V/ms at ss, 3.60 V/ms at ff and 3.73 V/ms at tt on the nominal die, and up to 2.29 V/ms in
+the worst sample (ss), which is a net discharge of 2.7 uA from 1.2 nF.
 
 ## Setting Up
 
