@@ -170,7 +170,8 @@ testbenches drive VSTORE through 100 ohm with 10 pF at the macro.
 The table below gives each figure on the nominal die (no mismatch) at tt
 (27 C, 1.5 V), ss (0 C, 1.2 V, high resistance and capacitance) and ff
 (70 C, 1.95 V, low resistance and capacitance), and its range over ten
-fixed-seed mismatch samples at each of the three corners. Every figure is from
+fixed-seed mismatch samples at tt and over the thirty samples of the three
+corners. Every figure is from
 the extracted core with its wiring capacitance and the buffer's schematic, so
 ``signoff`` marks the rows "met on the schematic".
 
@@ -193,6 +194,7 @@ supplies or on the nominal die only, the column says so.
      - tt
      - ss
      - ff
+     - Samples, tt
      - Samples, tt, ss and ff
      - Limit
    * - rising threshold, untrimmed
@@ -200,6 +202,7 @@ supplies or on the nominal die only, the column says so.
      - 1.296 V
      - 1.362 V
      - 1.225 V
+     - 1.269 to 1.336 V
      - 1.195 to 1.405 V
      - 1.10 to 1.55 V
    * - trim code
@@ -208,12 +211,14 @@ supplies or on the nominal die only, the column says so.
      - 19
      - 11
      -
+     -
      - 0 to 31
    * - rising threshold, trimmed
      - one trim at 27 C, 0.1 V/ms
      - 1.310 V
      - 1.311 V
      - 1.302 V
+     - 1.303 to 1.317 V
      - 1.298 to 1.320 V
      - 1.27 to 1.35 V
    * - falling threshold, trimmed
@@ -221,6 +226,7 @@ supplies or on the nominal die only, the column says so.
      - 1.243 V
      - 1.244 V
      - 1.233 V
+     - 1.237 to 1.249 V
      - 1.229 to 1.253 V
      - 1.20 to 1.30 V
    * - falling threshold, trimmed
@@ -228,6 +234,7 @@ supplies or on the nominal die only, the column says so.
      - 1.232 V
      - 1.230 V
      - 1.226 V
+     - 1.225 to 1.237 V
      - 1.220 to 1.238 V
      - at least 1.215 V (project)
    * - hysteresis, trimmed
@@ -235,10 +242,12 @@ supplies or on the nominal die only, the column says so.
      - 67.2 mV
      - 67.1 mV
      - 69.6 mV
+     - 65.7 to 69.2 mV
      - 65.2 to 72.8 mV
      - at least 40 mV
    * - PG edges on the threshold ramp
      - 0.1 V/ms, up and down
+     - 2
      - 2
      - 2
      - 2
@@ -250,6 +259,7 @@ supplies or on the nominal die only, the column says so.
      - 0.96 %
      - 0.96 %
      - at most 0.98 %
+     - at most 0.98 %
      - at most 10 %
    * - PG below the cut-off
      - harvest record down to 0 V
@@ -257,9 +267,11 @@ supplies or on the nominal die only, the column says so.
      - 0.96 %
      - 0.96 %
      - at most 0.98 %
+     - at most 0.98 %
      - at most 10 %
    * - harvest cycles
      - harvest record
+     - 7
      - 7
      - 7
      - 7
@@ -270,20 +282,23 @@ supplies or on the nominal die only, the column says so.
      - 2.7e-7 %
      - 3.8e-7 %
      - 4.3e-7 %
-     - at most 4.7e-7 % (1.2, 1.5 and 1.95 V)
+     - at most 3.9e-7 %
+     - at most 4.7e-7 %
      - at most 10 %
    * - quiescent current
      - EN high, worse PG state
      - 99.2 nA
      - 75.0 nA
      - 186.4 nA
-     - 90.6 to 114.0 nA (tt only)
+     - 90.6 to 114.0 nA
+     - (tt only)
      - at most 300 nA (tt, 1.5 V)
    * - power-down current
      - EN low
      - 0.088 nA
      - 0.064 nA
      - 0.259 nA
+     - (ff only)
      - 0.255 to 0.275 nA (ff only)
      - at most 20 nA (ff, 1.95 V)
    * - wake-up, EN to valid PG
@@ -291,10 +306,12 @@ supplies or on the nominal die only, the column says so.
      - 69.0 us
      - 97.1 us
      - 47.7 us
+     - 59.3 to 80.5 us
      - 42.0 to 115.5 us
      - at most 200 us
    * - false PG edges on enable
      - static 1.2 to 1.95 V
+     - 0
      - 0
      - 0
      - 0
@@ -305,6 +322,7 @@ supplies or on the nominal die only, the column says so.
      - 15.8 pC
      - 16.2 pC
      - 12.1 pC
+     - 12.9 to 16.4 pC
      - 10.6 to 16.9 pC
      - aim 20 pC (project)
    * - start-up, 10 us ramp to RDY and VREF
@@ -312,21 +330,24 @@ supplies or on the nominal die only, the column says so.
      - 95.0 us
      - 134.0 us
      - 61.6 us
-     - 45.3 to 134.0 us (nominal, 1.2, 1.5 and 1.95 V)
+     - 65.2 to 95.0 us
+     - 45.3 to 134.0 us (nominal die)
      - at most 200 us
    * - RDY after VREF within 1 %
      - 1.2, 1.5 and 1.95 V, shortest
      - 40.8 us
      - 63.4 us
      - 25.0 us
-     - 25.0 to 71.6 us (nominal, 1.2, 1.5 and 1.95 V)
+     - 40.8 to 48.9 us
+     - 25.0 to 71.6 us (nominal die)
      - at least 0 (project)
    * - chatter margin, estimate from .noise
      - at the trip point
      - 32.8
      - 21.9
      - 14.3
-     - 14.3 to 32.8 (nominal)
+     - 32.8
+     - 14.3 to 32.8 (nominal die)
      - at least 10
 
 The trimmed rising threshold meets the 20 mV stretch row at every corner. The
@@ -807,6 +828,43 @@ macro draws at most 15.9 pC from the store above its settled current (block
 bench ``iref_inrush``, schematic), 13 mV on 1.2 nF. EN low opens the divider,
 clamps the bias lines, forces RDY and PG low and leaves the macro drawing only
 leakage.
+
+7.4 Blocks
+~~~~~~~~~~
+
+The five leaf cells are xschem schematics in ``xschem/``. The table below gives
+their function and their supply current at tt, 27 C and 1.5 V from the block
+benches in ``benches/blocks/`` (``signoff sim benches/blocks/blocks.toml
+BENCH --corner tt``, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Function
+     - Current
+   * - ``anise_iref``
+     - self-biased loop whose 1:32 pair at a 2:1 current ratio drops VT ln 64
+       across the triode half of a self-cascode, with a cascode on the 32
+       units; dead-loop flag and an injection that fades with the loop
+       current; headroom replica; RDY delay on a 0.46 pF MIM capacitor
+     - 27.4 nA
+   * - ``anise_vref``
+     - VREF = VGS1 + (VGS3 - VGS2) + (VGS5 - VGS4), every device in weak
+       inversion, cascoded followers
+     - 17.4 nA
+   * - ``anise_div``
+     - 51 Mohm res_xhigh_po divider with a standard-Vt power-down switch, five
+       binary trim segments and a PG-switched hysteresis segment
+     - 29.5 nA
+   * - ``anise_cmp``
+     - pfet_01v8_lvt input pair (two W=3, L=4 units a side), NMOS mirror
+       load, common-source second stage, outputs held low by RDY
+     - 30.1 nA
+   * - ``anise_buf``
+     - six-device Schmitt input between two L=20 current limits, NAND of the
+       input, EN and RDY, inverter driving PG
+     - under 0.1 nA
 
 8 Application Notes
 -------------------
