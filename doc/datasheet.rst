@@ -169,11 +169,11 @@ testbenches drive VSTORE through 100 ohm with 10 pF at the macro.
 
 The table below gives each figure on the nominal die (no mismatch) at tt
 (27 C, 1.5 V), ss (0 C, 1.2 V, high resistance and capacitance) and ff
-(70 C, 1.95 V, low resistance and capacitance), and its range over ten
-fixed-seed mismatch samples at tt and over the thirty samples of the three
-corners. Every figure is from
-the extracted core with its wiring capacitance and the buffer's schematic, so
-``signoff`` marks the rows "met on the schematic".
+(70 C, 1.95 V, low resistance and capacitance), and its range over the ten
+fixed-seed mismatch samples at tt and over the thirty samples of all three
+corners. Every figure is from the extracted core with its wiring capacitance
+and the buffer's schematic, so ``signoff`` marks the rows "met on the
+schematic".
 
 The corner columns are from ``signoff sim signoff/anise.toml trim glitch wake
 harvest iq ioff startup noise --corner tt,ss,ff --samples 0 -j 2 --out
@@ -181,10 +181,11 @@ build/runs/corners`` (``make run-corners``, 2026-12-23), and the untrimmed
 threshold from ``signoff sim benches/blocks/macro.toml ramp --corner tt,ss,ff
 --samples 0 -j 2 --out build/runs/untrimmed`` (``make run-untrimmed``,
 2026-12-23). Static figures there are taken at the corner's own VSTORE. The
-samples column is from the sign-off run of this landing (``signoff run
+sample columns are from the sign-off run of this landing (``signoff run
 signoff/anise.toml``, run on 2026-12-23 outside CI on the same netlists and
-seeds as CI). Where a row of the sign-off is taken at one corner, at other
-supplies or on the nominal die only, the column says so.
+seeds as CI). The sign-off takes the quiescent current at tt only, the
+power-down current at ff only, PG with EN low at 1.2, 1.5 and 1.95 V, and the
+start-up, RDY and chatter rows on the nominal die at 1.2, 1.5 and 1.95 V.
 
 .. list-table::
    :header-rows: 1
