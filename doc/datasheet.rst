@@ -184,8 +184,9 @@ threshold from ``signoff sim benches/blocks/macro.toml ramp --corner tt,ss,ff
 sample columns are from the sign-off run of this landing (``signoff run
 signoff/anise.toml``, run on 2026-12-23 outside CI on the same netlists and
 seeds as CI). The sign-off takes the quiescent current at tt only, the
-power-down current at ff only, PG with EN low at 1.2, 1.5 and 1.95 V, and the
-start-up, RDY and chatter rows on the nominal die at 1.2, 1.5 and 1.95 V.
+power-down current at ff only, PG with EN low at 1.2, 1.5 and 1.95 V, the
+start-up and RDY rows on the nominal die at 1.2, 1.5 and 1.95 V, and the
+chatter estimate on the nominal die.
 
 .. list-table::
    :header-rows: 1
