@@ -90,11 +90,11 @@ in ``spice/anise.spice``.
 3 Absolute Maximum Ratings
 --------------------------
 
-The macro holds only SKY130 1.8 V devices (nfet_01v8, pfet_01v8 and
-pfet_01v8_lvt), res_xhigh_po resistors and MIM capacitors, and its pins are
-internal to the chip, with no ESD protection. The kit's ratings for those
-devices bound every pin. No stress beyond the recommended conditions below was
-simulated, and the macro states no rating of its own.
+The macro holds only SKY130 1.8 V devices (nfet_01v8, nfet_01v8_lvt,
+pfet_01v8 and pfet_01v8_lvt), res_xhigh_po resistors and MIM capacitors. Its
+pins are internal to the chip and carry no ESD protection. The kit's ratings
+for those devices bound every pin. No stress beyond the recommended
+conditions below was simulated, and the macro states no rating of its own.
 
 .. list-table::
    :header-rows: 1
