@@ -887,8 +887,8 @@ the store through 100 ohm.
 
 A current-source harvester charges the store at its current, less the
 macro's, over 1.2 nF. The harvest testbench charges from 0 V with 0.5 uA
-(about 0.33 V/ms net), so VSTORE passes the rising threshold well inside the
-10 V/ms for which PG is shown to stay low on a ramp from 0 V. Below about
+(about 0.33 V/ms net), far more slowly than the 10 V/ms ramps from 0 V on
+which PG is shown to stay low. Below about
 0.9 V nothing is biased, and PG stays below 1 % of VSTORE because the buffer's
 pull-down conducts by default. The harvest record (section 6) shows seven
 charge and discharge cycles at every corner, each with PG rising between 1.27
