@@ -503,10 +503,10 @@ threshold mismatch: 11.8 mV from the current reference, 12.3 mV from the
 voltage reference and 11.3 mV from the comparator. The largest single shares
 are the current reference's diode MP1 (10.1 mV), the reference's MP5
 (9.6 mV) and the comparator's M2A (4.7 mV) (block bench ``spread``,
-schematic, nominal neighbours). The unit current I0 spreads by 6.4 % (one
+2026-12-23, schematic, nominal neighbours). The unit current I0 spreads by 6.4 % (one
 sigma, block bench ``iref_spread``), and 200 samples of the current reference
 at ss and 0 C all raise RDY (``signoff sim benches/blocks/blocks.toml iref
---corner ss --samples 200``, schematic).
+--corner ss --samples 200``, 2026-12-23, schematic).
 
 The 200-sample Monte Carlo run at ss and 0 C is ``make mc``. Each sample is
 trimmed and runs the threshold ramp, glitch, wake and Iq benches, and the
@@ -827,7 +827,7 @@ as the loop loses its headroom on a falling supply, at VSTORE of 0.85 to
 0.95 V, and the start-up and the delay are re-armed whenever the loop current
 is low, so a store that sags and recovers restarts the reference. Enabling the
 macro draws at most 15.9 pC from the store above its settled current (block
-bench ``iref_inrush``, schematic), 13 mV on 1.2 nF. EN low opens the divider,
+bench ``iref_inrush``, 2026-12-23, schematic), 13 mV on 1.2 nF. EN low opens the divider,
 clamps the bias lines, forces RDY and PG low and leaves the macro drawing only
 leakage.
 
@@ -837,7 +837,7 @@ leakage.
 The five leaf cells are xschem schematics in ``xschem/``. The table below gives
 their function and their supply current at tt, 27 C and 1.5 V from the block
 benches in ``benches/blocks/`` (``signoff sim benches/blocks/blocks.toml
-BENCH --corner tt``, schematic).
+BENCH --corner tt``, 2026-12-23, schematic).
 
 .. list-table::
    :header-rows: 1
