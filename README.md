@@ -108,7 +108,8 @@ plot's title, and fails when the folder is missing or garbled.
 | `make run-wake`, `make plot-wake` | the wake bench at tt, `doc/wake_tt.png` |
 | `make run-discharge`, `make plot-discharge` | trimmed falling threshold on discharges of 0.1 to 30 V/ms, `doc/discharge_slope.png` |
 | `make run-discharge-samples` | the same with ten mismatch samples at each corner |
-| `make run-corners` | every sign-off bench on the nominal die at tt, ss and ff (the datasheet's corner columns) |
+| `make run-corners` | every sign-off bench but `ramp` on the nominal die at tt, ss and ff (the datasheet's corner columns) |
+| `make run-untrimmed` | the untrimmed threshold ramp on the nominal die at tt, ss and ff |
 | `make plots` | every `plot-` target above |
 
 `make layout` draws the core (`anise_iref`, `anise_vref`, `anise_cmp` and `anise_div` in a row,
