@@ -88,7 +88,9 @@ demo: netlists venv
 # the command, the date and the exit status. signoff sim exits non-zero on a
 # missed row, and such a run is still plotted, so the status is kept rather
 # than stopping make. A plot- target reads only its run folder and fails when
-# the folder is missing or garbled.
+# the folder is missing or garbled. The nominal ramp runs from macro.toml,
+# because --samples 0 drops the locked row whose reason lets the ramp deck
+# ignore vdd, and signoff then refuses the deck.
 RUNS  := build/runs
 JOBS  ?= 2
 SIM    = PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim
