@@ -15,7 +15,7 @@ CORE       := anise_iref anise_vref anise_cmp anise_div
 PYTHON_EXE ?= python3
 LIMITS     := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all netlists layout model png venv test pytest signoff demo plot-model clean
+.PHONY: all netlists layout model png venv test pytest signoff demo plot-model plots clean
 
 all: netlists
 
@@ -96,6 +96,49 @@ plot-model: netlists layout model venv
 	-PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/anise.toml harvest --corner tt --samples 0 --out $(PLOT_RUNS)/harvest
 	-PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/anise.toml model --corner tt --samples 0 --out $(PLOT_RUNS)/model
 	$(VPY) python/plot_harvest_model.py $(PLOT_RUNS)/harvest/spec/harvest/tt $(PLOT_RUNS)/model/spec/model/tt doc/harvest_model.png
+
+# ----------------------------------------------------------------------------
+# Datasheet runs and plots
+# ----------------------------------------------------------------------------
+# A run- target simulates into build/runs/NAME and writes run.txt there with
+# the command, the date and the exit status. signoff sim exits non-zero on a
+# missed row, and such a run is still plotted, so the status is kept rather
+# than stopping make. A plot- target reads only its run folder and fails when
+# the folder is missing or garbled. The nominal ramp runs from macro.toml,
+# because --samples 0 drops the locked row whose reason lets the ramp deck
+# ignore vdd, and signoff then refuses the deck.
+RUNS  := build/runs
+JOBS  ?= 2
+SIM    = PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim
+
+RUN_temperature       := benches/blocks/macro.toml trim_tc --corner tt,ss,ff -j $(JOBS)
+RUN_iq                := signoff/anise.toml iq --corner tt,ss,ff --at vdd=1.2,1.35,1.5,1.65,1.8,1.95 --samples 0 -j $(JOBS)
+RUN_wake              := signoff/anise.toml wake --corner tt --samples 0
+RUN_discharge         := benches/blocks/macro.toml discharge --corner tt,ss,ff --samples 0 -j $(JOBS)
+RUN_corners           := signoff/anise.toml trim glitch wake harvest iq ioff startup noise --corner tt,ss,ff --samples 0 -j $(JOBS)
+RUN_untrimmed         := benches/blocks/macro.toml ramp --corner tt,ss,ff --samples 0 -j $(JOBS)
+RUN_discharge-samples := benches/blocks/macro.toml discharge --corner tt,ss,ff --samples 10 -j $(JOBS)
+
+PNG_temperature       := doc/vth_temperature.png
+PNG_iq                := doc/iq_vstore.png
+PNG_wake              := doc/wake_tt.png
+PNG_discharge         := doc/discharge_slope.png
+
+DATASHEET_PLOTS := temperature iq wake discharge
+DATASHEET_RUNS  := $(DATASHEET_PLOTS) corners untrimmed discharge-samples
+
+.PHONY: $(DATASHEET_RUNS:%=run-%) $(DATASHEET_PLOTS:%=plot-%)
+
+$(DATASHEET_RUNS:%=run-%): run-%: netlists layout model venv
+	@mkdir -p $(RUNS)
+	$(SIM) $(RUN_$*) --out $(RUNS)/$*; status=$$?; \
+	printf 'command = signoff sim %s --out %s\ndate = %s\nstatus = %s\n' \
+	  '$(RUN_$*)' '$(RUNS)/$*' "$$(date -u +%F)" $$status > $(RUNS)/$*/run.txt
+
+$(DATASHEET_PLOTS:%=plot-%): plot-%: venv
+	$(VPY) python/plot_datasheet.py $* $(RUNS)/$* $(PNG_$*)
+
+plots: $(DATASHEET_PLOTS:%=plot-%) plot-model
 
 clean:
 	rm -rf build spec

@@ -5,6 +5,10 @@ storage capacitor of an RF energy harvester (VSTORE), holds a battery-less micro
 reset with PG low until VSTORE passes 1.31 V, and pulls PG low again before VSTORE falls below
 1.20 V. A MOS-only subthreshold reference is compared with a trimmed resistive divider of VSTORE,
 and the comparator's decision reaches PG only while the current reference reports itself ready.
+It draws about 100 nA at 1.5 V, is trimmed once by a static 5-bit code, and is drawn in 572 um by
+108 um (the core, without the output buffer).
+
+The blocks and their nets are shown below. Every block is supplied from VSTORE and VSS.
 
 ```
           ┌──────────┐ VBP, VBN ┌──────────┐  VREF  ┌──────────┐  CMPO  ┌──────────┐
@@ -17,10 +21,15 @@ and the comparator's decision reaches PG only while the current reference report
                                     └──────────────── tap select ─────────────────────┘
 ```
 
-The design, its pins and its figures are described in the datasheet (`doc/datasheet.rst`). The
-harvest record at tt (`doc/harvest_tt.png`, drawn from the sign-off run named under Results) is
-written by `make demo` through
-`python/plot_harvest.py`.
+The macro contains no clocked logic, since its gating by EN and RDY is done by transistors. There
+is no logic bench and no OpenROAD flow, because there is no logic to place.
+
+The project needs the sign-off tool `signoff`, which judges every row of the specification. The
+project does not check what `signoff` checks. Only a final line of SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that every failing item is on the pending list (`signoff/pending`).
+
+The design, its pins, its figures and its application notes are in the datasheet
+(`doc/datasheet.rst`).
 
 ## Results
 
@@ -64,20 +73,44 @@ are caught by `ioff` and by LVS.
 Rows that are not met yet, and parts of the specification that are not built yet, are listed
 in `signoff/pending`, which CI prints at the end of every run.
 
+The datasheet adds figures outside the sign-off, each from a `make run-` target on the extracted
+core, run on 2026-12-23: the nominal die at each corner (`make run-corners`, `make
+run-untrimmed`), the trimmed threshold from 0 to 70 C (`make run-temperature`), the quiescent
+current from 1.2 to 1.95 V (`make run-iq`), the wake-up waveform (`make run-wake`) and the
+falling threshold against discharge slope (`make run-discharge`, and `make run-discharge-samples`
+with ten mismatch samples at each corner). PG still falls above 1.20 V on discharges up to
+3.09 V/ms at ss, 3.60 V/ms at ff and 3.73 V/ms at tt on the nominal die, and up to 2.29 V/ms in
+the worst sample (ss), which is a net discharge of 2.7 uA from 1.2 nF.
+
 ## Setting Up
 
 The machine needs the tools of its image (ngspice, xschem, Magic, KLayout, the sky130A kit under
-`PDK_ROOT`) and
-the sign-off command `signoff`, which judges every row of the specification. The project does not
-check what `signoff` checks. Only a final line of SIGNOFF PASS is signed off; SIGNOFF OPEN means
-that every failing item is on the pending list.
-
-Two commands set everything up and run it on a fresh machine:
+`PDK_ROOT`) and `signoff`. Two commands set everything up and run it on a fresh machine:
 
 ```
 make demo    # builds the netlists, runs the harvest record at tt and writes doc/harvest_tt.png
-make test    # builds, runs the Python tests, signoff run on each configuration, prints pending
+.ci/run      # builds, runs the Python tests, signoff run on each configuration, prints pending
 ```
+
+The other commands are listed in the next table. A `run-` target simulates into
+`build/runs/NAME/` and writes the command, the date and the exit status beside the run in
+`run.txt`. A `plot-` target draws one datasheet plot from that folder only, names the run in the
+plot's title, and fails when the folder is missing or garbled.
+
+| Command | Does |
+|---|---|
+| `make netlists layout venv` | xschem netlists, the drawn core and its LVS schematic, the Python environment |
+| `make test` | what `.ci/run` runs, without the package checks |
+| `make pytest` | the Python tests alone |
+| `make png` | `doc/anise_core.png` from the drawn core |
+| `make run-temperature`, `make plot-temperature` | one trimmed die at 0, 27 and 70 C at each corner, `doc/vth_temperature.png` |
+| `make run-iq`, `make plot-iq` | quiescent current at VSTORE of 1.2 to 1.95 V at each corner, `doc/iq_vstore.png` |
+| `make run-wake`, `make plot-wake` | the wake bench at tt, `doc/wake_tt.png` |
+| `make run-discharge`, `make plot-discharge` | trimmed falling threshold on discharges of 0.1 to 30 V/ms, `doc/discharge_slope.png` |
+| `make run-discharge-samples` | the same with ten mismatch samples at each corner |
+| `make run-corners` | every sign-off bench but `ramp` on the nominal die at tt, ss and ff (the datasheet's corner columns) |
+| `make run-untrimmed` | the untrimmed threshold ramp on the nominal die at tt, ss and ff |
+| `make plots` | every `plot-` target above |
 
 `make layout` draws the core (`anise_iref`, `anise_vref`, `anise_cmp` and `anise_div` in a row,
 joined by a met3 channel above them) with Magic into `build/layout/`, and writes the core's LVS
@@ -121,8 +154,9 @@ The folders are used as follows.
 | `xschem/` | the five leaf cells |
 | `spice/` | `anise_core.spice`, `anise.spice` and the wire-load estimate `anise_wires.spice`, which only the schematic-level block benches still use |
 | `layout/` | Magic scripts of the four core blocks and of the core, and the PNG renderer |
-| `benches/` | sign-off decks and command benches, `blocks/` for the block benches |
-| `python/` | threshold extraction, trim, harvest and wake figures, Monte Carlo summary, tests |
+| `benches/` | sign-off decks and command benches, `blocks/` for the block benches and the macro benches run by hand |
+| `python/` | threshold extraction, trim, harvest, wake and discharge figures, Monte Carlo summary, readers of recorded runs, the datasheet plots, tests |
 | `signoff/` | `anise.toml`, the locked `anise.limits.toml`, `core.toml` for the drawn core, `pending` |
 | `tests/cases/` | test inputs written here |
 | `doc/` | datasheet, design review, notes on design failures, plots |
+| `build/runs/` | run folders of the `run-` targets, not committed |
