@@ -1,7 +1,6 @@
 # ----------------------------------------------------------------------------
 # ramp_post.py: thresholds and lag from the ramp record
 # ----------------------------------------------------------------------------
-import math
 import os
 import pathlib
 
@@ -14,16 +13,20 @@ def body():
     record = read_checked(pathlib.Path(os.environ["SIGNOFF_DIR"]) / "ramp.txt", NODES)
     slow, fast = ramp_pair(record["time"], record["v(vstore)"], record["v(pg)"], RAMP_SPLIT)
 
-    # A first stage that integrates trips late by a lag that grows with the
-    # square root of the slope, so two slopes give the lag at 0.1 V/ms.
-    lag = (fast.vth_rise - slow.vth_rise) / (math.sqrt(10.0) - 1.0)
+    # The comparator trips a fixed delay late, so its lag grows in
+    # proportion to the slope (the discharge bench's falling thresholds from
+    # 0.1 to 5 V/ms lie within 0.9 mV of a line), and the 0.1 and 1 V/ms
+    # ramps give the lag at 0.1 V/ms as a ninth of their difference.
+    lag_rise = (fast.vth_rise - slow.vth_rise) / 9.0
+    lag_fall = (slow.vth_fall - fast.vth_fall) / 9.0
 
     figure("vth_rise_v", slow.vth_rise)
     figure("vth_fall_v", slow.vth_fall)
     figure("hyst_mv", 1e3 * (slow.vth_rise - slow.vth_fall), 4)
     figure("vth_rise_1vms_v", fast.vth_rise)
     figure("vth_fall_1vms_v", fast.vth_fall)
-    figure("lag_estimate_mv", 1e3 * lag, 3)
+    figure("lag_rise_mv", 1e3 * lag_rise, 3)
+    figure("lag_fall_mv", 1e3 * lag_fall, 3)
 
 
 main(body)

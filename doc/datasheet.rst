@@ -353,14 +353,14 @@ chatter estimate on the nominal die.
      - at least 10
 
 The trimmed rising threshold meets the 20 mV stretch row at every corner. The
-comparator's lag, estimated from the 0.1 and 1 V/ms ramps of the ``ramp``
-bench, is 4.5 to 5.8 mV at VSTORE at tt, 6.1 to 7.5 mV at ss and 3.1 to
-4.4 mV at ff on the extracted core (3.5 to 5.7 mV on the schematic), over the
-plan's 4 mV budget. That estimate assumes a lag that grows with the square
-root of the slope. On falling ramps the lag grows in proportion to the slope
-(section 8.4), which would put it near 1.2 mV at 0.1 V/ms. The trim ramp runs
-at the specification's slope, so the rising lag is trimmed out, and the
-falling thresholds keep 28 mV to 1.20 V at 0.1 V/ms and 20 mV at 1 V/ms.
+comparator trips a fixed delay late, so its lag grows in proportion to the
+slope (section 8.4). At 0.1 V/ms it is 1.07 to 1.39 mV rising and 1.15 to
+1.46 mV falling at tt, 1.47 to 1.81 and 1.43 to 1.82 mV at ss, and 0.75 to
+1.05 and 0.61 to 0.92 mV at ff, over ten samples on the extracted core
+(``signoff sim signoff/anise.toml ramp --corner C --samples 10``, 2026-12-23),
+inside the 4 mV budget of the comparator. The trim ramp runs at the
+specification's slope, so the rising lag is trimmed out, and the falling
+thresholds keep 28 mV to 1.20 V at 0.1 V/ms and 20 mV at 1 V/ms.
 
 5.2 Temperature
 ~~~~~~~~~~~~~~~

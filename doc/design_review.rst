@@ -33,9 +33,9 @@ covers a finding yet, the table says so, and the item stands in
      - Rows ``vth_fall_trimmed`` and ``hysteresis`` with samples; the ramp
        bench prints the rising threshold at 0.1 and 1 V/ms and the lag
        estimate; the comparator block bench prints the lag at three slopes.
-       The block bench meets the budget (0.29 mV at the input, tt), but the
-       macro's lag estimate reaches 7.5 mV at VSTORE in slow mismatch samples
-       on the extracted core, over the 4 mV budget (R3.10); no row holds the
+       The block bench meets the budget (0.29 mV at the input, tt), and the
+       ramp bench's lag at 0.1 V/ms is at most 1.82 mV at VSTORE over ten
+       samples at each corner on the extracted core (R3.10); no row holds the
        lag itself.
    * - DR2
      - A 1 uA harvester and a 2 uA load discharge the store at about
@@ -44,7 +44,10 @@ covers a finding yet, the table says so, and the item stands in
      - Harvester 0.5 uA, PG-switched load 0.75 uA, harvester stopped only
        while PG is low.
      - Harvest bench; rows ``function_typical``, ``function``,
-       ``pg_low_below_cutoff``.
+       ``pg_low_below_cutoff``. On the drawn design the steepest discharge
+       for which PG still falls above 1.20 V is 2.29 V/ms, the worst of ten
+       samples at each corner (block bench ``discharge``, extracted core),
+       and the datasheet states it.
    * - DR3
      - A model state equation with negative feedback has one equilibrium and
        ramps PG across the window.
@@ -234,12 +237,15 @@ schematic netlists, as named.
      - Rail check of every record.
    * - R3.10
      - The macro's lag estimate reached 7.3 mV against the plan's 4 mV.
-     - Not fixed. On the extracted core the estimate is 4.5 to 5.8 mV at
-       tt, 6.1 to 7.5 mV at ss and 3.1 to 4.4 mV at ff (3.5 to 5.7 mV on the
-       schematic); the wiring of the first-stage node slows the comparator.
-       The trim ramp runs at the specification's slope, so the rising lag is
-       trimmed out.
-     - Rows ``vth_fall_trimmed`` (at least 1.2285 V) and
+     - The estimate took the lag to grow with the square root of the slope
+       and gave 4.5 to 7.5 mV on the extracted core. The discharge bench shows
+       a fixed delay: falling thresholds from 0.1 to 5 V/ms lie within 0.9 mV
+       of a line against the slope. With that law the ramp bench prints 0.61
+       to 1.82 mV, rising and falling, over ten samples at each corner, inside
+       the 4 mV budget; the comparator was not changed (failure note
+       "Comparator lag read with the wrong law").
+     - The ramp bench's ``lag_rise_mv`` and ``lag_fall_mv``; block bench
+       ``discharge``; rows ``vth_fall_trimmed`` (at least 1.2285 V) and
        ``vth_fall_1vms_trimmed`` (at least 1.220 V); no row holds the lag
        itself.
    * - R3.11
