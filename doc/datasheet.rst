@@ -1060,7 +1060,78 @@ command in a deck's ``.control`` block runs after the deck is parsed.
 An instance name starts with N, as for every OSDI device. The ``model``
 bench extracts V_rise, H, tau, the wake delay and Iq at each corner from the
 transistors in the same run, writes them into the model's deck, and compares
-the model's trimmed rising threshold with the transistors'.
+the model's trimmed rising threshold with the transistors'. The model's
+rising threshold is not copied: it follows from the die's untrimmed threshold
+at the corner's temperature, the divider law and the trim code, less the
+measured delay. The static thresholds are mapped onto V_rise and H through
+the loop's folds, since the equation switches inside V_rise and V_rise - H
+(failure note "Model thresholds set at the loop's fold").
+
+The model's values of one run are written as a card such as the one below,
+from the nominal tt die.
+
+::
+
+   .model anise_typ anise_pg v_rise=1.3186 hyst=0.0805 width=0.00161
+   + tau=2.761e-06 t_start=6.890e-05 v_on=0.9075 iq=9.239e-08 ioff=8.806e-11
+
+The table below compares the model with the transistors on the nominal die
+at each corner, extracted core (``signoff sim signoff/anise.toml model
+--corner tt,ss,ff --samples 0``, 2026-12-23).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - trim code
+     - 15
+     - 19
+     - 11
+     -
+   * - transistors' trimmed rising threshold, 0.1 V/ms
+     - 1.3105 V
+     - 1.3113 V
+     - 1.3023 V
+     -
+   * - model's rising threshold on the same ramp
+     - 1.3117 V
+     - 1.3113 V
+     - 1.3011 V
+     -
+   * - difference, ``rise_err_mv`` (row ``model_agreement``)
+     - 1.26 mV
+     - 0.05 mV
+     - 1.20 mV
+     - at most 15 mV
+   * - difference of the falling thresholds
+     - 1.79 mV
+     - 0.14 mV
+     - 0.50 mV
+     -
+   * - harvest cycles of the long model record (row ``model_harvest``)
+     - 127
+     - 122
+     - 133
+     - at least 100
+   * - transistors' and model's wake time at 1.5 V
+     - 68.9, 68.9 us
+     - 96.3, 96.3 us
+     - 47.4, 47.4 us
+     -
+   * - PG/VSTORE after a 10 us EN-low pulse at 1.26 V from PG high
+     - 5e-8 %
+     - 4e-8 %
+     - 7e-8 %
+     -
+
+The delay is calibrated at 0.1 V/ms. At 1 V/ms the model rises 6 mV earlier
+than the transistors at tt (1.3154 against 1.3213 V), so the model is for
+slow supplies, as a harvested store is, and not for fast edges. It holds no
+mismatch: a card describes one die at one corner.
 
 10 Layout
 ---------

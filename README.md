@@ -63,12 +63,17 @@ Every run of every bench completed.
 | startup | at most 200 us | 65.2 to 95.0 us | 45.3 to 134.0 us |
 | rdy_after_vref (project) | at least 0 us | 40.8 to 48.9 us | 25.0 to 71.6 us |
 | vth_fall_1vms_trimmed (project) | at least 1.215 V | 1.225 to 1.237 V | 1.220 to 1.238 V |
-| model_agreement, model_harvest |  |  | the model is not built (pending) |
+| model_agreement (nominal) | at most 15 mV | 1.26 mV | 0.05 to 1.26 mV |
+| model_harvest (nominal) | at least 100 cycles | 127 | 122 to 133 |
+
+The two model rows come from `signoff sim signoff/anise.toml model --corner tt,ss,ff --samples 0`
+on 2026-12-23 (the nominal die, as the rows ask), on the same netlists.
 
 `signoff run signoff/core.toml` passes DRC, LVS and extraction of the drawn core and its row on
 the core alone (CMPO trips at 1.227 to 1.364 V at code 16). The planted faults (the divider's
-power-down switch gated by EN, and a dropped via at the hysteresis tap of the drawn divider)
-are caught by `ioff` and by LVS.
+power-down switch gated by EN, the hysteresis resistor drawn with twice its units, and a
+dropped via at the hysteresis tap of the drawn divider) are caught by `ioff`, by
+`model_harvest` and by LVS.
 
 Rows that are not met yet, and parts of the specification that are not built yet, are listed
 in `signoff/pending`, which CI prints at the end of every run.
@@ -84,7 +89,7 @@ the worst sample (ss), which is a net discharge of 2.7 uA from 1.2 nF.
 
 ## Setting Up
 
-The machine needs the tools of its image (ngspice, xschem, Magic, KLayout, the sky130A kit under
+The machine needs the tools of its image (ngspice, xschem, Magic, KLayout, OpenVAF, the sky130A kit under
 `PDK_ROOT`) and `signoff`. Two commands set everything up and run it on a fresh machine:
 
 ```
@@ -99,7 +104,7 @@ plot's title, and fails when the folder is missing or garbled.
 
 | Command | Does |
 |---|---|
-| `make netlists layout venv` | xschem netlists, the drawn core and its LVS schematic, the Python environment |
+| `make netlists layout model venv` | xschem netlists, the drawn core and its LVS schematic, the compiled model, the Python environment |
 | `make test` | what `.ci/run` runs, without the package checks |
 | `make pytest` | the Python tests alone |
 | `make png` | `doc/anise_core.png` from the drawn core |
@@ -110,6 +115,7 @@ plot's title, and fails when the folder is missing or garbled.
 | `make run-discharge-samples` | the same with ten mismatch samples at each corner |
 | `make run-corners` | every sign-off bench but `ramp` on the nominal die at tt, ss and ff (the datasheet's corner columns) |
 | `make run-untrimmed` | the untrimmed threshold ramp on the nominal die at tt, ss and ff |
+| `make plot-model` | the harvest record at tt of the transistors and of the model, overlaid, `doc/harvest_model.png` (runs both benches first) |
 | `make plots` | every `plot-` target above |
 
 `make layout` draws the core (`anise_iref`, `anise_vref`, `anise_cmp` and `anise_div` in a row,
@@ -152,6 +158,7 @@ The folders are used as follows.
 | Folder | Contents |
 |---|---|
 | `xschem/` | the five leaf cells |
+| `model/` | the Verilog-A model, compiled by OpenVAF into `build/model/` |
 | `spice/` | `anise_core.spice`, `anise.spice` and the wire-load estimate `anise_wires.spice`, which only the schematic-level block benches still use |
 | `layout/` | Magic scripts of the four core blocks and of the core, and the PNG renderer |
 | `benches/` | sign-off decks and command benches, `blocks/` for the block benches and the macro benches run by hand |
