@@ -139,18 +139,26 @@ class Bench:
     # at 0 V with uic, which is the exact state at a 0 V supply, because a DC
     # solution of the divider can land on a false one.
     def deck(self, tag, code, stimulus, step, stop, extra=(), stop_when=None, temp=None):
-        saved = " ".join(NODES + tuple(extra))
-        lines = [
-            f"* {self.name} {tag}",
-            f".include {self.header}",
-        ]
+        includes = [f".include {self.header}"]
         if temp is not None:
-            lines.append(f".temp {temp:g}")
-        lines += [
+            includes.append(f".temp {temp:g}")
+        includes += [
             f".include {self.netlist}",
             f".include {ROOT}/spice/anise.spice",
             f".include {ROOT}/benches/fixture.spice",
             f".param code = {code}",
+        ]
+        probes = [f"let die_mark = {self.die_mark}", f"print die_mark > {tag}.mark"]
+        return self.write_deck(tag, includes, stimulus, NODES + tuple(extra), step, stop,
+                               stop_when, probes)
+
+    # One transient deck: includes, stimulus, the saved nodes written out
+    # after the run, then any probes
+    def write_deck(self, tag, includes, stimulus, nodes, step, stop, stop_when=None, probes=()):
+        saved = " ".join(nodes)
+        lines = [
+            f"* {self.name} {tag}",
+            *includes,
             ".option num_threads=1",
             stimulus.strip(),
             f".save {saved}",
@@ -162,14 +170,7 @@ class Bench:
         ]
         if stop_when:
             lines.append(f"stop when {stop_when}")
-        lines += [
-            "run",
-            f"wrdata {tag}.txt {saved}",
-            f"let die_mark = {self.die_mark}",
-            f"print die_mark > {tag}.mark",
-            ".endc",
-            ".end",
-        ]
+        lines += ["run", f"wrdata {tag}.txt {saved}", *probes, ".endc", ".end"]
         path = self.folder / f"{tag}.sp"
         path.write_text("\n".join(lines) + "\n")
         return path

@@ -80,28 +80,11 @@ ben  enx   0 v = v(vstore) * v(enctl)
 # ----------------------------------------------------------------------------
 
 def simulate_model(bench, tag, card, stimulus, step, stop, extra=(), bench_state=(), stop_when=None):
-    saved = " ".join(MODEL_NODES + tuple(extra))
-    lines = [
-        f"* model {tag}",
-        f".include {bench.header}",
-        card,
-        f".include {ROOT}/benches/model_fixture.spice",
-        ".option num_threads=1",
-        stimulus.strip(),
-        f".save {saved}",
-        f".tran {step} {stop} uic",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-    ]
-    if stop_when:
-        lines.append(f"stop when {stop_when}")
-    lines += ["run", f"wrdata {tag}.txt {saved}", ".endc", ".end"]
-    path = bench.folder / f"{tag}.sp"
-    path.write_text("\n".join(lines) + "\n")
+    nodes = MODEL_NODES + tuple(extra)
+    includes = [f".include {bench.header}", card, f".include {ROOT}/benches/model_fixture.spice"]
+    path = bench.write_deck(tag, includes, stimulus, nodes, step, stop, stop_when)
     bench.run(path, mark=False)
-    return read_checked(bench.folder / f"{tag}.txt", MODEL_NODES + tuple(extra), bench_state)
+    return read_checked(bench.folder / f"{tag}.txt", nodes, bench_state)
 
 
 def model_ramp(bench, card):
