@@ -1178,6 +1178,10 @@ The ports below are labelled on metal in the top cell ``anise_core``.
 11 Limitations
 --------------
 
-The buffer is simulated from its schematic. The behavioural model and the
-200-sample Monte Carlo target stand in ``signoff/pending`` until their rows
-are recorded.
+The buffer is not drawn and is simulated from its schematic, so ``signoff``
+marks every row "met on the schematic". The behavioural model describes one
+die at one corner, with no mismatch, and its delay is calibrated at 0.1 V/ms
+(section 9). The block row ``vref_level`` of the voltage reference (0.40 to
+0.50 V) is missed at ff (0.381 V) on the schematic, with the macro's rows met;
+the failure note "Reference Level Below Its Block Window at ff" records it.
+No stress outside the recommended operating conditions was simulated.
