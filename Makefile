@@ -15,7 +15,7 @@ CORE       := anise_iref anise_vref anise_cmp anise_div
 PYTHON_EXE ?= python3
 LIMITS     := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all netlists layout png venv test pytest signoff demo clean
+.PHONY: all netlists layout png venv test pytest signoff demo mc mc-summary plot-mc clean
 
 all: netlists
 
@@ -80,6 +80,40 @@ test: netlists layout pytest signoff
 demo: netlists venv
 	-PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/anise.toml harvest --corner tt --samples 0
 	$(VPY) python/plot_harvest.py build/signoff/anise.sim.harvest/spec/harvest/tt doc/harvest_tt.png
+
+# Monte Carlo at ss, 0 C, 1.2 V, with its summary in runs/
+# Sample k of every bench runs with seed k, so it is the same die in each;
+# the summary checks this by seed, trim code and die mark. signoff sim exits
+# non-zero when a sample misses a row, so its status is recorded and the
+# summary judges every sample. Not part of CI.
+SAMPLES    ?= 200
+J          ?= 8
+MC_BENCHES := trim glitch wake iq
+MC_DIR     := build/mc
+MC_RUN     ?= runs/mc_ss_$(SAMPLES)
+
+mc: netlists layout venv
+	@rm -rf $(MC_DIR) && mkdir -p $(MC_DIR)
+	@date -u '+%Y-%m-%d %H:%M UTC' > $(MC_DIR)/date
+	@for bench in $(MC_BENCHES); do \
+	  echo "signoff sim $$bench: $(SAMPLES) samples at ss, -j $(J)"; \
+	  PATH=$(CURDIR)/$(VENV)/bin:$$PATH /usr/bin/time -f "$$bench %e %U %S" -a -o $(MC_DIR)/times \
+	    signoff sim signoff/anise.toml $$bench --corner ss --samples $(SAMPLES) -j $(J) \
+	    --out $(MC_DIR)/$$bench > $(MC_DIR)/$$bench.log 2>&1; \
+	  echo "$$bench $$?" >> $(MC_DIR)/status; \
+	done
+	@$(MAKE) --no-print-directory mc-summary SAMPLES=$(SAMPLES) J=$(J)
+
+mc-summary: venv
+	PYTHONPATH=python $(VPY) -m anise_meas.mc signoff/anise.toml $(MC_DIR) --corner ss --samples $(SAMPLES) \
+	  --benches $(MC_BENCHES) --jobs $(J) --command "make mc SAMPLES=$(SAMPLES) J=$(J)" \
+	  --markdown $(MC_RUN).md --csv $(MC_RUN).csv
+
+# Trip point histograms from the committed Monte Carlo summary
+plot-mc: doc/mc_thresholds.png
+
+doc/mc_thresholds.png: runs/mc_ss_200.csv python/plot_mc.py $(VENV)/.done
+	$(VPY) python/plot_mc.py runs/mc_ss_200.csv $@
 
 clean:
 	rm -rf build spec
