@@ -105,7 +105,7 @@ mc: netlists layout venv
 	@$(MAKE) --no-print-directory mc-summary SAMPLES=$(SAMPLES) J=$(J)
 
 mc-summary: venv
-	PYTHONPATH=python $(VPY) -m anise_meas.mc signoff/anise.toml $(MC_DIR) --corner ss --samples $(SAMPLES) \
+	$(VPY) python/mc_summary.py signoff/anise.toml $(MC_DIR) --corner ss --samples $(SAMPLES) \
 	  --benches $(MC_BENCHES) --jobs $(J) --command "make mc SAMPLES=$(SAMPLES) J=$(J)" \
 	  --markdown $(MC_RUN).md --csv $(MC_RUN).csv
 
