@@ -254,6 +254,12 @@ def read_seed(folder):
     return None
 
 
+def read_cells(folder):
+    # The first line names the bench
+    path = folder / "cells.spice"
+    return path.read_text().split("\n", 1)[-1] if path.exists() else None
+
+
 def read_mark(folder):
     figures, unparsed = read_figures(folder / "trim.mark")
     return None if unparsed else figures.get("die_mark")
@@ -297,7 +303,7 @@ def read_run(folder, benches, commands, rows, corner, samples):
     result = []
     for sample in range(1, samples + 1):
         figures, extras, problems = {}, {}, []
-        marks, codes = {}, {}
+        marks, codes, cells = {}, {}, {}
 
         # figures and die of each bench's run
         for bench in benches:
@@ -308,6 +314,7 @@ def read_run(folder, benches, commands, rows, corner, samples):
             seed = read_seed(run)
             if seed != sample:
                 problems.append(f"{bench}: seed {seed}, not {sample}")
+            cells[bench] = read_cells(run)
             log = run / ("command.log" if (run / "command.log").exists() else "post.log")
             printed, unparsed = read_figures(log)
             problems.extend(f"{bench}: unparsed {line!r}" for line in unparsed[:3])
@@ -321,7 +328,12 @@ def read_run(folder, benches, commands, rows, corner, samples):
                 marks[bench] = read_mark(run)
                 codes[bench] = printed.get("code")
 
-        # one die across the benches
+        # one die across the benches: the same cells and seed in every run,
+        # and the same die mark and trim code in every command bench
+        if None in cells.values():
+            problems.append("no cells in " + ", ".join(b for b, c in cells.items() if c is None))
+        elif len(set(cells.values())) > 1:
+            problems.append("benches simulated different cells")
         if any(mark is None for mark in marks.values()):
             problems.append("no die mark in " + ", ".join(b for b, m in marks.items() if m is None))
         elif len(set(marks.values())) > 1:
@@ -356,7 +368,7 @@ def read_run(folder, benches, commands, rows, corner, samples):
 # ----------------------------------------------------------------------------
 
 def read_times(path):
-    """Wall, user and system seconds of each bench from /usr/bin/time -f '%C %e %U %S'."""
+    """Wall, user and system seconds of each bench as make mc records them."""
     times = {}
     try:
         text = Path(path).read_text()
@@ -462,8 +474,10 @@ def write_markdown(path, args, rows, run, summary, gating, labels, times, status
     add("- Corner: ss, 0 C, VSTORE 1.2 V for static figures, res and cap high; "
         "each bench trims at 27 C first")
     add(f"- Seeds: signoff's fixed seeds, `.option seed=k` for sample k, k = 1 to {args.samples}; "
-        "the summary checks the seed of every run, and that the command benches of one sample "
-        "drew one die (the same die mark and trim code)")
+        "the summary checks that every run of sample k has seed k and the same cells, and that "
+        "the command benches of one sample drew one die (the same die mark, the threshold shift "
+        "of one comparator input device, and the same trim code); iq is a deck and has no die "
+        "mark")
     add(f"- Wall time: {wall / 60:.1f} min at -j {args.jobs} on the shared 8-core machine, "
         f"one ngspice thread a run; CPU {cpu / 60:.1f} min, {cpu / args.samples:.0f} s a sample, "
         f"so about {cpu / 8 / 60:.0f} min at -j 8 on 8 free cores (CPU time over 8, not measured)")

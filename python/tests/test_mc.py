@@ -166,6 +166,7 @@ def write_run(root, trim=TRIM, iq=IQ):
             f"code = 18\nvth_rise_v = {rise}\nhyst_mv = {hyst}\nsame_die = 1\n"
         )
         (run / "trim.mark").write_text(f"die_mark = {mark}\n")
+        (run / "cells.spice").write_text("* The cells of bench trim\n.subckt anise_core\n")
     (root / "trim" / "spec" / "values.csv").write_text("\n".join(values) + "\n")
 
     values = ["row,where,value,unit,netlist"]
@@ -176,6 +177,7 @@ def write_run(root, trim=TRIM, iq=IQ):
         (run / "header.spice").write_text(f"* ss sample {index}\n.option seed={index} reltol=1e-4\n")
         (run / "command.log").write_text("pg_peak_1vms_pct = 0.78\ncode = 18\nsame_die = 1\n")
         (run / "trim.mark").write_text(f"die_mark = {mark}\n")
+        (run / "cells.spice").write_text("* The cells of bench glitch\n.subckt anise_core\n")
     (root / "glitch" / "spec" / "values.csv").write_text("\n".join(values) + "\n")
 
     values = ["row,where,value,unit,netlist"]
@@ -185,6 +187,7 @@ def write_run(root, trim=TRIM, iq=IQ):
         run.mkdir(parents=True)
         (run / "run.sp").write_text(f"* iq\n.option seed={index} vntol=3e-5\n")
         (run / "post.log").write_text(f"iq_na = {current}\n")
+        (run / "cells.spice").write_text("* The cells of bench iq\n.subckt anise_core\n")
     (root / "iq" / "spec" / "values.csv").write_text("\n".join(values) + "\n")
     return config
 
@@ -239,12 +242,14 @@ def test_wrong_seed_and_die_fail(tmp_path, monkeypatch):
     config = write_run(tmp_path)
     header = tmp_path / "iq" / "spec" / "iq" / "ss_sample_1" / "run.sp"
     header.write_text(".option seed=7\n")
+    (header.parent / "cells.spice").write_text("* The cells of bench iq\n.subckt anise_cmp\n")
     glitch = tmp_path / "glitch" / "spec" / "glitch" / "ss_sample_3"
     (glitch / "trim.mark").write_text("die_mark = -0.0930\n")
     (glitch / "command.log").write_text("pg_peak_1vms_pct = 0.78\ncode = 17\nsame_die = 1\n")
     _, run, summary, _, _ = run_analyse(tmp_path, config)
     assert summary.passing == 0
     assert "iq: seed 7, not 1" in run[0].problems
+    assert "benches simulated different cells" in run[0].problems
     assert any("different dies" in problem for problem in run[2].problems)
     assert any("different codes" in problem for problem in run[2].problems)
 
