@@ -509,8 +509,20 @@ at ss and 0 C all raise RDY (``signoff sim benches/blocks/blocks.toml iref
 --corner ss --samples 200``, 2026-12-23, schematic).
 
 The 200-sample Monte Carlo run at ss and 0 C is ``make mc``. Each sample is
-trimmed and runs the threshold ramp, glitch, wake and Iq benches, and the
-summary of every row's yield is recorded under ``runs/``.
+trimmed and runs the threshold ramp, glitch, wake and Iq benches with seed k
+for sample k, on the extracted core. The run of 2026-12-23 (``make mc
+SAMPLES=200 J=4``, 100.1 min of wall time at -j 4, 117 s of CPU a sample;
+summary in ``runs/mc_ss_200.md``) gave a yield of 200 of 200 samples on every
+row at ss. The worst figures were as follows.
+
+- Trimmed rising threshold: 1.3119 V mean, sigma 5.4 mV, worst 1.3217 V.
+- Falling threshold: 1.2447 V mean, worst 1.2342 V at 0.1 V/ms, and 1.2167 V
+  at 1 V/ms, against the project row's 1.215 V.
+- Hysteresis: at least 64.8 mV.
+- Wake-up: at most 127.1 us.
+- PG on ramps from 0 V: at most 0.96 % of VSTORE.
+- Quiescent current at 1.2 V: 62.8 to 91.5 nA.
+- Trim codes: 16 to 22.
 
 6 Typical Characteristics
 -------------------------
@@ -561,9 +573,9 @@ Each plot below is drawn by a make target from a recorded run folder under
 
 .. figure:: mc_thresholds.png
 
-   Untrimmed and trimmed rising thresholds of the 200 Monte Carlo samples at
-   ss and 0 C, extracted core, drawn by ``make plot-mc`` from the summary that
-   ``make mc`` records under ``runs/``.
+   Untrimmed (code 16, trim run at 27 C) and trimmed rising thresholds of the
+   200 Monte Carlo samples at ss and 0 C, extracted core, drawn by ``make
+   plot-mc`` from ``runs/mc_ss_200.csv`` (``make mc``, 2026-12-23).
 
 7 Operation
 -----------

@@ -76,7 +76,11 @@ dropped via at the hysteresis tap of the drawn divider) are caught by `ioff`, by
 `model_harvest` and by LVS.
 
 Rows that are not met yet, and parts of the specification that are not built yet, are listed
-in `signoff/pending`, which CI prints at the end of every run.
+in `signoff/pending`, which CI prints at the end of every run. It is empty at this landing.
+
+The 200-sample Monte Carlo run at ss and 0 C (`make mc`, outside CI; 2026-12-23, 100.1 min at
+-j 4) met every row at ss in 200 of 200 samples on the extracted core. Its summary, with each
+row's yield, mean, sigma and worst sample, is `runs/mc_ss_200.md`.
 
 The datasheet adds figures outside the sign-off, each from a `make run-` target on the extracted
 core, run on 2026-12-23: the nominal die at each corner (`make run-corners`, `make
@@ -116,6 +120,7 @@ plot's title, and fails when the folder is missing or garbled.
 | `make run-corners` | every sign-off bench but `ramp` on the nominal die at tt, ss and ff (the datasheet's corner columns) |
 | `make run-untrimmed` | the untrimmed threshold ramp on the nominal die at tt, ss and ff |
 | `make plot-model` | the harvest record at tt of the transistors and of the model, overlaid, `doc/harvest_model.png` (runs both benches first) |
+| `make mc`, `make plot-mc` | 200 fixed-seed samples at ss of trim, glitch, wake and iq, summarised into `runs/mc_ss_200.md` and `.csv` (about 50 min of CPU over 8 cores); histograms in `doc/mc_thresholds.png` |
 | `make plots` | every `plot-` target above |
 
 `make layout` draws the core (`anise_iref`, `anise_vref`, `anise_cmp` and `anise_div` in a row,
@@ -166,4 +171,5 @@ The folders are used as follows.
 | `signoff/` | `anise.toml`, the locked `anise.limits.toml`, `core.toml` for the drawn core, `pending` |
 | `tests/cases/` | test inputs written here |
 | `doc/` | datasheet, design review, notes on design failures, plots |
+| `runs/` | the recorded Monte Carlo summary, written by `make mc` |
 | `build/runs/` | run folders of the `run-` targets, not committed |
