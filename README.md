@@ -120,7 +120,7 @@ plot's title, and fails when the folder is missing or garbled.
 | `make run-corners` | every sign-off bench but `ramp` on the nominal die at tt, ss and ff (the datasheet's corner columns) |
 | `make run-untrimmed` | the untrimmed threshold ramp on the nominal die at tt, ss and ff |
 | `make plot-model` | the harvest record at tt of the transistors and of the model, overlaid, `doc/harvest_model.png` (runs both benches first) |
-| `make mc`, `make plot-mc` | 200 fixed-seed samples at ss of trim, glitch, wake and iq, summarised into `runs/mc_ss_200.md` and `.csv` (about 50 min of CPU over 8 cores); histograms in `doc/mc_thresholds.png` |
+| `make mc`, `make plot-mc` | 200 fixed-seed samples at ss of trim, glitch, wake and iq, summarised into `runs/mc_ss_200.md` and `.csv` (389 min of CPU, so about 49 min at -j 8, not timed); histograms in `doc/mc_thresholds.png` |
 | `make plots` | every `plot-` target above |
 
 `make layout` draws the core (`anise_iref`, `anise_vref`, `anise_cmp` and `anise_div` in a row,
