@@ -11,6 +11,8 @@ import tomllib
 from pathlib import Path
 from typing import NamedTuple
 
+from .record import PRINTED_LINE
+
 
 class McError(ValueError):
     """A Monte Carlo run that cannot be summarised."""
@@ -191,7 +193,6 @@ def load_rows(config, benches):
 
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 _WHERE = re.compile(r"^(\S+) sample (\d+)\s*,?\s*(.*)$")
-_PRINTED = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
 _SEED = re.compile(r"^\.option\s+.*\bseed=(\d+)", re.IGNORECASE | re.MULTILINE)
 
 
@@ -233,7 +234,7 @@ def read_figures(path):
     for line in text.splitlines():
         if not line.strip():
             continue
-        match = _PRINTED.match(line)
+        match = PRINTED_LINE.match(line)
         try:
             value = float(match.group(2)) if match else None
         except ValueError:

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-_PRINTED = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
+PRINTED_LINE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
 
 
 class RecordError(ValueError):
@@ -121,7 +121,7 @@ def read_figures(path):
     for line in text.splitlines():
         if not line.strip():
             continue
-        match = _PRINTED.match(line)
+        match = PRINTED_LINE.match(line)
         if not match:
             raise RecordError(f"{path}: cannot read line {line.strip()!r}")
         name = match.group(1).lower()
