@@ -5,19 +5,19 @@
 PYTHON     ?= python3
 VENV       := build/venv
 VPY        := $(VENV)/bin/python
-CELLS      := anise_iref anise_vref anise_div anise_cmp anise_buf
+CELLS      := anise_iref anise_vref anise_div anise_cmp anise_boicmp anise_buf
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIGS    := $(wildcard signoff/*.toml)
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS    := $(wildcard layout/*.tcl)
-CORE       := anise_iref anise_vref anise_cmp anise_div
+CORE       := anise_iref anise_vref anise_cmp anise_boicmp anise_div
 PYTHON_EXE ?= python3
 LIMITS     := $(wildcard signoff/*.limits.toml)
 
 .PHONY: all netlists layout model png venv test pytest signoff demo plot-model plots mc mc-summary plot-mc clean
 
-all: netlists
+all: netlists layout model
 
 # Leaf cell netlists
 # xschem writes the top cell as a subcircuit only with top_is_subckt set, and

@@ -71,6 +71,9 @@ NODES = (
     "v(xdut.xcore.vsense)",
     "v(xdut.rdy)",
     "v(xdut.cmpo)",
+    "v(boi)",
+    "v(xdut.xcore.vwarn)",
+    "v(xdut.warno)",
 )
 
 # The specification's threshold ramp, 0.9-1.5-0.9 V at 0.1 V/ms after 0 to

@@ -16,14 +16,19 @@ rt2   0      trim2  10k
 rt1   0      trim1  10k
 rt0   0      trim0  10k
 rpg   0      pg     10k
+rboi  0      boi    10k
 
-xcore vstore 0 en trim0 trim1 trim2 trim3 trim4 pg rdy cmpo anise_core
+xcore vstore 0 en trim0 trim1 trim2 trim3 trim4 pg boi rdy cmpo warno anise_core
 
-* the buffer's gates on CMPO and RDY
+* the buffers' gates on CMPO, WARNO and RDY
 xip1  cmpox cmpo vstore vstore sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xip2  cmpox cmpo vstore vstore sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xin1  cmpox cmpo 0      0      sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xin2  cmpox cmpo 0      0      sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xwp1  warnox warno vstore vstore sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xwp2  warnox warno vstore vstore sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xwn1  warnox warno 0      0      sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xwn2  warnox warno 0      0      sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrp   rdyx  rdy  vstore vstore sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrn   rdyx  rdy  0      0      sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

@@ -9,14 +9,14 @@
 vsrc vsrc 0 pwl(0 0 2m {vdd})
 ven  enx 0 0
 
-.save i(vsrc) v(vstore) v(pg) v(xdut.xcore.vref) v(xdut.xcore.vsense) v(xdut.rdy) v(xdut.cmpo)
+.save i(vsrc) v(vstore) v(pg) v(xdut.xcore.vref) v(xdut.xcore.vsense) v(xdut.rdy) v(xdut.cmpo) v(boi) v(xdut.xcore.vwarn) v(xdut.warno)
 .tran 2u 3m uic
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
-wrdata ioff.txt i(vsrc) v(vstore) v(pg) v(xdut.xcore.vref) v(xdut.xcore.vsense) v(xdut.rdy) v(xdut.cmpo)
+wrdata ioff.txt i(vsrc) v(vstore) v(pg) v(xdut.xcore.vref) v(xdut.xcore.vsense) v(xdut.rdy) v(xdut.cmpo) v(boi) v(xdut.xcore.vwarn) v(xdut.warno)
 meas tran isup avg i(vsrc) from=2.5m to=3m
 meas tran pg_max max v(pg) from=2.5m to=3m
 meas tran vs avg v(vstore) from=2.5m to=3m

@@ -17,17 +17,17 @@ vsrc  vsrc  0 pwl(0 0 200u {vdd})
 ven   enctl 0 pwl(0 0 300u 0 300.01u 1)
 ben   enx   0 v = v(vstore) * v(enctl)
 
-.save i(vsrc) v(vstore) v(pg) v(xdut.xcore.vref) v(xdut.xcore.vsense) v(xdut.rdy) v(xdut.cmpo)
+.save i(vsrc) v(vstore) v(pg) v(xdut.xcore.vref) v(xdut.xcore.vsense) v(xdut.rdy) v(xdut.cmpo) v(boi) v(xdut.xcore.vwarn) v(xdut.warno)
 .tran 2u 1.2m uic
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
-wrdata iq_code0.txt i(vsrc) v(vstore) v(pg) v(xdut.xcore.vref) v(xdut.xcore.vsense) v(xdut.rdy) v(xdut.cmpo)
+wrdata iq_code0.txt i(vsrc) v(vstore) v(pg) v(xdut.xcore.vref) v(xdut.xcore.vsense) v(xdut.rdy) v(xdut.cmpo) v(boi) v(xdut.xcore.vwarn) v(xdut.warno)
 alterparam code = 31
 reset
 run
-wrdata iq_code31.txt i(vsrc) v(vstore) v(pg) v(xdut.xcore.vref) v(xdut.xcore.vsense) v(xdut.rdy) v(xdut.cmpo)
+wrdata iq_code31.txt i(vsrc) v(vstore) v(pg) v(xdut.xcore.vref) v(xdut.xcore.vsense) v(xdut.rdy) v(xdut.cmpo) v(boi) v(xdut.xcore.vwarn) v(xdut.warno)
 .endc
 .end

@@ -10,7 +10,8 @@
 * core alone with the rising tap held, so there is one DC solution
 vst  vstore 0 dc 1.3 ac 1
 vpg  pg 0 0
-xcore vstore 0 vstore 0 0 0 0 vstore pg rdy cmpo anise_core
+vboi boi 0 0
+xcore vstore 0 vstore 0 0 0 0 vstore pg boi rdy cmpo warno anise_core
 * tap impedance probe and the die temperature
 iz   0 xcore.vsense dc 0 ac 0
 btemp tdie 0 v = temper
@@ -25,6 +26,7 @@ btemp tdie 0 v = temper
 .nodeset v(xcore.xdiv_n2)={0.96264*vguess} v(xcore.xdiv_n3)={0.91269*vguess}
 .nodeset v(xcore.xdiv_n4)={0.81272*vguess} v(xcore.xdiv_n5)={0.81272*vguess}
 .nodeset v(xcore.vsense)={0.34696*vguess}  v(xcore.xdiv_nh)=0
+.nodeset v(xcore.xdiv_vw)={0.30532*vguess}  v(xcore.xdiv_vr)={0.30186*vguess}
 
 .control
 set num_threads=1

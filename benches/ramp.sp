@@ -10,13 +10,13 @@
 vsrc vsrc 0 pwl(0 0 0.9m 0.9 1.4m 0.9 7.4m 1.5 13.4m 0.9 13.6m 0.9 14.2m 1.5 14.4m 1.5 15.0m 0.9)
 een  enx 0 vstore 0 1
 
-.save v(vstore) v(pg) v(xdut.xcore.vref) v(xdut.xcore.vsense) v(xdut.rdy) v(xdut.cmpo)
+.save v(vstore) v(pg) v(xdut.xcore.vref) v(xdut.xcore.vsense) v(xdut.rdy) v(xdut.cmpo) v(boi) v(xdut.xcore.vwarn) v(xdut.warno)
 .tran 2u 15.0m uic
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
-wrdata ramp.txt v(vstore) v(pg) v(xdut.xcore.vref) v(xdut.xcore.vsense) v(xdut.rdy) v(xdut.cmpo)
+wrdata ramp.txt v(vstore) v(pg) v(xdut.xcore.vref) v(xdut.xcore.vsense) v(xdut.rdy) v(xdut.cmpo) v(boi) v(xdut.xcore.vwarn) v(xdut.warno)
 .endc
 .end

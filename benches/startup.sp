@@ -14,18 +14,18 @@
 vsrc vsrc 0 pwl(0 0 {tramp} {vdd})
 een  enx 0 vstore 0 1
 
-.save v(vstore) v(pg) v(xdut.xcore.vref) v(xdut.xcore.vsense) v(xdut.rdy) v(xdut.cmpo)
+.save v(vstore) v(pg) v(xdut.xcore.vref) v(xdut.xcore.vsense) v(xdut.rdy) v(xdut.cmpo) v(boi) v(xdut.xcore.vwarn) v(xdut.warno)
 .tran 1u {tramp + tail} uic
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
-wrdata startup_1vms.txt v(vstore) v(pg) v(xdut.xcore.vref) v(xdut.xcore.vsense) v(xdut.rdy) v(xdut.cmpo)
+wrdata startup_1vms.txt v(vstore) v(pg) v(xdut.xcore.vref) v(xdut.xcore.vsense) v(xdut.rdy) v(xdut.cmpo) v(boi) v(xdut.xcore.vwarn) v(xdut.warno)
 alterparam tramp = 10u
 alterparam tail = 1m
 reset
 run
-wrdata startup_10us.txt v(vstore) v(pg) v(xdut.xcore.vref) v(xdut.xcore.vsense) v(xdut.rdy) v(xdut.cmpo)
+wrdata startup_10us.txt v(vstore) v(pg) v(xdut.xcore.vref) v(xdut.xcore.vsense) v(xdut.rdy) v(xdut.cmpo) v(boi) v(xdut.xcore.vwarn) v(xdut.warno)
 .endc
 .end

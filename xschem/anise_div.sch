@@ -20,7 +20,11 @@ lost above; L=0.15 leaks 0.7 nA across 10 Mohm at ff 70C} 760 -540 0 0 0.2 0.2 {
 T {Small segments on top, so no switch loses more than 0.2 V of gate drive.
 No lvt here: its off leakage at ff 70C shunts the segments.} 760 -380 0 0 0.2 0.2 {}
 T {fixed upper leg, 160 runs in two snakes} 450 -310 0 0 0.2 0.2 {}
-T {lower leg, 100 runs, sets code 16 near 1.30 V} 420 -210 0 0 0.2 0.2 {}
+T {lower leg, 100 runs, sets code 16 near 1.30 V, split at
+the warning taps: 12 runs above VW, 1 run from VW to VR} 20 -290 0 0 0.2 0.2 {}
+T {With PG high, 96 of the 328 runs lie below VW and 95 below VR:
+warning level 1.0677 and release 1.0789 times the rising threshold
+at code 16, 1.399 and 1.413 V on a die trimmed to 1.31 V} 20 80 0 0 0.2 0.2 {}
 T {Hysteresis segment, 8 runs, 8 % of the lower leg for 5.1 %} 420 -20 0 0 0.2 0.2 {}
 T {shorted while PG is low; Ron 1.7k at ss 0C, 0.1 % of the segment} 760 -110 0 0 0.2 0.2 {}
 T {Complements} 940 -1000 0 0 0.3 0.3 {}
@@ -32,12 +36,14 @@ C {devices/iopin.sym} 40 -1040 0 0 {name=p1 lab=VSTORE}
 C {devices/iopin.sym} 40 -1010 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} 40 -980 0 0 {name=p3 lab=EN}
 C {devices/ipin.sym} 40 -950 0 0 {name=p4 lab=PG}
+C {devices/ipin.sym} 140 -950 0 0 {name=p11 lab=BOI}
 C {devices/ipin.sym} 40 -920 0 0 {name=p5 lab=TRIM0}
 C {devices/ipin.sym} 40 -890 0 0 {name=p6 lab=TRIM1}
 C {devices/ipin.sym} 40 -860 0 0 {name=p7 lab=TRIM2}
 C {devices/ipin.sym} 40 -830 0 0 {name=p8 lab=TRIM3}
 C {devices/ipin.sym} 40 -800 0 0 {name=p9 lab=TRIM4}
 C {devices/opin.sym} 40 -770 0 0 {name=p10 lab=VSENSE}
+C {devices/opin.sym} 140 -770 0 0 {name=p12 lab=VWARN}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -900 0 0 {name=MPD L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -930 0 1 {name=l1 lab=VSTORE}
 C {devices/lab_pin.sym} 380 -900 0 0 {name=l2 lab=ENB}
@@ -92,10 +98,18 @@ C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 -300 0 0 {name=RU L=3445.34 model=res
 C {devices/lab_pin.sym} 600 -330 0 0 {name=l40 lab=N5}
 C {devices/lab_pin.sym} 600 -270 0 0 {name=l41 lab=VSENSE}
 C {devices/lab_pin.sym} 580 -300 0 0 {name=l42 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 -200 0 0 {name=RL L=2153.07 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 600 -230 0 0 {name=l43 lab=VSENSE}
-C {devices/lab_pin.sym} 600 -170 0 0 {name=l44 lab=NH}
-C {devices/lab_pin.sym} 580 -200 0 0 {name=l45 lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 -200 0 0 {name=RLA L=259.31 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 200 -230 0 0 {name=l43 lab=VSENSE}
+C {devices/lab_pin.sym} 200 -170 0 0 {name=l44 lab=VW}
+C {devices/lab_pin.sym} 180 -200 0 0 {name=l45 lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 -100 0 0 {name=RLB L=22.59 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 200 -130 0 0 {name=l117 lab=VW}
+C {devices/lab_pin.sym} 200 -70 0 0 {name=l118 lab=VR}
+C {devices/lab_pin.sym} 180 -100 0 0 {name=l119 lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 0 0 0 {name=RLC L=1873.31 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 200 -30 0 0 {name=l120 lab=VR}
+C {devices/lab_pin.sym} 200 30 0 0 {name=l121 lab=NH}
+C {devices/lab_pin.sym} 180 0 0 0 {name=l122 lab=VSS}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 -100 0 0 {name=RH L=173.23 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 -130 0 0 {name=l46 lab=NH}
 C {devices/lab_pin.sym} 600 -70 0 0 {name=l47 lab=VSS}
@@ -190,3 +204,37 @@ C {devices/lab_pin.sym} 320 -830 0 1 {name=l113 lab=NT}
 C {devices/lab_pin.sym} 280 -800 0 0 {name=l114 lab=ENB}
 C {devices/lab_pin.sym} 320 -770 0 1 {name=l115 lab=VSS}
 C {devices/lab_pin.sym} 320 -800 0 1 {name=l116 lab=VSS}
+T {Warning tap select} 1300 -1000 0 0 0.3 0.3 {}
+T {transmission gates, minimum size: the load is a comparator gate,
+and VW and VR differ by 1 run, so an open gate leaks nothing that counts} 1300 -960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -850 0 0 {name=MWN L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 -880 0 1 {name=l123 lab=VW}
+C {devices/lab_pin.sym} 1380 -850 0 0 {name=l124 lab=BOIB}
+C {devices/lab_pin.sym} 1420 -820 0 1 {name=l125 lab=VWARN}
+C {devices/lab_pin.sym} 1420 -850 0 1 {name=l126 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -850 0 0 {name=MWP L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -880 0 1 {name=l127 lab=VW}
+C {devices/lab_pin.sym} 1580 -850 0 0 {name=l128 lab=BOI}
+C {devices/lab_pin.sym} 1620 -820 0 1 {name=l129 lab=VWARN}
+C {devices/lab_pin.sym} 1620 -850 0 1 {name=l130 lab=VSTORE}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -700 0 0 {name=MRN L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 -730 0 1 {name=l131 lab=VR}
+C {devices/lab_pin.sym} 1380 -700 0 0 {name=l132 lab=BOI}
+C {devices/lab_pin.sym} 1420 -670 0 1 {name=l133 lab=VWARN}
+C {devices/lab_pin.sym} 1420 -700 0 1 {name=l134 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -700 0 0 {name=MRP L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -730 0 1 {name=l135 lab=VR}
+C {devices/lab_pin.sym} 1580 -700 0 0 {name=l136 lab=BOIB}
+C {devices/lab_pin.sym} 1620 -670 0 1 {name=l137 lab=VWARN}
+C {devices/lab_pin.sym} 1620 -700 0 1 {name=l138 lab=VSTORE}
+T {BOI complement at L=2, as PG's} 1300 -580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -500 0 0 {name=MPBOI L=2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 -530 0 1 {name=l139 lab=VSTORE}
+C {devices/lab_pin.sym} 1380 -500 0 0 {name=l140 lab=BOI}
+C {devices/lab_pin.sym} 1420 -470 0 1 {name=l141 lab=BOIB}
+C {devices/lab_pin.sym} 1420 -500 0 1 {name=l142 lab=VSTORE}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -420 0 0 {name=MNBOI L=2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 -450 0 1 {name=l143 lab=BOIB}
+C {devices/lab_pin.sym} 1380 -420 0 0 {name=l144 lab=BOI}
+C {devices/lab_pin.sym} 1420 -390 0 1 {name=l145 lab=VSS}
+C {devices/lab_pin.sym} 1420 -420 0 1 {name=l146 lab=VSS}
