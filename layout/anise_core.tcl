@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# anise_core.tcl: reference, divider and comparator core layout
+# anise_core.tcl: reference, divider and comparators core layout
 # ----------------------------------------------------------------------------
 
 # ----------------------------------------------------------------------------
@@ -55,7 +55,7 @@ proc core_labels {file} {
 # ----------------------------------------------------------------------------
 
 set root  [pwd]
-set order {iref vref cmp div}
+set order {iref vref cmp boicmp div}
 set drawn {}
 foreach block $order {
     if {[file exists layout/anise_$block.tcl]} {
@@ -68,11 +68,12 @@ foreach block $order {
 
 # Net of each block port in the core
 set nets [dict create \
-    iref {EN EN VBP VBP VBN VBN RDY RDY} \
-    vref {VBP VBP VREF VREF} \
-    cmp  {VBP VBP VBN VBN RDY RDY INP VSENSE INM VREF OUT CMPO} \
-    div  {EN EN PG PG TRIM0 TRIM0 TRIM1 TRIM1 TRIM2 TRIM2 TRIM3 TRIM3 TRIM4 TRIM4 \
-          VSENSE VSENSE}]
+    iref   {EN EN VBP VBP VBN VBN RDY RDY} \
+    vref   {VBP VBP VREF VREF} \
+    cmp    {VBP VBP VBN VBN RDY RDY INP VSENSE INM VREF OUT CMPO} \
+    boicmp {VBP VBP VBN VBN RDY RDY INP VREF INM VWARN OUT WARNO} \
+    div    {EN EN PG PG BOI BOI TRIM0 TRIM0 TRIM1 TRIM1 TRIM2 TRIM2 TRIM3 TRIM3 \
+            TRIM4 TRIM4 VSENSE VSENSE VWARN VWARN}]
 
 # ----------------------------------------------------------------------------
 # Placement
@@ -108,10 +109,13 @@ set width [expr {$x - $gap}]
 
 # Port stubs rise in met2 into met3 tracks above the row, one track for
 # each net that joins two blocks; the VSTORE bus runs above the tracks.
-# VREF, VSENSE and the bias lines are nanoampere nodes: with RDY next to
-# VREF, RDY's edge kicked VREF by 15 % on a fast supply ramp, so grounded
-# shields (-) keep the logic tracks away from them.
-set tracks {VSENSE - VREF - VBP VBN - RDY EN}
+# VREF, VSENSE, VWARN and the bias lines are nanoampere nodes: with RDY
+# next to VREF, RDY's edge kicked VREF by 15 % on a fast supply ramp, so
+# grounded shields (-) keep the logic tracks away from them. VWARN takes
+# the lowest track, so that only the warning comparator's stubs right of
+# its INM cross it; it needs no shield from VSENSE, since both are taps of
+# the one divider.
+set tracks {VWARN VSENSE - VREF - VBP VBN - RDY EN}
 set ytrack [expr {$height + 2.0}]
 set shields {}
 foreach net $tracks {
@@ -126,9 +130,19 @@ set tracks [lsearch -all -inline -not $tracks -]
 set ybus  [expr {$ytrack + 0.5}]
 set ytop  [expr {$ybus + 2.0}]
 
+# VREF is a megaohm node, so the warning comparator takes it from the PG
+# comparator's stub by a met3 link just above the two blocks, which saves
+# a stub the height of the row.
+set link [dict create]
+if {"cmp" in $drawn && "boicmp" in $drawn} {
+    set link  [dict create cmp INM boicmp INP]
+    set ylink [expr {max([lindex [dict get $place cmp] 2], \
+        [lindex [dict get $place boicmp] 2]) + 1.5}]
+}
+
 # Stubs: each rises to its net's track; one stub of each core port goes on
 # to the top edge
-set ports {EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 PG RDY CMPO}
+set ports {EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 PG BOI RDY CMPO WARNO}
 set index 3
 foreach net $ports {
     set portindex($net) $index
@@ -144,6 +158,15 @@ foreach block $drawn {
         }
         lassign [dict get $labels $port] layer lx0 ly0 lx1 ly1
         set xs [expr {$x0 + ($lx0 + $lx1) / 2.0}]
+        if {[dict exists $link $block] && [dict get $link $block] eq $port} {
+            core_via2 $xs $ylink
+            lappend linked $xs
+            if {$block eq "boicmp"} {
+                core_paint metal2 [expr {$xs - 0.25}] [expr {$top - 0.5}] \
+                    [expr {$xs + 0.25}] [expr {$ylink + 0.25}]
+                continue
+            }
+        }
         if {[info exists portindex($net)] && ![info exists reached($net)]} {
             set yend $ytop
             set reached($net) $xs
@@ -159,6 +182,11 @@ foreach block $drawn {
             lappend span($net) $xs
         }
     }
+}
+if {[info exists linked]} {
+    set xs [lsort -real $linked]
+    core_paint metal3 [expr {[lindex $xs 0] - 0.5}] [expr {$ylink - 0.2}] \
+        [expr {[lindex $xs end] + 0.5}] [expr {$ylink + 0.2}]
 }
 foreach net $tracks {
     if {![info exists span($net)]} {

@@ -117,22 +117,40 @@ proc draw_anise_div {} {
     select clear
 
     # Resistor row: dummies, five trim segments, upper leg in two snakes,
-    # lower leg, hysteresis segment, dummies. The snakes are flattened into
-    # this cell: as separate subcells their poly implants left 0.08 um slits
-    # between neighbours (urpm.1a, urpm.2), which one cell's implant closes.
-    set runs     {2 4 8 16 32 64 80 80 100 8 2}
-    set names    {DUMMYL RS0 RS1 RS2 RS3 RS4 RUA RUB RL RH DUMMYR}
+    # lower leg in three with the warning taps between them, hysteresis
+    # segment, dummies. The snakes are flattened into this cell: as separate
+    # subcells their poly implants left 0.08 um slits between neighbours
+    # (urpm.1a, urpm.2), which one cell's implant closes.
+    set runs     {2 4 8 16 32 64 80 80 12 1 87 8 2}
+    set names    {DUMMYL RS0 RS1 RS2 RS3 RS4 RUA RUB RLA RLB RLC RH DUMMYR}
     set ybottom  3.0
     set length   21.39
-    set height   24.07
+    set height   26.75
     set ytop     [expr {$ybottom + $height}]
     set first    {}
     set index    0
+    set side     top
     foreach n $runs name $names {
         lappend first $index
+        set ends($name) [list $side]
+
+        # A snake of odd runs ends on the far side, its last contact 2.68 um
+        # past the bends, so the snake after it is turned over to start
+        # there. A lone run is drawn 1.2 um longer, so that its contacts sit
+        # where a snake's end contacts sit and it is the same unit run.
+        set l [expr {$n == 1 ? $length + 1.2 : $length}]
         div_place sky130_fd_pr__res_xhigh_po_0p35 $name [div_run $index] $ybottom \
-            l $length nx $n snake 1 guard 0
+            l $l nx $n snake 1 guard 0
+        if {$side eq "bottom"} {
+            select cell $name
+            upsidedown
+            select clear
+        }
         flatten -doinplace $name
+        if {$n % 2} {
+            set side [expr {$side eq "top" ? "bottom" : "top"}]
+        }
+        lappend ends($name) $side
         incr index $n
     }
     set total $index
@@ -141,12 +159,18 @@ proc draw_anise_div {} {
     upsidedown
     select clear
 
-    # Contact pads, met1 over each end run
-    set padlow  [expr {$ytop - 1.9}]
-    set padhigh [expr {$ytop - 0.3}]
-    foreach n $runs s $first {
-        foreach i [list $s [expr {$s + $n - 1}]] {
-            div_paint mcon [div_run $i] $padlow [expr {[div_run $i] + 0.35}] $padhigh
+    # Contact pads, met1 over each end run, at the top or at the bottom; a
+    # lone run comes with its own contacts, and more would crowd them
+    set pad(top)    [list [expr {$ytop - 1.9}] [expr {$ytop - 0.3}]]
+    set pad(bottom) [list [expr {$ybottom + 0.3}] [expr {$ybottom + 1.9}]]
+    lassign $pad(top) padlow padhigh
+    foreach n $runs s $first name $names {
+        if {$n == 1} {
+            continue
+        }
+        foreach i [list $s [expr {$s + $n - 1}]] end $ends($name) {
+            lassign $pad($end) y0 y1
+            div_paint mcon [div_run $i] $y0 [expr {[div_run $i] + 0.35}] $y1
         }
     }
 
@@ -154,15 +178,15 @@ proc draw_anise_div {} {
     # the taps to the switches, met3 tracks above the devices carry the
     # gate nets to the port stubs
     set width   [expr {[div_run $total] + 2.2}]
-    set trackv  28.0
-    set lower   {VSS NH VSENSE N5 N4 N3 N2 N1 NT}
+    set trackv  [expr {$ytop + 0.93}]
+    set lower   {VR VW VWARN VSS NH VSENSE N5 N4 N3 N2 N1 NT}
     foreach net $lower {
         set ylow($net) $trackv
         set trackv [expr {$trackv + 0.8}]
     }
-    set ydevice 36.0
-    set trackv  42.2
-    set upper   {ENB EN PGB PG T0B TRIM0 T1B TRIM1 T2B TRIM2 T3B TRIM3 T4B TRIM4}
+    set ydevice [expr {$trackv + 0.8}]
+    set trackv  [expr {$ydevice + 6.2}]
+    set upper   {ENB EN PGB PG BOIB BOI T0B TRIM0 T1B TRIM1 T2B TRIM2 T3B TRIM3 T4B TRIM4}
     foreach net $upper {
         set yhigh($net) $trackv
         set trackv [expr {$trackv + 1.0}]
@@ -192,29 +216,39 @@ proc draw_anise_div {} {
     # Junctions between snakes
     set join(NT) [expr {[div_run [lindex $first 1]] + 0.175}]
     div_paint metal1 [expr {$join(NT) - 0.175}] $padlow [expr {$join(NT) + 0.175}] $padhigh
-    foreach k {1 2 3 4 5 6 7 8} net {N1 N2 N3 N4 N5 NU VSENSE NH} {
+    foreach k {1 2 3 4 5 6 7 8 9 10} net {N1 N2 N3 N4 N5 NU VSENSE VW VR NH} {
         set i [lindex $first [expr {$k + 1}]]
-        div_paint metal1 [div_run [expr {$i - 1}]] $padlow [expr {[div_run $i] + 0.35}] $padhigh
+        lassign $pad([lindex $ends([lindex $names $k]) 1]) y0 y1
+        div_paint metal1 [div_run [expr {$i - 1}]] $y0 [expr {[div_run $i] + 0.35}] $y1
         set join($net) [expr {[div_run $i] - 0.24}]
     }
-    foreach net {NT N1 N2 N3 N4 N5 VSENSE NH} {
+    foreach net {NT N1 N2 N3 N4 N5 VSENSE VW NH} {
         div_paint metal1 [expr {$join($net) - 0.115}] $padlow [expr {$join($net) + 0.115}] $ylow($net)
         div_via1 $join($net) $ylow($net)
         set span($net) [list $join($net) $join($net)]
     }
     set span(VSS) [list 0.9 [expr {$right + 0.6}]]
 
+    # VR is joined under the row and rises in met2 over the gap between its
+    # two snakes to the lowest track, so it crosses no other track
+    set y [expr {[lindex $pad(bottom) 0] + 0.8}]
+    div_via1 $join(VR) $y
+    div_paint metal2 [expr {$join(VR) - 0.15}] $y [expr {$join(VR) + 0.15}] $ylow(VR)
+    div_via1 $join(VR) $ylow(VR)
+    set span(VR) [list $join(VR) $join(VR)]
+
     # Device row: NMOS, then PMOS in one nwell, each in its own column
     set nmos {
-        MNTD 0.42 0.5  MH   1    0.15 MHD  0.5  0.15 MNEN 0.42 0.5
-        MNT0 0.42 0.5  MNT1 0.42 0.5  MNT2 0.42 0.5  MNT3 0.42 0.5
-        MNT4 0.42 0.5  MNPG 0.42 2
+        MNTD  0.42 0.5   MH    1    0.15  MHD   0.5  0.15  MNEN  0.42 0.5
+        MNT0  0.42 0.5   MNT1  0.42 0.5   MNT2  0.42 0.5   MNT3  0.42 0.5
+        MNT4  0.42 0.5   MNPG  0.42 2     MNBOI 0.42 2     MWN   0.42 0.15
+        MRN   0.42 0.15
     }
     set pmos {
-        MPPG 0.42 2    MPEN 0.42 0.5  MPT0 0.42 0.5  MPT1 0.42 0.5
-        MPT2 0.42 0.5  MPT3 0.42 0.5  MPT4 0.42 0.5  MPD  1    0.5
-        MS0  2    0.15 MS1  2    0.15 MS2  2    0.15 MS3  4    0.25
-        MS4  4    0.25
+        MPBOI 0.42 2     MPPG  0.42 2     MPEN  0.42 0.5   MPT0  0.42 0.5
+        MPT1  0.42 0.5   MPT2  0.42 0.5   MPT3  0.42 0.5   MPT4  0.42 0.5
+        MPD   1    0.5   MS0   2    0.15  MS1   2    0.15  MS2   2    0.15
+        MS3   4    0.25  MS4   4    0.25  MWP   0.42 0.15  MRP   0.42 0.15
     }
 
     # Substrate tap beside the NMOS
@@ -269,29 +303,35 @@ proc draw_anise_div {} {
 
     # Pin list: device pin net, down for the lower channel, up for the upper
     set pins {
-        MNTD xd NT     MNTD xs VSS    MNTD xc ENB
-        MH   xd NH     MH   xs VSS    MH   xc PGB
-        MNEN xd ENB    MNEN xs VSS    MNEN xc EN
-        MNT0 xd T0B    MNT0 xs VSS    MNT0 xc TRIM0
-        MNT1 xd T1B    MNT1 xs VSS    MNT1 xc TRIM1
-        MNT2 xd T2B    MNT2 xs VSS    MNT2 xc TRIM2
-        MNT3 xd T3B    MNT3 xs VSS    MNT3 xc TRIM3
-        MNT4 xd T4B    MNT4 xs VSS    MNT4 xc TRIM4
-        MNPG xd PGB    MNPG xs VSS    MNPG xc PG
-        MHD  xc PG
-        MPPG xd PGB    MPPG xs VSTORE MPPG xc PG
-        MPEN xd ENB    MPEN xs VSTORE MPEN xc EN
-        MPT0 xd T0B    MPT0 xs VSTORE MPT0 xc TRIM0
-        MPT1 xd T1B    MPT1 xs VSTORE MPT1 xc TRIM1
-        MPT2 xd T2B    MPT2 xs VSTORE MPT2 xc TRIM2
-        MPT3 xd T3B    MPT3 xs VSTORE MPT3 xc TRIM3
-        MPT4 xd T4B    MPT4 xs VSTORE MPT4 xc TRIM4
-        MPD  xd NT     MPD  xs VSTORE MPD  xc ENB
-        MS0  xs NT     MS0  xd N1     MS0  xc T0B
-        MS1  xs N1     MS1  xd N2     MS1  xc T1B
-        MS2  xs N2     MS2  xd N3     MS2  xc T2B
-        MS3  xs N3     MS3  xd N4     MS3  xc T3B
-        MS4  xs N4     MS4  xd N5     MS4  xc T4B
+        MNTD  xd NT     MNTD  xs VSS    MNTD  xc ENB
+        MH    xd NH     MH    xs VSS    MH    xc PGB
+        MNEN  xd ENB    MNEN  xs VSS    MNEN  xc EN
+        MNT0  xd T0B    MNT0  xs VSS    MNT0  xc TRIM0
+        MNT1  xd T1B    MNT1  xs VSS    MNT1  xc TRIM1
+        MNT2  xd T2B    MNT2  xs VSS    MNT2  xc TRIM2
+        MNT3  xd T3B    MNT3  xs VSS    MNT3  xc TRIM3
+        MNT4  xd T4B    MNT4  xs VSS    MNT4  xc TRIM4
+        MNPG  xd PGB    MNPG  xs VSS    MNPG  xc PG
+        MNBOI xd BOIB   MNBOI xs VSS    MNBOI xc BOI
+        MWN   xs VW     MWN   xd VWARN  MWN   xc BOIB
+        MRN   xs VR     MRN   xd VWARN  MRN   xc BOI
+        MHD   xc PG
+        MPBOI xd BOIB   MPBOI xs VSTORE MPBOI xc BOI
+        MPPG  xd PGB    MPPG  xs VSTORE MPPG  xc PG
+        MPEN  xd ENB    MPEN  xs VSTORE MPEN  xc EN
+        MPT0  xd T0B    MPT0  xs VSTORE MPT0  xc TRIM0
+        MPT1  xd T1B    MPT1  xs VSTORE MPT1  xc TRIM1
+        MPT2  xd T2B    MPT2  xs VSTORE MPT2  xc TRIM2
+        MPT3  xd T3B    MPT3  xs VSTORE MPT3  xc TRIM3
+        MPT4  xd T4B    MPT4  xs VSTORE MPT4  xc TRIM4
+        MPD   xd NT     MPD   xs VSTORE MPD   xc ENB
+        MS0   xs NT     MS0   xd N1     MS0   xc T0B
+        MS1   xs N1     MS1   xd N2     MS1   xc T1B
+        MS2   xs N2     MS2   xd N3     MS2   xc T2B
+        MS3   xs N3     MS3   xd N4     MS3   xc T3B
+        MS4   xs N4     MS4   xd N5     MS4   xc T4B
+        MWP   xs VW     MWP   xd VWARN  MWP   xc BOI
+        MRP   xs VR     MRP   xd VWARN  MRP   xc BOIB
     }
     foreach {name pin net} $pins {
         set device $dev($name)
@@ -316,21 +356,25 @@ proc draw_anise_div {} {
     div_via1 [dict get $device xc] $ylow(NH)
     lappend span(NH) [dict get $device xc]
 
-    # Port stubs right of the device row; VSENSE rises from its track in met1
+    # Port stubs right of the device row; VWARN and VSENSE rise from their
+    # tracks in met1
     set xport [expr {$nwell1 + 2.0}]
-    div_paint metal1 [expr {$xport - 0.115}] [expr {$ylow(VSENSE) - 0.16}] \
-        [expr {$xport + 0.115}] [expr {$yhigh(ENB) - 1.0}]
-    div_via1 $xport $ylow(VSENSE)
-    div_via1 $xport [expr {$yhigh(ENB) - 1.0}]
-    lappend span(VSENSE) $xport
-    div_paint metal2 [expr {$xport - 0.25}] [expr {$yhigh(ENB) - 1.16}] [expr {$xport + 0.25}] $height
-    div_label VSENSE 10 metal2 [expr {$xport - 0.25}] [expr {$height - 0.5}] [expr {$xport + 0.25}] $height
-    foreach net {EN PG TRIM0 TRIM1 TRIM2 TRIM3 TRIM4} index {3 4 5 6 7 8 9} {
+    foreach net {VWARN VSENSE} index {12 11} {
+        div_paint metal1 [expr {$xport - 0.115}] [expr {$ylow($net) - 0.16}] \
+            [expr {$xport + 0.115}] [expr {$yhigh(ENB) - 1.0}]
+        div_via1 $xport $ylow($net)
+        div_via1 $xport [expr {$yhigh(ENB) - 1.0}]
+        lappend span($net) $xport
+        div_paint metal2 [expr {$xport - 0.25}] [expr {$yhigh(ENB) - 1.16}] [expr {$xport + 0.25}] $height
+        div_label $net $index metal2 [expr {$xport - 0.25}] [expr {$height - 0.5}] [expr {$xport + 0.25}] $height
         set xport [expr {$xport + 3.0}]
+    }
+    foreach net {EN PG BOI TRIM0 TRIM1 TRIM2 TRIM3 TRIM4} index {3 4 5 6 7 8 9 10} {
         div_via2 $xport $yhigh($net)
         div_paint metal2 [expr {$xport - 0.25}] $yhigh($net) [expr {$xport + 0.25}] $height
         div_label $net $index metal2 [expr {$xport - 0.25}] [expr {$height - 0.5}] [expr {$xport + 0.25}] $height
         lappend span($net) $xport
+        set xport [expr {$xport + 3.0}]
     }
 
     # Tracks
