@@ -7,10 +7,12 @@ from anise_bench import (
     HARVEST_LATCHES, HARVEST_STIMULUS, RAMP_FAST, RAMP_SLOW, RAMP_SPLIT, ROOT, TRIM_TEMP,
     Bench, BenchError, figure, main,
 )
+from anise_meas.boi import boi_thresholds
+from anise_meas.boi_record import boi_cycles, boi_over_pg_pct
 from anise_meas.harvest import harvest_figures
 from anise_meas.model import (
-    SLOPE_SLOW, harvest_duration, loop_parameters, model_card, static_thresholds, supply_on,
-    tau_for_lag, trimmed_rise,
+    SLOPE_SLOW, harvest_duration, loop_parameters, model_card, static_thresholds, static_warning,
+    supply_on, tau_for_lag, tau_for_warning_lag, trimmed_rise, trimmed_warning, warning_loop,
 )
 from anise_meas.rails import read_checked
 from anise_meas.supply import window_mean
@@ -31,12 +33,19 @@ IOFF_WINDOW   = (0.7e-3, 1.0e-3)
 IQ_WINDOW     = (1.5e-3, 1.6e-3)
 EDGE          = 10e-9
 
+# The BOI bench's ramp, 0.9-1.6-1.15 V at 0.1 V/ms, through the release and
+# back through the level. At code 16 the same swing follows at 1 V/ms, so
+# the two slopes give the warning comparator's lag.
+RAMP_WARNING       = "0 0 0.9m 0.9 1.4m 0.9 8.4m 1.6 12.9m 1.15"
+RAMP_WARNING_FAST  = "13.1m 1.15 13.55m 1.6 13.75m 1.6 14.2m 1.15"
+RAMP_WARNING_SPLIT = 13.0e-3
+
 # ----------------------------------------------------------------------------
 # Model runs
 # ----------------------------------------------------------------------------
 
 MODEL_NAME     = "anise_die"
-MODEL_NODES    = ("v(vstore)", "v(pg)", "v(en)")
+MODEL_NODES    = ("v(vstore)", "v(pg)", "v(en)", "v(boi)")
 
 # The record is sized for 130 cycles of the static window; the lag at about
 # 0.3 V/ms widens each swing, so fewer cycles fit and the count must still
@@ -47,6 +56,19 @@ I_HARVEST      = 0.5e-6
 I_LOAD         = 0.75e-6
 PULSE_LOW      = 10e-6
 PG_LOW_PCT     = 10.0
+BOI_OVER_PG_PCT = 10.0
+
+# Largest excess of BOI over PG, as a percentage of VSTORE, by model run
+boi_over_pg = {}
+
+
+def warning_pair(record, split):
+    time, vstore, boi = record["time"], record["v(vstore)"], record["v(boi)"]
+    first = time < split
+    return (
+        boi_thresholds(time[first], vstore[first], boi[first]),
+        boi_thresholds(time[~first], vstore[~first], boi[~first]),
+    )
 
 
 def untrimmed_at_corner(bench):
@@ -57,6 +79,18 @@ def untrimmed_at_corner(bench):
         record = bench.untrimmed_ramp("untrimmed", extra=("i(vsrc)",))
     threshold = first_rise(record["time"], record["v(vstore)"], record["v(pg)"])
     return threshold, record
+
+
+def transistor_warning(bench, tag, code, fast=False):
+    points = RAMP_WARNING + (" " + RAMP_WARNING_FAST if fast else "")
+    stimulus = f"""
+vsrc vsrc 0 pwl({points})
+een  enx 0 vstore 0 1
+"""
+    record = bench.simulate(tag, code, stimulus, "2u", "14.2m" if fast else "12.9m")
+    if fast:
+        return warning_pair(record, RAMP_WARNING_SPLIT)
+    return boi_thresholds(record["time"], record["v(vstore)"], record["v(boi)"])
 
 
 def transistor_wake(bench, code):
@@ -84,7 +118,11 @@ def simulate_model(bench, tag, card, stimulus, step, stop, extra=(), bench_state
     includes = [f".include {bench.header}", card, f".include {ROOT}/benches/model_fixture.spice"]
     path = bench.write_deck(tag, includes, stimulus, nodes, step, stop, stop_when)
     bench.run(path, mark=False)
-    return read_checked(bench.folder / f"{tag}.txt", nodes, bench_state)
+    record = read_checked(bench.folder / f"{tag}.txt", nodes, bench_state)
+    boi_over_pg[tag] = boi_over_pg_pct(
+        record["time"], record["v(vstore)"], record["v(pg)"], record["v(boi)"]
+    )
+    return record
 
 
 def model_ramp(bench, card):
@@ -94,6 +132,15 @@ een  enx 0 vstore 0 1
 """
     record = simulate_model(bench, "model_ramp", card, stimulus, "2u", "15.0m")
     return ramp_pair(record["time"], record["v(vstore)"], record["v(pg)"], RAMP_SPLIT)
+
+
+def model_warning(bench, card):
+    stimulus = f"""
+vsrc vsrc 0 pwl({RAMP_WARNING})
+een  enx 0 vstore 0 1
+"""
+    record = simulate_model(bench, "model_warning", card, stimulus, "2u", "12.9m")
+    return boi_thresholds(record["time"], record["v(vstore)"], record["v(boi)"])
 
 
 def en_pulse(bench, card, level):
@@ -149,7 +196,8 @@ bdone  0 done i = 1u * max((v(stop) > 0.5) * (v(vsrc) < 0.01), v(done) > 0.3) * 
     )
     if record["v(done)"][-1] < 0.5:
         raise BenchError("the model harvest record ended before the store was bled to 10 mV")
-    return harvest_figures(record["time"], record["v(vstore)"], record["v(pg)"])
+    time, vstore, pg = record["time"], record["v(vstore)"], record["v(pg)"]
+    return harvest_figures(time, vstore, pg), boi_cycles(time, vstore, pg, record["v(boi)"])
 
 
 def harvest_record(bench, card):
@@ -176,10 +224,15 @@ def window_level(rise, fall):
 def body():
     bench = Bench("model")
 
-    # Transistors: trim, ramps, wake and currents
+    # Transistors: trim, ramps, warning, wake and currents
     code = bench.trim(extra=("i(vsrc)",))
     slow, fast = bench.corner_ramp("ramp", code, fast=True)
     untrimmed, ramp16 = untrimmed_at_corner(bench)
+    warning16_slow, warning16_fast = transistor_warning(bench, "warning_untrimmed", 16, fast=True)
+    if code == 16:
+        warning = warning16_slow
+    else:
+        warning = transistor_warning(bench, "warning", code)
     t_wake, iq, ioff = transistor_wake(bench, code)
     v_on = supply_on(ramp16["time"], ramp16["v(vstore)"], -ramp16["i(vsrc)"], iq)
     same_die = bench.same_die()
@@ -190,15 +243,26 @@ def body():
     hysteresis = static.rise - static.fall
     loop = loop_parameters(rise, hysteresis)
     tau = tau_for_lag(loop, SLOPE_SLOW * static.delay_rise)
-    card = model_card(MODEL_NAME, loop, tau, t_wake, v_on, iq, ioff)
+
+    # Warning: code-16 level and release less the lag, moved to the code
+    # by the law
+    static16 = static_warning(warning16_slow, warning16_fast)
+    boi_level, boi_release = trimmed_warning(static16, code)
+    loop_warning = warning_loop(boi_level, boi_release)
+    tau_warning = tau_for_warning_lag(loop_warning, SLOPE_SLOW * static16.delay_level)
+
+    card = model_card(MODEL_NAME, loop, tau, loop_warning, tau_warning, t_wake, v_on, iq, ioff)
     (bench.folder / "model_card.spice").write_text(card + "\n")
 
     # Model runs
     model_slow, model_fast = model_ramp(bench, card)
+    model_boi = model_warning(bench, card)
     level = window_level(rise, rise - hysteresis)
     model_wake, model_back, pulse_pct, pulse_rises = en_pulse(bench, card, level)
-    harvest = long_harvest(bench, card, rise, rise - hysteresis, iq)
+    harvest, (harvest_boi, boi_edges) = long_harvest(bench, card, rise, rise - hysteresis, iq)
     harvest_record(bench, card)
+    boi_peak_tag = max(boi_over_pg, key=boi_over_pg.get)
+    boi_peak = boi_over_pg[boi_peak_tag]
 
     figure("code", code)
     figure("vth_untrimmed_27c_v", bench.v_untrimmed)
@@ -236,6 +300,34 @@ def body():
     figure("harvest_cycles", harvest.cycles_ok)
     figure("harvest_edges", len(harvest.rises) + len(harvest.falls))
     figure("harvest_pg_peak_below_cutoff_pct", harvest.pg_peak_below_cutoff_pct)
+
+    figure("boi_level_untrimmed_v", warning16_slow.level)
+    figure("boi_release_untrimmed_v", warning16_slow.release)
+    figure("boi_level_untrimmed_1vms_v", warning16_fast.level)
+    figure("boi_release_untrimmed_1vms_v", warning16_fast.release)
+    figure("boi_delay_level_us", 1e6 * static16.delay_level)
+    figure("boi_delay_release_us", 1e6 * static16.delay_release)
+    figure("boi_level_v", warning.level)
+    figure("boi_release_v", warning.release)
+    figure("model_boi_level_law_v", boi_level)
+    figure("model_boi_release_law_v", boi_release)
+    figure("model_v_warning_v", loop_warning.v_warning)
+    figure("model_hyst_warning_mv", 1e3 * loop_warning.hyst)
+    figure("model_width_warning_mv", 1e3 * loop_warning.width)
+    figure("model_tau_warning_us", 1e6 * tau_warning)
+    figure("model_boi_level_v", model_boi.level)
+    figure("model_boi_release_v", model_boi.release)
+    figure("boi_err_mv", 1e3 * abs(model_boi.level - warning.level))
+    figure("boi_release_err_mv", 1e3 * abs(model_boi.release - warning.release))
+    figure("harvest_boi_cycles", harvest_boi)
+    figure("harvest_boi_edges", boi_edges)
+    figure("boi_over_pg_pct", boi_peak)
+
+    # BOI must never be high while PG is low
+    if boi_peak >= BOI_OVER_PG_PCT:
+        raise BenchError(
+            f"model BOI rose {boi_peak:.3g} % of VSTORE above PG in {boi_peak_tag}"
+        )
 
     # PG must stay low after an EN-low pulse inside the window
     if pulse_rises or pulse_pct >= PG_LOW_PCT:

@@ -34,10 +34,15 @@ def main(harvest_folder, model_folder, output):
     model_path, model_corner, model_date = run_of(model_folder, "model_record.txt")
     if model_corner != corner:
         raise SystemExit(f"the harvest run is at {corner} and the model run at {model_corner}")
-    transistors = read_record(transistor_path, ["v(vstore)", "v(pg)"])
-    model = read_record(model_path, ["v(vstore)", "v(pg)"])
+    names = ["v(vstore)", "v(pg)", "v(boi)"]
+    transistors = read_record(transistor_path, names)
+    model = read_record(model_path, names)
 
-    figure, axis = plt.subplots(figsize=(7.0, 3.4), dpi=110)
+    figure, (axis, lower) = plt.subplots(
+        2, 1, figsize=(7.0, 4.6), dpi=110, sharex=True, gridspec_kw={"height_ratios": (3, 1.3)}
+    )
+
+    # VSTORE and PG
     axis.plot(1e3 * transistors["time"], transistors["v(vstore)"], color="tab:blue",
               label="VSTORE, transistors")
     axis.plot(1e3 * transistors["time"], transistors["v(pg)"], color="tab:red", linewidth=0.9,
@@ -48,7 +53,6 @@ def main(harvest_folder, model_folder, output):
               linewidth=0.8, label="PG, model")
     for level, style in ((1.31, "--"), (1.20, ":")):
         axis.axhline(level, color="grey", linestyle=style, linewidth=0.6)
-    axis.set_xlabel("time (ms)")
     axis.set_ylabel("voltage (V)")
     axis.set_ylim(-0.05, 1.75)
     axis.legend(loc="upper right", frameon=False, fontsize=7, ncol=2)
@@ -56,6 +60,17 @@ def main(harvest_folder, model_folder, output):
         f"Harvest record at {corner}: extracted core and buffer schematic against the model",
         fontsize=9,
     )
+
+    # BOI
+    lower.plot(1e3 * transistors["time"], transistors["v(boi)"], color="tab:green", linewidth=0.9,
+               label="BOI, transistors")
+    lower.plot(1e3 * model["time"], model["v(boi)"], color="tab:olive", linestyle="--",
+               linewidth=0.8, label="BOI, model")
+    lower.set_xlabel("time (ms)")
+    lower.set_ylabel("voltage (V)")
+    lower.set_ylim(-0.05, 1.75)
+    lower.legend(loc="upper right", frameon=False, fontsize=7, ncol=2)
+
     figure.text(
         0.01, 0.01,
         f"signoff sim signoff/anise.toml harvest --corner {corner} ({transistor_date}) and "

@@ -14,7 +14,11 @@ from .harvest import HarvestResult, harvest_figures
 from .glitch import peak_ratio_pct
 from .wake import WakeError, enable_time, false_rises, ready_time, wake_charge, wake_time
 from .mc import FigureStats, McSummary, summarise
-from .model import ModelError, loop_parameters, model_card, static_thresholds, tau_for_lag, trimmed_rise
+from .model import (
+    ModelError, loop_parameters, model_card, static_thresholds, static_warning, tau_for_lag,
+    tau_for_warning_lag, trimmed_rise, trimmed_warning, warning_loop,
+)
+from .boi_record import boi_cycles, boi_over_pg_pct
 from .settle import Settle, startup_settle
 
 __all__ = [
@@ -31,6 +35,8 @@ __all__ = [
     "RecordError",
     "Settle",
     "WakeError",
+    "boi_cycles",
+    "boi_over_pg_pct",
     "check_level",
     "check_log",
     "check_rails",
@@ -48,7 +54,9 @@ __all__ = [
     "predicted_rise",
     "startup_settle",
     "static_thresholds",
+    "static_warning",
     "tau_for_lag",
+    "tau_for_warning_lag",
     "quiescent_figures",
     "ramp_pair",
     "ramp_thresholds",
@@ -59,7 +67,9 @@ __all__ = [
     "summarise",
     "trim_code",
     "trimmed_rise",
+    "trimmed_warning",
     "wake_charge",
     "wake_time",
+    "warning_loop",
     "window_mean",
 ]

@@ -7,8 +7,8 @@ from typing import NamedTuple
 
 import numpy as np
 
-from .thresholds import _arrays
-from .trim import predicted_rise
+from .thresholds import RampResult, _arrays
+from .trim import CODE_MAX, CODE_MIN, CODE_UNTRIMMED, predicted_rise
 
 # ----------------------------------------------------------------------------
 # Model constants
@@ -19,6 +19,12 @@ SLOPE_FAST  = 1000.0  # V/s, the lag swing
 WIDTH_RATIO = 0.02    # w / H of the loop, well under the bistable bound of 1/4
 TAU_MIN     = 1e-8
 TAU_MAX     = 1e-3
+
+# Warning taps with PG high, in unit runs of the string: R_up(code) above
+# the sense tap, RUNS_LOWER from the sense tap to VSS
+RUNS_UPPER_ZERO = 284
+RUNS_PER_CODE   = 4
+RUNS_LOWER      = 108
 
 
 class ModelError(ValueError):
@@ -34,6 +40,19 @@ class StaticThresholds(NamedTuple):
 
 class Loop(NamedTuple):
     v_rise: float
+    hyst: float
+    width: float
+
+
+class StaticWarning(NamedTuple):
+    level: float
+    release: float
+    delay_level: float
+    delay_release: float
+
+
+class WarningLoop(NamedTuple):
+    v_warning: float
     hyst: float
     width: float
 
@@ -81,6 +100,40 @@ def trimmed_rise(untrimmed_rise, delay_rise, code, slope=SLOPE_SLOW):
     return predicted_rise(static, code)
 
 
+def static_warning(slow, fast, slope_slow=SLOPE_SLOW, slope_fast=SLOPE_FAST):
+    """Static BOI level and release and their delays from two ramps of one die.
+
+    The release trips on a rising store and the level on a falling one, so
+    they take the places of the rising and falling thresholds.
+    """
+    static = static_thresholds(
+        RampResult(slow.release, slow.level, slow.edges),
+        RampResult(fast.release, fast.level, fast.edges),
+        slope_slow, slope_fast,
+    )
+    return StaticWarning(static.fall, static.rise, static.delay_fall, static.delay_rise)
+
+
+def _warning_string(code):
+    return RUNS_UPPER_ZERO - RUNS_PER_CODE * code + RUNS_LOWER
+
+
+def warning_scale(code):
+    """Warning taps' level at a code over their level at code 16, by the divider law."""
+    whole = isinstance(code, (int, np.integer)) and not isinstance(code, bool)
+    if not whole or not CODE_MIN <= code <= CODE_MAX:
+        raise ModelError(f"trim code must be an integer from {CODE_MIN} to {CODE_MAX}, got {code!r}")
+    return _warning_string(int(code)) / _warning_string(CODE_UNTRIMMED)
+
+
+def trimmed_warning(static, code):
+    """Static BOI level and release at a code, from the code-16 figures."""
+    scale = warning_scale(code)
+    level = _finite("level", static.level) * scale
+    release = _finite("release", static.release) * scale
+    return level, release
+
+
 def supply_on(time, vstore, current, iq):
     """VSTORE at which a rising supply first draws half the quiescent current."""
     time, vstore, current = _arrays(time, vstore, current)
@@ -124,6 +177,33 @@ def loop_parameters(rise, hysteresis, ratio=WIDTH_RATIO):
     offset = fold_offset(ratio)
     hyst = hysteresis / (1.0 - 2.0 * offset)
     return Loop(rise + offset * hyst, hyst, ratio * hyst)
+
+
+def warning_loop(level, release, ratio=WIDTH_RATIO):
+    """V_warning, H and w of the BOI loop whose static level and release are given.
+
+    The BOI loop is the PG loop in -VSTORE: b rises when the store falls
+    through the level and falls when it rises through the release.
+    """
+    level, release = _finite("level", level), _finite("release", release)
+    if release <= level:
+        raise ModelError(f"BOI release {release:.4f} V is not above its level {level:.4f} V")
+    mirrored = loop_parameters(-level, release - level, ratio)
+    return WarningLoop(-mirrored.v_rise, mirrored.hyst, mirrored.width)
+
+
+def _mirrored(warning):
+    return Loop(-warning.v_warning, warning.hyst, warning.width)
+
+
+def warning_lag(warning, tau, slope):
+    """VSTORE below the static level when b reaches 1/2 on a falling ramp."""
+    return loop_lag(_mirrored(warning), tau, slope)
+
+
+def tau_for_warning_lag(warning, lag, slope=SLOPE_SLOW):
+    """Time constant that gives the BOI loop a lag in volts at its level."""
+    return tau_for_lag(_mirrored(warning), lag, slope)
 
 
 def _sigmoid(x):
@@ -185,21 +265,26 @@ def tau_for_lag(loop, lag, slope=SLOPE_SLOW):
 # Model card
 # ----------------------------------------------------------------------------
 
-def model_card(name, loop, tau, t_start, v_on, iq, ioff, module="anise_pg"):
+def model_card(name, loop, tau, warning, tau_warning, t_start, v_on, iq, ioff, module="anise_pg"):
     """ngspice .model line for the compiled model."""
     values = {
-        "v_rise":  loop.v_rise,
-        "hyst":    loop.hyst,
-        "width":   loop.width,
-        "tau":     tau,
-        "t_start": t_start,
-        "v_on":    v_on,
-        "iq":      iq,
-        "ioff":    ioff,
+        "v_rise":        loop.v_rise,
+        "hyst":          loop.hyst,
+        "width":         loop.width,
+        "tau":           tau,
+        "v_warning":     warning.v_warning,
+        "hyst_warning":  warning.hyst,
+        "width_warning": warning.width,
+        "tau_warning":   tau_warning,
+        "t_start":       t_start,
+        "v_on":          v_on,
+        "iq":            iq,
+        "ioff":          ioff,
     }
     for key, value in values.items():
         _finite(key, value)
-    if tau <= 0.0 or t_start <= 0.0 or v_on <= 0.0 or iq < 0.0 or ioff < 0.0:
+    positive = (tau, tau_warning, t_start, v_on, warning.v_warning, warning.hyst, warning.width)
+    if min(positive) <= 0.0 or iq < 0.0 or ioff < 0.0:
         raise ModelError(f"model values out of range: {values}")
     words = " ".join(f"{key}={value:.9g}" for key, value in values.items())
     return f".model {name} {module} {words}"
