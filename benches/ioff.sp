@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* ioff.sp: power-down current and PG with EN low
+* ioff.sp: power-down current, PG and BOI with EN low
 * ----------------------------------------------------------------------------
 .option num_threads=1
 .include spice/anise.spice
@@ -19,9 +19,11 @@ run
 wrdata ioff.txt i(vsrc) v(vstore) v(pg) v(xdut.xcore.vref) v(xdut.xcore.vsense) v(xdut.rdy) v(xdut.cmpo) v(boi) v(xdut.xcore.vwarn) v(xdut.warno)
 meas tran isup avg i(vsrc) from=2.5m to=3m
 meas tran pg_max max v(pg) from=2.5m to=3m
+meas tran boi_max max v(boi) from=2.5m to=3m
 meas tran vs avg v(vstore) from=2.5m to=3m
 let ioff_na = -1e9 * isup
 let pg_off_pct = 100 * pg_max / vs
-print ioff_na pg_off_pct
+let boi_off_pct = 100 * boi_max / vs
+print ioff_na pg_off_pct boi_off_pct
 .endc
 .end

@@ -2,6 +2,7 @@
 # wake.py: EN to valid PG, wake charge, and false PG edges on enable
 # ----------------------------------------------------------------------------
 from anise_bench import Bench, BenchError, figure, main
+from anise_meas import boi
 from anise_meas.wake import enable_time, false_rises, ready_time, wake_charge, wake_time
 
 EXTRA = ("v(en)", "i(vsrc)")
@@ -69,6 +70,8 @@ def body():
     wake = []
     charges = {}
     false_edges = 0
+    boi_false = 0
+    boi_peaks = []
 
     # EN rising at static VSTORE
     for level, valid_high in ((1.2, False), (1.26, False), (1.5, True), (1.95, True)):
@@ -86,6 +89,12 @@ def body():
             record = run_case(bench, code, f"en{name}", supply, en_pwl(events), t_end)
 
         time, vstore, pg = record["time"], record["v(vstore)"], record["v(pg)"]
+        t_last = float(time[-1])
+        boi_peaks.append(boi.peak_while_pg_low_pct(time, vstore, pg, record["v(boi)"], 0.0, t_last))
+        if valid_high:
+            # VSTORE is static at its level until 1010 us; the 1.5 V record
+            # then falls through the warning level, where BOI rises by design
+            boi_false += boi.rises(time, vstore, record["v(boi)"], 0.0, min(1010e-6, t_last))
         false_edges += false_rises(time, vstore, pg, 0.0, T_ENABLE)
         if not valid_high:
             false_edges += false_rises(time, vstore, pg, T_ENABLE, t_end)
@@ -109,6 +118,8 @@ def body():
     figure("q_wake_pc", 1e12 * max(charges.values()))
     figure("t_wake_us", 1e6 * max(wake))
     figure("pg_false_edges", false_edges)
+    figure("boi_false_edges", boi_false)
+    figure("boi_peak_pct", max(boi_peaks))
     figure("pulse_level_v", inside)
     figure("code", code)
     figure("same_die", bench.same_die())

@@ -7,6 +7,7 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 from anise_bench import Bench, BenchError, figure, main  # noqa: E402
+from anise_meas.boi import lead_mv  # noqa: E402
 from anise_meas.discharge import CUTOFF, steepest_slope  # noqa: E402
 from anise_meas.thresholds import ramp_thresholds  # noqa: E402
 
@@ -51,6 +52,11 @@ een  enx 0 vstore 0 1
             raise BenchError(f"{tag(slope)}: PG made {result.edges} edges, not one rise and one fall")
         falls.append(result.vth_fall)
         figure(f"vth_{tag(slope)}_v", result.vth_fall)
+
+        # BOI's warning ahead of PG's fall, in VSTORE and in time
+        lead = lead_mv(record["time"], record["v(vstore)"], record["v(pg)"], record["v(boi)"], T_FALL)
+        figure(f"boi_lead_{tag(slope)}_mv", lead)
+        figure(f"boi_warning_{tag(slope)}_us", lead / slope)
 
     figure("code", code)
     figure("slope_at_cutoff_vms", steepest_slope(SLOPES, falls, CUTOFF), 3)
