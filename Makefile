@@ -118,13 +118,16 @@ RUN_discharge         := benches/blocks/macro.toml discharge --corner tt,ss,ff -
 RUN_corners           := signoff/anise.toml trim glitch wake harvest iq ioff startup noise --corner tt,ss,ff --samples 0 -j $(JOBS)
 RUN_untrimmed         := benches/blocks/macro.toml ramp --corner tt,ss,ff --samples 0 -j $(JOBS)
 RUN_discharge-samples := benches/blocks/macro.toml discharge --corner tt,ss,ff --samples 10 -j $(JOBS)
+RUN_boi               := signoff/anise.toml boi --corner tt --samples 0
 
 PNG_temperature       := doc/vth_temperature.png
 PNG_iq                := doc/iq_vstore.png
 PNG_wake              := doc/wake_tt.png
 PNG_discharge         := doc/discharge_slope.png
+PNG_warning           := doc/boi_warning.png
+PNG_boi               := doc/boi_tt.png
 
-DATASHEET_PLOTS := temperature iq wake discharge
+DATASHEET_PLOTS := temperature iq wake discharge boi
 DATASHEET_RUNS  := $(DATASHEET_PLOTS) corners untrimmed discharge-samples
 
 .PHONY: $(DATASHEET_RUNS:%=run-%) $(DATASHEET_PLOTS:%=plot-%)
@@ -138,7 +141,12 @@ $(DATASHEET_RUNS:%=run-%): run-%: netlists layout model venv
 $(DATASHEET_PLOTS:%=plot-%): plot-%: venv
 	$(VPY) python/plot_datasheet.py $* $(RUNS)/$* $(PNG_$*)
 
-plots: $(DATASHEET_PLOTS:%=plot-%) plot-model plot-mc
+# The warning time is drawn from the discharge run
+.PHONY: plot-warning
+plot-warning: venv
+	$(VPY) python/plot_datasheet.py warning $(RUNS)/discharge $(PNG_warning)
+
+plots: $(DATASHEET_PLOTS:%=plot-%) plot-warning plot-model plot-mc
 
 # Monte Carlo at ss, 0 C, 1.2 V, with its summary in runs/
 # Sample k of every bench runs with seed k, so it is the same die in each;

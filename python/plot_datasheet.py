@@ -26,6 +26,12 @@ WAKE_TAG   = "en150"
 WAKE_END   = 1.8e-3
 WAKE_NODES = ("v(vstore)", "v(en)", "v(pg)", "v(xdut.rdy)", "v(xdut.xcore.vref)")
 
+# BOI records: the 0.1 V/ms ramp to 1.6 V and the 15 V/ms discharge from 1.5 V
+BOI_NODES = ("v(vstore)", "v(pg)", "v(boi)", "v(xdut.xcore.vref)", "v(xdut.xcore.vsense)",
+             "v(xdut.xcore.vwarn)")
+BOI_RAMP_END = 12.9e-3
+BOI_FALL     = (2.29e-3, 2.345e-3)
+
 
 def caption(note, what):
     run = textwrap.fill(f"{note.command} ({note.date})", 92)
@@ -80,7 +86,52 @@ def wake(run, axes, note):
         axis.legend(loc="lower right", frameon=False, fontsize=8)
 
 
-PLOTS = {"temperature": temperature, "iq": iq, "discharge": discharge, "wake": wake}
+def warning(run, axis, note):
+    series = slope_series(run, CORNERS, name="boi_warning", unit="us")
+    for corner, (slopes, times) in series.items():
+        axis.loglog(slopes, times, marker="o", color=COLOURS[corner], label=LABELS[corner])
+    axis.set_xlabel("discharge slope of VSTORE (V/ms)")
+    axis.set_ylabel("BOI rise to PG fall (us)")
+    axis.set_title(caption(note, "Warning time, trimmed at 27 C, nominal die"), fontsize=8)
+
+
+def boi(run, axes, note):
+    ramp = record(run, "boi", "tt", "ramp", BOI_NODES, until=BOI_RAMP_END)
+    fall = record(run, "boi", "tt", "fall15", BOI_NODES, until=BOI_FALL[1])
+    (ramp_out, fall_out), (ramp_in, fall_in) = axes
+
+    time_ms = 1e3 * ramp["time"]
+    ramp_out.plot(time_ms, ramp["v(vstore)"], color="tab:blue", label="VSTORE")
+    ramp_out.plot(time_ms, ramp["v(pg)"], color="tab:red", linewidth=2.4, alpha=0.5, label="PG")
+    ramp_out.plot(time_ms, ramp["v(boi)"], color="tab:orange", linewidth=0.9, label="BOI")
+    ramp_out.set_title("0.1 V/ms to 1.6 V and back", fontsize=8)
+    for name, label, colour in (("vref", "VREF", "tab:green"), ("vsense", "VSENSE", "tab:purple"),
+                                ("vwarn", "BOI tap", "tab:brown")):
+        ramp_in.plot(time_ms, 1e3 * ramp[f"v(xdut.xcore.{name})"], color=colour, linewidth=0.9, label=label)
+    ramp_in.set_xlabel("time (ms)")
+
+    inside = (fall["time"] >= BOI_FALL[0]) & (fall["time"] <= BOI_FALL[1])
+    time_us = 1e6 * (fall["time"][inside] - BOI_FALL[0])
+    fall_out.plot(time_us, fall["v(vstore)"][inside], color="tab:blue", label="VSTORE")
+    fall_out.plot(time_us, fall["v(pg)"][inside], color="tab:red", linewidth=2.4, alpha=0.5, label="PG")
+    fall_out.plot(time_us, fall["v(boi)"][inside], color="tab:orange", linewidth=0.9, label="BOI")
+    fall_out.set_title("15 V/ms from 1.5 V", fontsize=8)
+    for name, label, colour in (("vref", "VREF", "tab:green"), ("vsense", "VSENSE", "tab:purple"),
+                                ("vwarn", "BOI tap", "tab:brown")):
+        fall_in.plot(time_us, 1e3 * fall[f"v(xdut.xcore.{name})"][inside], color=colour, linewidth=0.9,
+                     label=label)
+    fall_in.set_xlabel(f"time from {1e3 * BOI_FALL[0]:g} ms (us)")
+
+    ramp_out.set_ylabel("voltage (V)")
+    ramp_in.set_ylabel("comparator inputs (mV)")
+    for axis in (ramp_out, fall_out, ramp_in, fall_in):
+        axis.grid(True, linewidth=0.3)
+        axis.legend(loc="lower left", frameon=False, fontsize=7)
+    axes[0][0].figure.suptitle(caption(note, "BOI at tt, 27 C, nominal die trimmed at 27 C"), fontsize=8)
+
+
+PLOTS = {"temperature": temperature, "iq": iq, "discharge": discharge, "wake": wake,
+         "warning": warning, "boi": boi}
 
 
 def main(kind, run, output):
@@ -88,6 +139,9 @@ def main(kind, run, output):
     if kind == "wake":
         figure, axes = plt.subplots(2, 1, figsize=(7.0, 4.6), dpi=100, sharex=True)
         wake(run, axes, note)
+    elif kind == "boi":
+        figure, axes = plt.subplots(2, 2, figsize=(8.0, 5.6), dpi=100, sharex="col")
+        boi(run, axes, note)
     else:
         figure, axis = plt.subplots(figsize=(6.4, 3.8), dpi=100)
         PLOTS[kind](run, axis, note)

@@ -15,7 +15,7 @@ FIGURE_LOGS = ("command.log", "post.log")
 
 _WHERE = re.compile(r"^(?P<corner>[a-z0-9]+(?:_[a-z]+)?)(?:_(?P<name>vdd|temp)_(?P<value>-?[0-9.]+))?$")
 _RISE_AT = re.compile(r"^vth_rise_(?P<temp>-?[0-9]+)c_v$")
-_FALL_AT = re.compile(r"^vth_fall_(?P<slope>[0-9]+(?:p[0-9]+)?)_v$")
+_SLOPE = r"_fall_(?P<slope>[0-9]+(?:p[0-9]+)?)_"
 
 
 class RunFolderError(ValueError):
@@ -149,15 +149,19 @@ def temperature_series(folder, corners, bench="trim_tc"):
     return series
 
 
-def slope_series(folder, corners, bench="discharge"):
-    """Falling threshold against discharge slope (V/ms) at each corner."""
+def slope_series(folder, corners, bench="discharge", name="vth", unit="v"):
+    """A figure NAME_fall_SLOPE_UNIT against discharge slope (V/ms) at each corner.
+
+    The default is the falling threshold, vth_fall_0p1_v and so on.
+    """
+    pattern = re.compile(f"^{re.escape(name)}{_SLOPE}{re.escape(unit)}$")
     series = {}
     for corner in corners:
         printed = figures(folder, bench, corner)
         points = sorted(
             (float(match.group("slope").replace("p", ".")), value)
             for key, value in printed.items()
-            if (match := _FALL_AT.match(key))
+            if (match := pattern.match(key))
         )
         if len(points) < 2:
             raise RunFolderError(f"{bench} at {corner} printed {len(points)} slopes, at least 2 are needed")

@@ -137,6 +137,22 @@ def test_slope_series(tmp_path):
     assert falls.tolist() == [1.243, 1.232, 1.13]
 
 
+def test_warning_series(tmp_path):
+    write(tmp_path / "spec" / "discharge" / "tt" / "command.log",
+          "vth_fall_1_v = 1.23\nboi_warning_fall_15_us = 11.2\nboi_warning_fall_0p1_us = 1600\n"
+          "boi_lead_fall_15_mv = 168\nboi_warning_fall_1_us = 160\n")
+    slopes, warning = slope_series(tmp_path, ["tt"], name="boi_warning", unit="us")["tt"]
+    assert slopes.tolist() == [0.1, 1.0, 15.0]
+    assert warning.tolist() == [1600.0, 160.0, 11.2]
+
+
+def test_warning_series_missing(tmp_path):
+    write(tmp_path / "spec" / "discharge" / "tt" / "command.log",
+          "vth_fall_1_v = 1.23\nvth_fall_15_v = 1.1\nboi_warning_fall_15_us = 11.2\n")
+    with pytest.raises(RunFolderError):
+        slope_series(tmp_path, ["tt"], name="boi_warning", unit="us")
+
+
 def test_record(tmp_path):
     write(tmp_path / "spec" / "wake" / "tt" / "en150.txt", " time v(vstore) v(pg)\n 0 0 0\n 1e-6 1.5 0\n 2e-6 1.5 1.5\n")
     wave = record(tmp_path, "wake", "tt", "en150", ["v(vstore)", "v(pg)"])
