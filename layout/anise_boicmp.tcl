@@ -11,7 +11,7 @@ source [file join [file dirname [info script]] helpers.tcl]
 set boicmp_sizes [dict create \
     pair        {4    4}   \
     mirror      {2    4}   \
-    stage2      {0.5  1}   \
+    stage2      {0.5  0.5} \
     load        {1    4}   \
     tail        {1    4}   \
     rdy         {0.42 1}   \

@@ -63,9 +63,10 @@ C {devices/lab_pin.sym} 1120 1070 0 0 {name=l13b lab=mirror}
 C {devices/lab_pin.sym} 1080 1100 0 0 {name=l14b lab=mirror}
 C {devices/lab_pin.sym} 1120 1130 0 0 {name=l15b lab=VSS}
 C {devices/lab_pin.sym} 1120 1100 0 0 {name=l16b lab=VSS}
-T {second stage, small gate keeps stage1 fast: at W=1 its
-Miller capacitance cost 0.5 us at ss 0C} 240 270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 350 0 0 {name=M5 L=1 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {second stage, a small gate keeps stage1 fast; at W/L=1 it runs at
+twice the mirror's current density, where W=0.5 L=1 ran at four times
+and left 4.8 mV of offset at ff 70C} 240 270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 350 0 0 {name=M5 L=0.5 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 320 0 0 {name=l17 lab=X}
 C {devices/lab_pin.sym} 180 350 0 0 {name=l18 lab=stage1}
 C {devices/lab_pin.sym} 220 380 0 0 {name=l19 lab=VSS}
