@@ -20,11 +20,14 @@ lost above; L=0.15 leaks 0.7 nA across 10 Mohm at ff 70C} 760 -540 0 0 0.2 0.2 {
 T {Small segments on top, so no switch loses more than 0.2 V of gate drive.
 No lvt here: its off leakage at ff 70C shunts the segments.} 760 -380 0 0 0.2 0.2 {}
 T {fixed upper leg, 160 runs in two snakes} 450 -310 0 0 0.2 0.2 {}
-T {lower leg, 100 runs, sets code 16 near 1.30 V, split at
-the warning taps: 12 runs above VW, 1 run from VW to VR} 20 -290 0 0 0.2 0.2 {}
+T {lower leg, 100 runs, sets code 16 near 1.30 V, split at the
+warning taps: 6 runs to VP, 6 more to VW, 1 run from VW to VR} 20 -400 0 0 0.2 0.2 {}
 T {With PG high, 96 of the 328 runs lie below VW and 95 below VR:
 warning level 1.0677 and release 1.0789 times the rising threshold
-at code 16, 1.399 and 1.413 V on a die trimmed to 1.31 V} 20 80 0 0 0.2 0.2 {}
+at code 16, 1.399 and 1.413 V on a die trimmed to 1.31 V. With PG low
+the hysteresis segment is shorted and VP, 94 of 320 runs up, gives
+the same level within 0.4 %, so the warning comparator has already
+decided when PG rises; on VW it sat 27 mV from its trip at 1.5 V} 20 80 0 0 0.2 0.2 {}
 T {Hysteresis segment, 8 runs, 8 % of the lower leg for 5.1 %} 420 -20 0 0 0.2 0.2 {}
 T {shorted while PG is low; Ron 1.7k at ss 0C, 0.1 % of the segment} 760 -110 0 0 0.2 0.2 {}
 T {Complements} 940 -1000 0 0 0.3 0.3 {}
@@ -98,10 +101,14 @@ C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 -300 0 0 {name=RU L=3445.34 model=res
 C {devices/lab_pin.sym} 600 -330 0 0 {name=l40 lab=N5}
 C {devices/lab_pin.sym} 600 -270 0 0 {name=l41 lab=VSENSE}
 C {devices/lab_pin.sym} 580 -300 0 0 {name=l42 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 -200 0 0 {name=RLA L=259.31 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 200 -230 0 0 {name=l43 lab=VSENSE}
-C {devices/lab_pin.sym} 200 -170 0 0 {name=l44 lab=VW}
-C {devices/lab_pin.sym} 180 -200 0 0 {name=l45 lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 -300 0 0 {name=RLA L=130.19 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 200 -330 0 0 {name=l43 lab=VSENSE}
+C {devices/lab_pin.sym} 200 -270 0 0 {name=l44 lab=VP}
+C {devices/lab_pin.sym} 180 -300 0 0 {name=l45 lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 -200 0 0 {name=RLD L=130.19 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 200 -230 0 0 {name=l147 lab=VP}
+C {devices/lab_pin.sym} 200 -170 0 0 {name=l148 lab=VW}
+C {devices/lab_pin.sym} 180 -200 0 0 {name=l149 lab=VSS}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 -100 0 0 {name=RLB L=22.59 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 -130 0 0 {name=l117 lab=VW}
 C {devices/lab_pin.sym} 200 -70 0 0 {name=l118 lab=VR}
@@ -204,28 +211,28 @@ C {devices/lab_pin.sym} 320 -830 0 1 {name=l113 lab=NT}
 C {devices/lab_pin.sym} 280 -800 0 0 {name=l114 lab=ENB}
 C {devices/lab_pin.sym} 320 -770 0 1 {name=l115 lab=VSS}
 C {devices/lab_pin.sym} 320 -800 0 1 {name=l116 lab=VSS}
-T {Warning tap select} 1300 -1000 0 0 0.3 0.3 {}
+T {Warning tap select, by BOI, then by PG} 1300 -1000 0 0 0.3 0.3 {}
 T {transmission gates, minimum size: the load is a comparator gate,
 and VW and VR differ by 1 run, so an open gate leaks nothing that counts} 1300 -960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 -850 0 0 {name=MWN L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -880 0 1 {name=l123 lab=VW}
 C {devices/lab_pin.sym} 1380 -850 0 0 {name=l124 lab=BOIB}
-C {devices/lab_pin.sym} 1420 -820 0 1 {name=l125 lab=VWARN}
+C {devices/lab_pin.sym} 1420 -820 0 1 {name=l125 lab=VS}
 C {devices/lab_pin.sym} 1420 -850 0 1 {name=l126 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 -850 0 0 {name=MWP L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -880 0 1 {name=l127 lab=VW}
 C {devices/lab_pin.sym} 1580 -850 0 0 {name=l128 lab=BOI}
-C {devices/lab_pin.sym} 1620 -820 0 1 {name=l129 lab=VWARN}
+C {devices/lab_pin.sym} 1620 -820 0 1 {name=l129 lab=VS}
 C {devices/lab_pin.sym} 1620 -850 0 1 {name=l130 lab=VSTORE}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 -700 0 0 {name=MRN L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -730 0 1 {name=l131 lab=VR}
 C {devices/lab_pin.sym} 1380 -700 0 0 {name=l132 lab=BOI}
-C {devices/lab_pin.sym} 1420 -670 0 1 {name=l133 lab=VWARN}
+C {devices/lab_pin.sym} 1420 -670 0 1 {name=l133 lab=VS}
 C {devices/lab_pin.sym} 1420 -700 0 1 {name=l134 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 -700 0 0 {name=MRP L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -730 0 1 {name=l135 lab=VR}
 C {devices/lab_pin.sym} 1580 -700 0 0 {name=l136 lab=BOIB}
-C {devices/lab_pin.sym} 1620 -670 0 1 {name=l137 lab=VWARN}
+C {devices/lab_pin.sym} 1620 -670 0 1 {name=l137 lab=VS}
 C {devices/lab_pin.sym} 1620 -700 0 1 {name=l138 lab=VSTORE}
 T {BOI complement at L=2, as PG's} 1300 -580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -500 0 0 {name=MPBOI L=2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -238,3 +245,23 @@ C {devices/lab_pin.sym} 1420 -450 0 1 {name=l143 lab=BOIB}
 C {devices/lab_pin.sym} 1380 -420 0 0 {name=l144 lab=BOI}
 C {devices/lab_pin.sym} 1420 -390 0 1 {name=l145 lab=VSS}
 C {devices/lab_pin.sym} 1420 -420 0 1 {name=l146 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -850 0 0 {name=MPN L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 -880 0 1 {name=l150 lab=VP}
+C {devices/lab_pin.sym} 1780 -850 0 0 {name=l151 lab=PGB}
+C {devices/lab_pin.sym} 1820 -820 0 1 {name=l152 lab=VWARN}
+C {devices/lab_pin.sym} 1820 -850 0 1 {name=l153 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -850 0 0 {name=MPP L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 -880 0 1 {name=l154 lab=VP}
+C {devices/lab_pin.sym} 1980 -850 0 0 {name=l155 lab=PG}
+C {devices/lab_pin.sym} 2020 -820 0 1 {name=l156 lab=VWARN}
+C {devices/lab_pin.sym} 2020 -850 0 1 {name=l157 lab=VSTORE}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -700 0 0 {name=MSN L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 -730 0 1 {name=l158 lab=VS}
+C {devices/lab_pin.sym} 1780 -700 0 0 {name=l159 lab=PG}
+C {devices/lab_pin.sym} 1820 -670 0 1 {name=l160 lab=VWARN}
+C {devices/lab_pin.sym} 1820 -700 0 1 {name=l161 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -700 0 0 {name=MSP L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 -730 0 1 {name=l162 lab=VS}
+C {devices/lab_pin.sym} 1980 -700 0 0 {name=l163 lab=PGB}
+C {devices/lab_pin.sym} 2020 -670 0 1 {name=l164 lab=VWARN}
+C {devices/lab_pin.sym} 2020 -700 0 1 {name=l165 lab=VSTORE}
