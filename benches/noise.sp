@@ -26,7 +26,8 @@ btemp tdie 0 v = temper
 .nodeset v(xcore.xdiv_n2)={0.96264*vguess} v(xcore.xdiv_n3)={0.91269*vguess}
 .nodeset v(xcore.xdiv_n4)={0.81272*vguess} v(xcore.xdiv_n5)={0.81272*vguess}
 .nodeset v(xcore.vsense)={0.34696*vguess}  v(xcore.xdiv_nh)=0
-.nodeset v(xcore.xdiv_vw)={0.30532*vguess}  v(xcore.xdiv_vr)={0.30186*vguess}
+.nodeset v(xcore.xdiv_vp)={0.32614*vguess}  v(xcore.xdiv_vw)={0.30532*vguess}
+.nodeset v(xcore.xdiv_vr)={0.30186*vguess}
 
 .control
 set num_threads=1

@@ -51,8 +51,12 @@ from VSTORE and VSS.
             +----------+                              +----^-----+ EN --->+----------+  |
    EN, TRIM[4:0] --------------->+----------+  VSENSE      |                            |
                                  |   div    |--------------+                            |
-                                 +----^-----+                                           |
-                                      +---------------- tap select ---------------------+
+                                 |          |  VWARN  +----------+  WARNO  +----------+ |
+                                 |          |-------->| boicmp(-)|-------->|   buf    |-+--> BOI
+                                 |          |   VREF->|      (+) | RDY --->| Schmitt  | |
+                                 +-^------^-+         +----------+ PG ---->+----------+ |
+                                   |      +------------ warning tap select (BOI) -------+
+                                   +------------------- hysteresis tap select (PG) -----+
 
 The macro has the pins below. TRIM code 16 (10000) is the untrimmed code.
 
@@ -83,8 +87,12 @@ The macro has the pins below. TRIM code 16 (10000) is the untrimmed code.
      - output
      - 0 or VSTORE
      - power good, push-pull, for a CMOS input and 2 pF
+   * - BOI
+     - output
+     - 0 or VSTORE
+     - brown-out interrupt, active high, push-pull, for a CMOS input and 2 pF
 
-The top subcircuit is ``anise VSTORE VSS EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 PG``
+The top subcircuit is ``anise VSTORE VSS EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 PG BOI``
 in ``spice/anise.spice``.
 
 3 Absolute Maximum Ratings
@@ -146,7 +154,7 @@ Every figure of this datasheet was simulated inside the conditions below.
      -
      - 1
      - V/ms
-   * - PG load capacitance, besides a CMOS input
+   * - PG and BOI load capacitance, each besides a CMOS input
      -
      -
      - 2
@@ -843,10 +851,51 @@ bench ``iref_inrush``, 2026-12-23, schematic), 13 mV on 1.2 nF. EN low opens the
 clamps the bias lines, forces RDY and PG low and leaves the macro drawing only
 leakage.
 
-7.4 Blocks
+7.4 Brown-Out Interrupt
+~~~~~~~~~~~~~~~~~~~~~~~
+
+BOI warns the software that the store is running down while there is still
+time to save its state and shed its load. It is high while PG is high and
+VSTORE is below the warning level, and low otherwise, EN low and RDY low
+included. When PG rises at the cut-in, BOI rises with it, because the store
+is still below the warning level. A rising store releases BOI at about
+1.42 V, and a falling store raises it again at about 1.40 V, ahead of PG's
+fall near 1.245 V.
+
+The warning level is a further tap of the same trimmed divider, so it follows
+the trim. With PG high the string holds 328 units at code 16, of which 96 lie
+below the warning tap (VW) and 95 below the release tap (VR). The warning
+level is therefore 1.0677 times the rising threshold at code 16 and the
+release 1.0789 times (1.0678 and 1.0796 in the divider block bench at tt),
+which is 1.399 and 1.413 V on a die trimmed to 1.31 V. Over the trim range
+the ratio moves from 1.063 at code 0 to 1.074 at code 31. Two transmission
+gates switched by BOI select VW or VR for the warning comparator, so the
+release applies only while BOI is high.
+
+The warning comparator ``anise_boicmp`` has the PG comparator's topology with
+VREF on its non-inverting input, so its output is high below the warning
+level and RDY's hold of it low is the "above the warning level" state. A wake
+at a static supply therefore gives no BOI pulse before the comparator has
+decided. Its output drives two small inverters, and BOI's buffer is the PG
+buffer with PG in EN's place. Trim cancels the PG comparator's offset but
+not the warning comparator's, and it moves the warning level by the PG
+comparator's offset, so the level spreads by about 3.4 times both offsets
+(figures in section 5.1).
+
+The warning time is the time from BOI's rise to PG's fall on a discharge. The
+table below gives it for the nominal die at each corner (block bench
+``discharge``, ``make run-discharge``, «DISDATE», extracted core).
+
+«WARNTABLE»
+
+On a fast discharge the warning comparator answers its tap's crossing of VREF
+late: «DELAYTT» at tt and «DELAYSS» at ss over ten samples, against a budget
+of 6 us (section 11).
+
+7.5 Blocks
 ~~~~~~~~~~
 
-The five leaf cells are xschem schematics in ``xschem/``. The table below gives
+The six leaf cells are xschem schematics in ``xschem/``. The table below gives
 their function and their supply current at tt, 27 C and 1.5 V from the block
 benches in ``benches/blocks/`` (``signoff sim benches/blocks/blocks.toml
 BENCH --corner tt``, 2026-12-23, schematic).
@@ -869,15 +918,23 @@ BENCH --corner tt``, 2026-12-23, schematic).
      - 17.4 nA
    * - ``anise_div``
      - 51 Mohm res_xhigh_po divider with a standard-Vt power-down switch, five
-       binary trim segments and a PG-switched hysteresis segment
+       binary trim segments, a PG-switched hysteresis segment and the two
+       BOI-selected warning taps
      - 29.5 nA
    * - ``anise_cmp``
      - pfet_01v8_lvt input pair (two W=3, L=4 units a side), NMOS mirror
        load, common-source second stage, outputs held low by RDY
      - 30.1 nA
+   * - ``anise_boicmp``
+     - warning comparator: pfet_01v8_lvt pair (two W=4, L=4 units a side)
+       with VREF on its non-inverting input, NMOS mirror load (two W=2, L=4
+       units a side), second stage, two output inverters, output held low by
+       RDY
+     - two tail and two load units of I0 (not run alone)
    * - ``anise_buf``
      - six-device Schmitt input between two L=20 current limits, NAND of the
-       input, EN and RDY, inverter driving PG
+       input, EN and RDY, inverter driving PG; a second instance drives BOI
+       with PG in EN's place
      - under 0.1 nA
 
 8 Application Notes

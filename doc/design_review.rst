@@ -274,3 +274,135 @@ schematic netlists, as named.
      - Block bench ``iref_margin`` at five corners (flag margin at least
        4.1, at ss, 0 C, 1.95 V); wake bench at ss, 0 C, 1.95 V: 69.2 to 97.0 us, no false edge,
        at most 16.3 pC.
+
+4 Review of the Brown-Out Interrupt
+-----------------------------------
+
+The plan for the brown-out interrupt and the fast fall of PG was reviewed
+before design work, by reading and hand calculation against the specification
+and the landed figures, and one finding (DR22) came from a run of the landed
+macro after that reading. The findings that bear on the brown-out interrupt
+are listed below with their state at this landing. DR16 to DR18 and DR22 are
+owed to the fast fall of PG, which is not built yet, and stand in
+``signoff/pending`` under ``fast_fall``. Row figures are from the sign-off
+run of this landing (``signoff run signoff/anise.toml``, «RUNDATE», outside
+CI on the same netlists and seeds, extracted core, ten samples at tt, ss and
+ff).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR14
+     - serious
+     - A copy of the PG comparator adds 30 nA plus its gate and buffer, so
+       the worst tt sample (114.0 nA) would reach about 149 nA and leave
+       nothing under the 150 nA stretch row.
+     - The warning comparator has two tail and two load units (four I0 in
+       all) and two small inverters, so it adds about 16 nA. The PG
+       comparator's bias was left as it was.
+     - Rows ``iq`` and ``iq_150``: «IQ» at tt.
+   * - DR15
+     - serious
+     - A warning level in the middle of PG's window sits 27 to 35 mV from
+       PG's thresholds, inside the spread of two comparator offsets.
+     - The warning tap lies above the cut-in, 96 of the 328 runs of the
+       string below it with PG high (1.0677 times the rising threshold at
+       code 16, 1.399 V on a die trimmed to 1.31 V), and the release tap one
+       run lower (1.413 V). The warning comparator's pair and mirror are sized
+       for an offset sigma of about 4.5 mV (failure note on its offset).
+     - Rows ``boi_level_trimmed`` («LEVEL») and ``boi_lead_15vms``
+       («LEAD»).
+   * - DR16
+     - serious
+     - About 1 pF of strip capacitance delays the tap by 1.7 to 2.9 us on a
+       15 V/ms fall, more than the 1.6 us budget of a fast PG.
+     - Not built yet. The warning taps are whole unit runs of the same strip
+       at the same pitch, so a capacitor across every unit can still be
+       added.
+     - Nothing yet; ``fast_fall`` in ``signoff/pending``.
+   * - DR17
+     - serious
+     - A boost from a capacitor on VSTORE grows only about sevenfold inside
+       PG's window.
+     - Not built yet. BOI's state exists before and during every fall below
+       the warning level, so the boost can be keyed to it.
+     - Nothing yet; ``fast_fall`` in ``signoff/pending``.
+   * - DR18
+     - serious
+     - Fixed leg capacitors mis-compensate a die trimmed far from code 16.
+     - Not built yet (one capacitor per unit resistor).
+     - Nothing yet; ``fast_fall`` in ``signoff/pending``.
+   * - DR19
+     - minor
+     - BOI adds gates and a second comparator's clamps to the power-down
+       leakage.
+     - Every new gate is L=0.5 or longer; the comparator's output is held by
+       RDY, and the BOI buffer is the PG buffer with PG in EN's place.
+     - Rows ``ioff`` («IOFF»), ``pg_low_en_low`` and ``boi_low_en_low``
+       («BOIEN»).
+   * - DR20
+     - minor
+     - On a wake at a static 1.5 V both comparators are released by RDY
+       together, and BOI could pulse before its comparator decides.
+     - The warning comparator has VREF on its non-inverting input, so RDY's
+       hold of its output low is the "above the warning level" state.
+     - Row ``boi_false_wake``: no BOI edge at 1.5 and 1.95 V in any sample.
+   * - DR21
+     - minor
+     - A mid-window level leaves too little warning at 15 V/ms.
+     - The level above the cut-in gives «WARN15» of warning at 15 V/ms and
+       «WARN01» at 0.1 V/ms on the nominal dies.
+     - Datasheet section on the brown-out interrupt, from ``make
+       run-discharge``.
+   * - DR22
+     - serious
+     - VREF droops by 19 to 28 mV as soon as VSTORE slews at 15 V/ms.
+     - Not fixed yet. It also lowers the warning comparator's differential
+       slope on a fast fall, which is most of why row ``boi_delay_15vms``
+       is missed (failure note on the warning delay).
+     - ``fast_fall`` in ``signoff/pending``; the boi bench prints VREF's
+       excursion at each edge.
+
+The review of the landing before the brown-out interrupt raised the three
+items below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Item
+     - Failing case
+     - Fix
+     - Covered by
+   * - R4.1
+     - ``make`` with no target built only the netlists, so a following
+       ``signoff run signoff/anise.toml`` found no extracted core and gave
+       21 errored rows.
+     - ``make`` builds the netlists, the drawn core with its LVS schematic,
+       and the compiled model.
+     - The README's set-up commands; CI runs ``make test``, which depends on
+       the same targets.
+   * - R4.2
+     - PG falls late under a running load, and the boost that the next part
+       adds is keyed to BOI's state.
+     - BOI's state exists from PG's rise, above the warning level and below
+       it, and is held low with EN or RDY low.
+     - Rows ``boi_level_trimmed``, ``boi_low_pg_low``,
+       ``boi_low_pg_low_wake`` and ``boi_false_wake``; the fall itself is
+       ``fast_fall`` in ``signoff/pending``.
+   * - R4.3
+     - VREF takes a kick of 2 to 3 mV at every PG edge, and a second
+       switched tap and a second comparator on VREF could add to it.
+     - The warning comparator's pair puts 32 um2 of gate a side on VREF, and
+       its tap switches move by one unit run. The boi bench prints VREF's
+       largest excursion within 50 us of each PG and BOI edge on the
+       0.1 V/ms ramp.
+     - Boi bench figures ``vref_kick_pg_mv`` («KICKPG») and
+       ``vref_kick_boi_mv`` («KICKBOI»); the datasheet plot of VREF and both
+       taps around the edges.

@@ -117,12 +117,12 @@ proc draw_anise_div {} {
     select clear
 
     # Resistor row: dummies, five trim segments, upper leg in two snakes,
-    # lower leg in three with the warning taps between them, hysteresis
+    # lower leg in four with the warning taps between them, hysteresis
     # segment, dummies. The snakes are flattened into this cell: as separate
     # subcells their poly implants left 0.08 um slits between neighbours
     # (urpm.1a, urpm.2), which one cell's implant closes.
-    set runs     {2 4 8 16 32 64 80 80 12 1 87 8 2}
-    set names    {DUMMYL RS0 RS1 RS2 RS3 RS4 RUA RUB RLA RLB RLC RH DUMMYR}
+    set runs     {2 4 8 16 32 64 80 80 6 6 1 87 8 2}
+    set names    {DUMMYL RS0 RS1 RS2 RS3 RS4 RUA RUB RLA RLD RLB RLC RH DUMMYR}
     set ybottom  3.0
     set length   21.39
     set height   26.75
@@ -179,7 +179,7 @@ proc draw_anise_div {} {
     # gate nets to the port stubs
     set width   [expr {[div_run $total] + 2.2}]
     set trackv  [expr {$ytop + 0.93}]
-    set lower   {VR VW VWARN VSS NH VSENSE N5 N4 N3 N2 N1 NT}
+    set lower   {VR VW VP VS VWARN VSS NH VSENSE N5 N4 N3 N2 N1 NT}
     foreach net $lower {
         set ylow($net) $trackv
         set trackv [expr {$trackv + 0.8}]
@@ -216,13 +216,13 @@ proc draw_anise_div {} {
     # Junctions between snakes
     set join(NT) [expr {[div_run [lindex $first 1]] + 0.175}]
     div_paint metal1 [expr {$join(NT) - 0.175}] $padlow [expr {$join(NT) + 0.175}] $padhigh
-    foreach k {1 2 3 4 5 6 7 8 9 10} net {N1 N2 N3 N4 N5 NU VSENSE VW VR NH} {
+    foreach k {1 2 3 4 5 6 7 8 9 10 11} net {N1 N2 N3 N4 N5 NU VSENSE VP VW VR NH} {
         set i [lindex $first [expr {$k + 1}]]
         lassign $pad([lindex $ends([lindex $names $k]) 1]) y0 y1
         div_paint metal1 [div_run [expr {$i - 1}]] $y0 [expr {[div_run $i] + 0.35}] $y1
         set join($net) [expr {[div_run $i] - 0.24}]
     }
-    foreach net {NT N1 N2 N3 N4 N5 VSENSE VW NH} {
+    foreach net {NT N1 N2 N3 N4 N5 VSENSE VP VW NH} {
         div_paint metal1 [expr {$join($net) - 0.115}] $padlow [expr {$join($net) + 0.115}] $ylow($net)
         div_via1 $join($net) $ylow($net)
         set span($net) [list $join($net) $join($net)]
@@ -242,13 +242,14 @@ proc draw_anise_div {} {
         MNTD  0.42 0.5   MH    1    0.15  MHD   0.5  0.15  MNEN  0.42 0.5
         MNT0  0.42 0.5   MNT1  0.42 0.5   MNT2  0.42 0.5   MNT3  0.42 0.5
         MNT4  0.42 0.5   MNPG  0.42 2     MNBOI 0.42 2     MWN   0.42 0.15
-        MRN   0.42 0.15
+        MRN   0.42 0.15  MPN   0.42 0.15  MSN   0.42 0.15
     }
     set pmos {
         MPBOI 0.42 2     MPPG  0.42 2     MPEN  0.42 0.5   MPT0  0.42 0.5
         MPT1  0.42 0.5   MPT2  0.42 0.5   MPT3  0.42 0.5   MPT4  0.42 0.5
         MPD   1    0.5   MS0   2    0.15  MS1   2    0.15  MS2   2    0.15
         MS3   4    0.25  MS4   4    0.25  MWP   0.42 0.15  MRP   0.42 0.15
+        MPP   0.42 0.15  MSP   0.42 0.15
     }
 
     # Substrate tap beside the NMOS
@@ -313,8 +314,10 @@ proc draw_anise_div {} {
         MNT4  xd T4B    MNT4  xs VSS    MNT4  xc TRIM4
         MNPG  xd PGB    MNPG  xs VSS    MNPG  xc PG
         MNBOI xd BOIB   MNBOI xs VSS    MNBOI xc BOI
-        MWN   xs VW     MWN   xd VWARN  MWN   xc BOIB
-        MRN   xs VR     MRN   xd VWARN  MRN   xc BOI
+        MWN   xs VW     MWN   xd VS     MWN   xc BOIB
+        MRN   xs VR     MRN   xd VS     MRN   xc BOI
+        MPN   xs VP     MPN   xd VWARN  MPN   xc PGB
+        MSN   xs VS     MSN   xd VWARN  MSN   xc PG
         MHD   xc PG
         MPBOI xd BOIB   MPBOI xs VSTORE MPBOI xc BOI
         MPPG  xd PGB    MPPG  xs VSTORE MPPG  xc PG
@@ -330,8 +333,10 @@ proc draw_anise_div {} {
         MS2   xs N2     MS2   xd N3     MS2   xc T2B
         MS3   xs N3     MS3   xd N4     MS3   xc T3B
         MS4   xs N4     MS4   xd N5     MS4   xc T4B
-        MWP   xs VW     MWP   xd VWARN  MWP   xc BOI
-        MRP   xs VR     MRP   xd VWARN  MRP   xc BOIB
+        MWP   xs VW     MWP   xd VS     MWP   xc BOI
+        MRP   xs VR     MRP   xd VS     MRP   xc BOIB
+        MPP   xs VP     MPP   xd VWARN  MPP   xc PG
+        MSP   xs VS     MSP   xd VWARN  MSP   xc PGB
     }
     foreach {name pin net} $pins {
         set device $dev($name)

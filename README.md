@@ -5,8 +5,10 @@ storage capacitor of an RF energy harvester (VSTORE), holds a battery-less micro
 reset with PG low until VSTORE passes 1.31 V, and pulls PG low again before VSTORE falls below
 1.20 V. A MOS-only subthreshold reference is compared with a trimmed resistive divider of VSTORE,
 and the comparator's decision reaches PG only while the current reference reports itself ready.
-It draws about 100 nA at 1.5 V, is trimmed once by a static 5-bit code, and is drawn in 572 um by
-108 um (the core, without the output buffer).
+A brown-out interrupt, BOI, is high while PG is high and the store is below a warning level near
+1.40 V, so the software is warned before PG falls. The macro draws about «IQTYP» nA at 1.5 V, is
+trimmed once by a static 5-bit code, and is drawn in «CORESIZE» (the core, without the output
+buffers).
 
 The blocks and their nets are shown below. Every block is supplied from VSTORE and VSS.
 
@@ -17,8 +19,12 @@ The blocks and their nets are shown below. Every block is supplied from VSTORE a
           └──────────┘                              └────▲─────┘ EN ───►└──────────┘  │
  EN, TRIM[4:0] ───────────────►┌──────────┐  VSENSE      │                            │
                                │   div    ├──────────────┘                            │
-                               └────▲─────┘                                           │
-                                    └──────────────── tap select ─────────────────────┘
+                               │          │  VWARN ┌──────────┐  WARNO ┌─────────┐    │
+                               │          ├───────►│boicmp (−)├───────►│   buf   ├─┬──┼──► BOI
+                               │          │ VREF ─►│      (+) │ RDY ──►│ Schmitt │ │  │
+                               └──▲────▲──┘        └──────────┘ PG ───►└─────────┘ │  │
+                                  │    └─────────── warning tap select (BOI, PG) ──┘  │
+                                  └──────────────── hysteresis tap select (PG) ───────┘
 ```
 
 The macro contains no clocked logic, since its gating by EN and RDY is done by transistors. There
