@@ -221,12 +221,12 @@ C {devices/lab_pin.sym} 1420 -820 0 1 {name=l125 lab=VS}
 C {devices/lab_pin.sym} 1420 -850 0 1 {name=l126 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 -850 0 0 {name=MWP L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -880 0 1 {name=l127 lab=VW}
-C {devices/lab_pin.sym} 1580 -850 0 0 {name=l128 lab=BOI}
+C {devices/lab_pin.sym} 1580 -850 0 0 {name=l128 lab=BOID}
 C {devices/lab_pin.sym} 1620 -820 0 1 {name=l129 lab=VS}
 C {devices/lab_pin.sym} 1620 -850 0 1 {name=l130 lab=VSTORE}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 -700 0 0 {name=MRN L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -730 0 1 {name=l131 lab=VR}
-C {devices/lab_pin.sym} 1380 -700 0 0 {name=l132 lab=BOI}
+C {devices/lab_pin.sym} 1380 -700 0 0 {name=l132 lab=BOID}
 C {devices/lab_pin.sym} 1420 -670 0 1 {name=l133 lab=VS}
 C {devices/lab_pin.sym} 1420 -700 0 1 {name=l134 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 -700 0 0 {name=MRP L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -252,12 +252,12 @@ C {devices/lab_pin.sym} 1820 -820 0 1 {name=l152 lab=VWARN}
 C {devices/lab_pin.sym} 1820 -850 0 1 {name=l153 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 -850 0 0 {name=MPP L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -880 0 1 {name=l154 lab=VP}
-C {devices/lab_pin.sym} 1980 -850 0 0 {name=l155 lab=PG}
+C {devices/lab_pin.sym} 1980 -850 0 0 {name=l155 lab=PGD}
 C {devices/lab_pin.sym} 2020 -820 0 1 {name=l156 lab=VWARN}
 C {devices/lab_pin.sym} 2020 -850 0 1 {name=l157 lab=VSTORE}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 -700 0 0 {name=MSN L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -730 0 1 {name=l158 lab=VS}
-C {devices/lab_pin.sym} 1780 -700 0 0 {name=l159 lab=PG}
+C {devices/lab_pin.sym} 1780 -700 0 0 {name=l159 lab=PGD}
 C {devices/lab_pin.sym} 1820 -670 0 1 {name=l160 lab=VWARN}
 C {devices/lab_pin.sym} 1820 -700 0 1 {name=l161 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 -700 0 0 {name=MSP L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -265,3 +265,26 @@ C {devices/lab_pin.sym} 2020 -730 0 1 {name=l162 lab=VS}
 C {devices/lab_pin.sym} 1980 -700 0 0 {name=l163 lab=PGB}
 C {devices/lab_pin.sym} 2020 -670 0 1 {name=l164 lab=VWARN}
 C {devices/lab_pin.sym} 2020 -700 0 1 {name=l165 lab=VSTORE}
+T {Slow copies of PG and BOI for the tap switches, L=2 as their
+complements: with PG's own edge on the warning switches the kit
+resistor's solution overflowed at PG's fall (ff sample 3, ss sample 10)} 1700 -580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -500 0 0 {name=MPPGD L=2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 -530 0 1 {name=l166 lab=VSTORE}
+C {devices/lab_pin.sym} 1780 -500 0 0 {name=l167 lab=PGB}
+C {devices/lab_pin.sym} 1820 -470 0 1 {name=l168 lab=PGD}
+C {devices/lab_pin.sym} 1820 -500 0 1 {name=l169 lab=VSTORE}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -420 0 0 {name=MNPGD L=2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 -450 0 1 {name=l170 lab=PGD}
+C {devices/lab_pin.sym} 1780 -420 0 0 {name=l171 lab=PGB}
+C {devices/lab_pin.sym} 1820 -390 0 1 {name=l172 lab=VSS}
+C {devices/lab_pin.sym} 1820 -420 0 1 {name=l173 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -500 0 0 {name=MPBOD L=2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 -530 0 1 {name=l174 lab=VSTORE}
+C {devices/lab_pin.sym} 1980 -500 0 0 {name=l175 lab=BOIB}
+C {devices/lab_pin.sym} 2020 -470 0 1 {name=l176 lab=BOID}
+C {devices/lab_pin.sym} 2020 -500 0 1 {name=l177 lab=VSTORE}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 -420 0 0 {name=MNBOD L=2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 -450 0 1 {name=l178 lab=BOID}
+C {devices/lab_pin.sym} 1980 -420 0 0 {name=l179 lab=BOIB}
+C {devices/lab_pin.sym} 2020 -390 0 1 {name=l180 lab=VSS}
+C {devices/lab_pin.sym} 2020 -420 0 1 {name=l181 lab=VSS}
