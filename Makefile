@@ -84,7 +84,7 @@ test: netlists layout model pytest signoff
 # Harvest record at the typical corner, with its plot
 # signoff sim exits non-zero when a row is missed; the plot is made either
 # way, and fails when the run left no record.
-demo: netlists venv
+demo: netlists layout model venv
 	-PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/anise.toml harvest --corner tt --samples 0
 	$(VPY) python/plot_harvest.py build/signoff/anise.sim.harvest/spec/harvest/tt doc/harvest_tt.png
 

@@ -186,7 +186,7 @@ proc draw_anise_div {} {
     }
     set ydevice [expr {$trackv + 0.8}]
     set trackv  [expr {$ydevice + 6.2}]
-    set upper   {ENB EN PGB PG BOIB BOI T0B TRIM0 T1B TRIM1 T2B TRIM2 T3B TRIM3 T4B TRIM4}
+    set upper   {ENB EN PGD PGB PG BOID BOIB BOI T0B TRIM0 T1B TRIM1 T2B TRIM2 T3B TRIM3 T4B TRIM4}
     foreach net $upper {
         set yhigh($net) $trackv
         set trackv [expr {$trackv + 1.0}]
@@ -238,18 +238,21 @@ proc draw_anise_div {} {
     set span(VR) [list $join(VR) $join(VR)]
 
     # Device row: NMOS, then PMOS in one nwell, each in its own column
+    # The string switches end the row, over the junctions of VSENSE, VP
+    # and VW, since only their stubs stop on tracks above those junctions.
     set nmos {
         MNTD  0.42 0.5   MH    1    0.15  MHD   0.5  0.15  MNEN  0.42 0.5
         MNT0  0.42 0.5   MNT1  0.42 0.5   MNT2  0.42 0.5   MNT3  0.42 0.5
-        MNT4  0.42 0.5   MNPG  0.42 2     MNBOI 0.42 2     MWN   0.42 0.15
-        MRN   0.42 0.15  MPN   0.42 0.15  MSN   0.42 0.15
+        MNT4  0.42 0.5   MNPG  0.42 2     MNBOI 0.42 2     MNPGD 0.42 2
+        MNBOD 0.42 2     MWN   0.42 0.15  MRN   0.42 0.15  MPN   0.42 0.15
+        MSN   0.42 0.15
     }
     set pmos {
-        MPBOI 0.42 2     MPPG  0.42 2     MPEN  0.42 0.5   MPT0  0.42 0.5
-        MPT1  0.42 0.5   MPT2  0.42 0.5   MPT3  0.42 0.5   MPT4  0.42 0.5
-        MPD   1    0.5   MS0   2    0.15  MS1   2    0.15  MS2   2    0.15
-        MS3   4    0.25  MS4   4    0.25  MWP   0.42 0.15  MRP   0.42 0.15
-        MPP   0.42 0.15  MSP   0.42 0.15
+        MPBOD 0.42 2     MPPGD 0.42 2     MPBOI 0.42 2     MPPG  0.42 2
+        MPEN  0.42 0.5   MPT0  0.42 0.5   MPT1  0.42 0.5   MPT2  0.42 0.5
+        MPT3  0.42 0.5   MPT4  0.42 0.5   MWP   0.42 0.15  MRP   0.42 0.15
+        MPP   0.42 0.15  MSP   0.42 0.15  MPD   1    0.5   MS0   2    0.15
+        MS1   2    0.15  MS2   2    0.15  MS3   4    0.25  MS4   4    0.25
     }
 
     # Substrate tap beside the NMOS
@@ -314,11 +317,15 @@ proc draw_anise_div {} {
         MNT4  xd T4B    MNT4  xs VSS    MNT4  xc TRIM4
         MNPG  xd PGB    MNPG  xs VSS    MNPG  xc PG
         MNBOI xd BOIB   MNBOI xs VSS    MNBOI xc BOI
+        MNPGD xd PGD    MNPGD xs VSS    MNPGD xc PGB
+        MNBOD xd BOID   MNBOD xs VSS    MNBOD xc BOIB
         MWN   xs VW     MWN   xd VS     MWN   xc BOIB
-        MRN   xs VR     MRN   xd VS     MRN   xc BOI
+        MRN   xs VR     MRN   xd VS     MRN   xc BOID
         MPN   xs VP     MPN   xd VWARN  MPN   xc PGB
-        MSN   xs VS     MSN   xd VWARN  MSN   xc PG
+        MSN   xs VS     MSN   xd VWARN  MSN   xc PGD
         MHD   xc PG
+        MPBOD xd BOID   MPBOD xs VSTORE MPBOD xc BOIB
+        MPPGD xd PGD    MPPGD xs VSTORE MPPGD xc PGB
         MPBOI xd BOIB   MPBOI xs VSTORE MPBOI xc BOI
         MPPG  xd PGB    MPPG  xs VSTORE MPPG  xc PG
         MPEN  xd ENB    MPEN  xs VSTORE MPEN  xc EN
@@ -333,9 +340,9 @@ proc draw_anise_div {} {
         MS2   xs N2     MS2   xd N3     MS2   xc T2B
         MS3   xs N3     MS3   xd N4     MS3   xc T3B
         MS4   xs N4     MS4   xd N5     MS4   xc T4B
-        MWP   xs VW     MWP   xd VS     MWP   xc BOI
+        MWP   xs VW     MWP   xd VS     MWP   xc BOID
         MRP   xs VR     MRP   xd VS     MRP   xc BOIB
-        MPP   xs VP     MPP   xd VWARN  MPP   xc PG
+        MPP   xs VP     MPP   xd VWARN  MPP   xc PGD
         MSP   xs VS     MSP   xd VWARN  MSP   xc PGB
     }
     foreach {name pin net} $pins {

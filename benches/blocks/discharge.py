@@ -9,10 +9,10 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from anise_bench import Bench, BenchError, figure, main  # noqa: E402
 from anise_meas.boi import lead_mv  # noqa: E402
 from anise_meas.discharge import CUTOFF, steepest_slope  # noqa: E402
-from anise_meas.thresholds import ramp_thresholds  # noqa: E402
+from anise_meas.thresholds import NoCrossing, ramp_thresholds  # noqa: E402
 
 # Discharge slopes in V/ms
-SLOPES = (0.1, 0.3, 1.0, 2.0, 3.0, 4.0, 5.0, 10.0, 30.0)
+SLOPES = (0.1, 0.3, 1.0, 2.0, 3.0, 4.0, 5.0, 10.0, 15.0, 30.0)
 
 # VSTORE reaches 0.9 V, rises at 1 V/ms to 1.5 V and holds, so that PG is
 # high on a settled comparator, then falls at the slope to 0.9 V and holds
@@ -53,8 +53,15 @@ een  enx 0 vstore 0 1
         falls.append(result.vth_fall)
         figure(f"vth_{tag(slope)}_v", result.vth_fall)
 
-        # BOI's warning ahead of PG's fall, in VSTORE and in time
-        lead = lead_mv(record["time"], record["v(vstore)"], record["v(pg)"], record["v(boi)"], T_FALL)
+        # BOI's warning ahead of PG's fall, in VSTORE and in time. On the
+        # steepest falls BOI may not rise before PG falls; that is printed
+        # as no warning, not as a lead.
+        try:
+            lead = lead_mv(record["time"], record["v(vstore)"], record["v(pg)"], record["v(boi)"], T_FALL)
+        except NoCrossing:
+            figure(f"boi_warned_{tag(slope)}", 0)
+            continue
+        figure(f"boi_warned_{tag(slope)}", 1)
         figure(f"boi_lead_{tag(slope)}_mv", lead)
         figure(f"boi_warning_{tag(slope)}_us", lead / slope)
 

@@ -14,13 +14,25 @@ The second stage now drives only a small inverter (NMOS L=0.5, PMOS L=1),
 whose low threshold it reaches in about 0.3 us, and a second inverter
 restores the polarity and drives the buffer. The load is back to two units.
 The second-stage device went from W=1 L=1 to W=0.5 L=1, which saved 0.5 us of
-Miller delay, and then to W=1 L=0.5, which keeps its gate area and matches its
-current density to the mirror's (below). BOI now rises 4.1 to 5.2 us after the
+Miller delay. On the schematic core BOI then rose 3.9 to 5.1 us after the
 crossing at ss, over the same ten samples.
 
 At W=0.5 L=1 the second-stage device ran at four times the mirror's current
-density, so the first stage balanced about 57 mV away from its mirror voltage
-at 70 C. With the first stage's lower gain at ff this left a systematic
-offset of 4.8 mV at the input, which put the nominal ff die's warning level at
-1.403 V and one sample at 1.449 V against the 1.46 V limit. At W=1 L=0.5 the
-nominal ff offset is 2.7 mV and the ff samples lie between 1.380 and 1.438 V.
+density, which left a systematic offset of 4.8 mV at ff and 70 C and put one
+ff sample's warning level at 1.449 V against the 1.46 V limit. It is now
+W=0.5 L=0.5, at twice the mirror's density. W=1 L=0.5 matched it exactly
+(2.7 mV at ff) but did not fit the drawn cell.
+
+The extracted core is slower. Ten samples at ss gave 6.14 to 7.46 us with the
+drawn cell, 5.54 to 7.34 us with a third tail unit and 4.98 to 6.60 us with a
+third tail and a third load unit, the last two in the extracted netlist with
+the units added by hand (``signoff sim`` on a scratch configuration). The two
+extra units would add about 10 nA of static current and still miss the 6 us
+budget, so neither was kept. The records show the comparator switching only
+once its tap is 18 to 25 mV below VREF, because VREF droops by about 25 mV
+during the fall and cuts the differential slope from 4.4 to about 3 mV/us, so
+the integrating first stage takes several microseconds to answer. The
+reference's hold against a slewing supply is left to the fast fall of PG.
+The row ``boi_delay_15vms`` stays in ``signoff/pending`` with its figures:
+«DELAYSS» at ss in the sign-off run of this landing.
+

@@ -103,7 +103,7 @@ The machine needs the tools of its image (ngspice, xschem, Magic, KLayout, OpenV
 `PDK_ROOT`) and `signoff`. Two commands set everything up and run it on a fresh machine:
 
 ```
-make demo    # builds the netlists, runs the harvest record at tt and writes doc/harvest_tt.png
+make demo    # builds every view, runs the harvest record at tt and writes doc/harvest_tt.png
 .ci/run      # builds, runs the Python tests, signoff run on each configuration, prints pending
 ```
 
@@ -114,6 +114,7 @@ plot's title, and fails when the folder is missing or garbled.
 
 | Command | Does |
 |---|---|
+| `make` | every view that the sign-off reads: the xschem netlists, the drawn core and its LVS schematic, the compiled model |
 | `make netlists layout model venv` | xschem netlists, the drawn core and its LVS schematic, the compiled model, the Python environment |
 | `make test` | what `.ci/run` runs, without the package checks |
 | `make pytest` | the Python tests alone |
@@ -122,6 +123,8 @@ plot's title, and fails when the folder is missing or garbled.
 | `make run-iq`, `make plot-iq` | quiescent current at VSTORE of 1.2 to 1.95 V at each corner, `doc/iq_vstore.png` |
 | `make run-wake`, `make plot-wake` | the wake bench at tt, `doc/wake_tt.png` |
 | `make run-discharge`, `make plot-discharge` | trimmed falling threshold on discharges of 0.1 to 30 V/ms, `doc/discharge_slope.png` |
+| `make plot-warning` | BOI's warning time against discharge slope from the same run, `doc/boi_warning.png` |
+| `make run-boi`, `make plot-boi` | the boi bench at tt, `doc/boi_tt.png` |
 | `make run-discharge-samples` | the same with ten mismatch samples at each corner |
 | `make run-corners` | every sign-off bench but `ramp` on the nominal die at tt, ss and ff (the datasheet's corner columns) |
 | `make run-untrimmed` | the untrimmed threshold ramp on the nominal die at tt, ss and ff |
@@ -129,7 +132,7 @@ plot's title, and fails when the folder is missing or garbled.
 | `make mc`, `make plot-mc` | 200 fixed-seed samples at ss of trim, glitch, wake and iq, summarised into `runs/mc_ss_200.md` and `.csv` (389 min of CPU, so about 49 min at -j 8, not timed); histograms in `doc/mc_thresholds.png` |
 | `make plots` | every `plot-` target above |
 
-`make layout` draws the core (`anise_iref`, `anise_vref`, `anise_cmp` and `anise_div` in a row,
+`make layout` draws the core (`anise_iref`, `anise_vref`, `anise_cmp`, `anise_boicmp` and `anise_div` in a row,
 joined by a met3 channel above them) with Magic into `build/layout/`, and writes the core's LVS
 schematic, `spice/anise_core.spice` without its wire loads and with the leaf netlists, into
 `build/spice/`. `signoff/anise.toml` simulates the extracted core (wiring capacitance only) with
@@ -168,10 +171,10 @@ The folders are used as follows.
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | the five leaf cells |
+| `xschem/` | the six leaf cells |
 | `model/` | the Verilog-A model, compiled by OpenVAF into `build/model/` |
 | `spice/` | `anise_core.spice`, `anise.spice` and the wire-load estimate `anise_wires.spice`, which only the schematic-level block benches still use |
-| `layout/` | Magic scripts of the four core blocks and of the core, and the PNG renderer |
+| `layout/` | Magic scripts of the five core blocks and of the core, and the PNG renderer |
 | `benches/` | sign-off decks and command benches, `blocks/` for the block benches and the macro benches run by hand |
 | `python/` | threshold extraction, trim, harvest, wake and discharge figures, Monte Carlo summary, readers of recorded runs, the datasheet plots, tests |
 | `signoff/` | `anise.toml`, the locked `anise.limits.toml`, `core.toml` for the drawn core, `pending` |
