@@ -194,21 +194,9 @@ proc cmp_layout {} {
     lay_vwire $port_vbp [lay_gate $source(M7B) 1] $height 0.5
 
     # Labels
-    foreach {name layer x1 y1 x2 y2} [list \
-        VSS    metal1 0 0 $width $rail \
-        VSTORE metal1 0 [expr {$height - $rail}] $width $height] {
-        box [lay_um $x1] [lay_um $y1] [lay_um $x2] [lay_um $y2]
-        label $name c $layer
-        port make
-    }
     lay_vwire $port_vbn [expr {$height - 1.5}] $height 0.5
-    foreach {name x} [list VBP $port_vbp VBN $port_vbn RDY $port_rdy INP $port_inp \
-        INM $port_inm OUT $port_out] {
-        box [lay_um [expr {$x - 0.25}]] [lay_um [expr {$height - 0.5}]] \
-            [lay_um [expr {$x + 0.25}]] [lay_um $height]
-        label $name c metal2
-        port make
-    }
+    lay_comparator_ports $width $height $rail [list VBP $port_vbp VBN $port_vbn RDY $port_rdy \
+        INP $port_inp INM $port_inm OUT $port_out]
 
     select top cell
     save anise_cmp

@@ -153,3 +153,21 @@ proc lay_gate_reach {device side} {
     lay_rect metal1 [lay_get $device cx] [expr {$y - 0.115}] $x [expr {$y + 0.115}]
     return $x
 }
+
+# Comparator ports: supply rails, then met2 stubs at the top edge in the
+# schematic's port order
+proc lay_comparator_ports {width height rail stubs} {
+    foreach {name layer x1 y1 x2 y2} [list \
+        VSS    metal1 0 0 $width $rail \
+        VSTORE metal1 0 [expr {$height - $rail}] $width $height] {
+        box [lay_um $x1] [lay_um $y1] [lay_um $x2] [lay_um $y2]
+        label $name c $layer
+        port make
+    }
+    foreach {name x} $stubs {
+        box [lay_um [expr {$x - 0.25}]] [lay_um [expr {$height - 0.5}]] \
+            [lay_um [expr {$x + 0.25}]] [lay_um $height]
+        label $name c metal2
+        port make
+    }
+}
