@@ -6,8 +6,8 @@ reset with PG low until VSTORE passes 1.31 V, and pulls PG low again before VSTO
 1.20 V. A MOS-only subthreshold reference is compared with a trimmed resistive divider of VSTORE,
 and the comparator's decision reaches PG only while the current reference reports itself ready.
 A brown-out interrupt, BOI, is high while PG is high and the store is below a warning level near
-1.40 V, so the software is warned before PG falls. The macro draws about «IQTYP» nA at 1.5 V, is
-trimmed once by a static 5-bit code, and is drawn in «CORESIZE» (the core, without the output
+1.40 V, so the software is warned before PG falls. The macro draws about 120 nA at 1.5 V, is
+trimmed once by a static 5-bit code, and is drawn in 625.3 um by 109.7 um (the core, without the output
 buffers).
 
 The blocks and their nets are shown below. Every block is supplied from VSTORE and VSS.
@@ -39,63 +39,77 @@ The design, its pins, its figures and its application notes are in the datasheet
 
 ## Results
 
-The figures below come from `signoff run signoff/anise.toml` on the netlists of this landing,
-run on 2026-12-23 outside CI (the same netlists and seeds as CI, which writes its own table to
-`build/signoff/anise/spec/table.md`). The core is the extracted layout with its wiring
-capacitance and the buffer is its schematic, so `signoff` marks each row "met on the
-schematic". Rows with samples ran ten fixed-seed mismatch samples at each of tt, ss and ff.
-Every run of every bench completed.
+The figures below come from the `.ci/run` of this landing on a clean clone, 2026-12-24, whose
+`signoff run signoff/anise.toml` also writes its own table to `build/signoff/anise/spec/table.md`.
+The core is the extracted layout with its wiring capacitance and the two buffers are their
+schematic, so `signoff` marks each row "met on the schematic". Rows with samples ran ten
+fixed-seed mismatch samples at each of tt, ss and ff; rows marked nominal ran the nominal die.
+Every run completed but ss sample 5 of the trim and wake benches, which left the rails at BOI's
+release (VSENSE at -1.6 kV) and gave no figure, so nine rows read "error" in that run; the
+relative tolerance was then tightened from 1e-4 to 5e-5, which completes that sample (section 11
+of the datasheet), and the whole of CI was not run again in this session. Where a row's range
+below lacks that sample, it holds 29 of 30.
 
 | Row | Limit | tt | tt, ss and ff |
 |---|---|---|---|
-| vth_rise_untrimmed | 1.10 to 1.55 V | 1.269 to 1.336 V | 1.195 to 1.405 V |
-| vth_rise_trimmed | 1.27 to 1.35 V | 1.303 to 1.317 V | 1.298 to 1.320 V |
-| vth_rise_trimmed_20mv (stretch) | 1.29 to 1.33 V | 1.303 to 1.317 V | 1.298 to 1.320 V |
-| vth_fall_trimmed | 1.20 to 1.30 V | 1.237 to 1.249 V | 1.229 to 1.253 V |
-| hysteresis | at least 40 mV | 65.7 to 69.2 mV | 65.2 to 72.8 mV |
-| pg_low_ramp_1vms | at most 10 % | at most 0.979 % | at most 0.979 % |
-| pg_low_ramp_10vms | at most 10 % | at most 0.977 % | at most 0.977 % |
-| pg_low_below_cutoff | at most 10 % | at most 0.980 % | at most 0.980 % |
+| vth_rise_untrimmed | 1.1 to 1.55 V | 1.271 to 1.309 V | 1.201 to 1.376 V |
+| vth_rise_trimmed | 1.27 to 1.35 V | 1.303 to 1.313 V | 1.299 to 1.320 V |
+| vth_rise_trimmed_20mv (stretch) | 1.29 to 1.33 V | 1.303 to 1.313 V | 1.299 to 1.320 V |
+| vth_fall_trimmed | 1.2 to 1.3 V | 1.234 to 1.246 V | 1.229 to 1.252 V |
+| hysteresis | at least 40 mV | 65.8 to 68.5 mV | 65.8 to 70.7 mV |
+| pg_low_ramp_1vms | at most 10 % | at most 1.00 % | at most 1.00 % |
+| pg_low_ramp_10vms | at most 10 % | at most 0.999 % | at most 0.999 % |
+| pg_low_below_cutoff | at most 10 % | at most 1.00 % | at most 1.00 % |
 | pg_edges_window | exactly 2 | 2 | 2 |
-| pg_no_false_wake | 0 | 0 | 0 |
-| chatter_estimate (estimate from .noise) | at least 10 | 32.8 | 14.3 to 32.8 |
+| pg_no_false_wake | exactly 0 | 0 | 0 |
+| chatter_estimate (nominal) | at least 10 | 21.0 | 21.0 to 29.5 |
 | pg_low_en_low | at most 10 % | at most 3.9e-07 % | at most 4.7e-07 % |
-| iq | at most 300 nA | 90.6 to 114.0 nA | (tt only) |
-| iq_150 (stretch) | at most 150 nA | 90.6 to 114.0 nA | (tt only) |
-| ioff | at most 20 nA | (ff only) | 0.255 to 0.275 nA |
-| wakeup | at most 200 us | 59.3 to 80.5 us | 42.0 to 115.5 us |
-| function_typical | at least 3 cycles | 7 | (tt only) |
-| function | at least 3 cycles | 7 | 7 |
-| startup | at most 200 us | 65.2 to 95.0 us | 45.3 to 134.0 us |
-| rdy_after_vref (project) | at least 0 us | 40.8 to 48.9 us | 25.0 to 71.6 us |
-| vth_fall_1vms_trimmed (project) | at least 1.215 V | 1.225 to 1.237 V | 1.220 to 1.238 V |
-| model_agreement (nominal) | at most 15 mV | 1.26 mV | 0.05 to 1.26 mV |
-| model_harvest (nominal) | at least 100 cycles | 127 | 122 to 133 |
+| iq | at most 300 nA | 111.1 to 134.6 nA | (tt only) |
+| iq_150 (stretch) | at most 150 nA | 111.1 to 134.6 nA | (tt only) |
+| ioff | at most 20 nA | (ff only) | 0.342 to 0.391 nA |
+| wakeup | at most 200 us | 62.0 to 75.8 us | 42.6 to 109.2 us |
+| function_typical | at least 3 | 7 | (tt only) |
+| function | at least 3 | 7 | 7 |
+| startup (nominal) | at most 200 us | 58.8 to 102.5 us | 39.8 to 142.6 us |
+| model_agreement (nominal) | at most 15 mV | 0.311 mV | 0.279 to 0.401 mV |
+| model_harvest (nominal) | at least 100 | 129 | 123 to 137 |
+| rdy_after_vref (project) (nominal) | at least 0 us | 32.6 to 40.5 us | 17.0 to 60.0 us |
+| vth_fall_1vms_trimmed (project) | at least 1.215 V | 1.221 to 1.233 V | 1.220 to 1.236 V |
+| boi_level_trimmed (project) | 1.34 to 1.46 V | 1.378 to 1.430 V | 1.378 to 1.446 V |
+| boi_hysteresis (project) | 10 to 40 mV | 22.7 to 24.2 mV | 21.7 to 24.9 mV |
+| boi_lead_15vms (project) | at least 60 mV | 171.0 to 228.5 mV | 171.0 to 263.5 mV |
+| boi_delay_15vms (project) | at most 6 us | 3.67 to 4.62 us | 1.44 to 7.41 us |
+| boi_low_pg_low (project) | at most 10 % | at most 0.970 % | at most 0.970 % |
+| boi_low_pg_low_wake (project) | at most 10 % | at most 0.937 % | at most 0.937 % |
+| boi_low_en_low (project) | at most 10 % | at most 3.9e-07 % | at most 4.7e-07 % |
+| model_boi_agreement (project) (nominal) | at most 15 mV | 0.399 mV | 0.181 to 0.864 mV |
+| model_harvest_boi (project) (nominal) | at least 100 | 129 | 123 to 137 |
+| boi_false_wake (project) | exactly 0 | 0 | 0 |
 
-The two model rows come from `signoff sim signoff/anise.toml model --corner tt,ss,ff --samples 0`
-on 2026-12-23 (the nominal die, as the rows ask), on the same netlists.
+`signoff run signoff/core.toml` passes DRC, LVS and extraction of the drawn core and its rows on
+the core alone (CMPO trips at 1.226 to 1.363 V at code 16). The planted faults are the divider's
+power-down switch gated by EN (caught by `ioff`), the hysteresis resistor drawn with twice its
+units (caught by `model_harvest`), a dropped via at the hysteresis tap of the drawn divider
+(caught by LVS) and the warning release switches wired to the warning tap (caught by
+`boi_hysteresis`).
 
-`signoff run signoff/core.toml` passes DRC, LVS and extraction of the drawn core and its row on
-the core alone (CMPO trips at 1.227 to 1.364 V at code 16). The planted faults (the divider's
-power-down switch gated by EN, the hysteresis resistor drawn with twice its units, and a
-dropped via at the hysteresis tap of the drawn divider) are caught by `ioff`, by
-`model_harvest` and by LVS.
-
-Rows that are not met yet, and parts of the specification that are not built yet, are listed
-in `signoff/pending`, which CI prints at the end of every run. It is empty at this landing.
+Rows that are not met yet, and parts of the later work that are not built yet, are listed in
+`signoff/pending`, which CI prints at the end of every run. At this landing it holds the
+warning comparator's delay on a 15 V/ms discharge at ss (`boi_delay_15vms`), the fast fall of
+PG, the drawn buffers and top level, and the Monte Carlo record, which was not rerun.
 
 The 200-sample Monte Carlo run at ss and 0 C (`make mc`, outside CI; 2026-12-23, 100.1 min at
--j 4) met every row at ss in 200 of 200 samples on the extracted core. Its summary, with each
-row's yield, mean, sigma and worst sample, is `runs/mc_ss_200.md`.
+-j 4) met every row at ss in 200 of 200 samples on the extracted core of the landing before the
+brown-out interrupt. Its summary, with each row's yield, mean, sigma and worst sample, is
+`runs/mc_ss_200.md`. It was not rerun on these netlists; `make mc` now includes the boi bench.
 
 The datasheet adds figures outside the sign-off, each from a `make run-` target on the extracted
-core, run on 2026-12-23: the nominal die at each corner (`make run-corners`, `make
+core of this landing, run on 2026-12-24: the nominal die at each corner (`make run-corners`, `make
 run-untrimmed`), the trimmed threshold from 0 to 70 C (`make run-temperature`), the quiescent
-current from 1.2 to 1.95 V (`make run-iq`), the wake-up waveform (`make run-wake`) and the
-falling threshold against discharge slope (`make run-discharge`, and `make run-discharge-samples`
-with ten mismatch samples at each corner). PG still falls above 1.20 V on discharges up to
-3.09 V/ms at ss, 3.60 V/ms at ff and 3.73 V/ms at tt on the nominal die, and up to 2.29 V/ms in
-the worst sample (ss), which is a net discharge of 2.7 uA from 1.2 nF.
+current from 1.2 to 1.95 V (`make run-iq`), the wake-up waveform (`make run-wake`), BOI on its
+ramp and discharge (`make run-boi`) and the falling threshold and BOI's warning time against
+discharge slope (`make run-discharge`). The sampled discharge run (`make run-discharge-samples`)
+and the corner crossings other than the boi bench were not rerun at this landing.
 
 ## Setting Up
 
@@ -151,12 +165,14 @@ checked against -0.1 V to VSTORE + 0.1 V at every time point (`anise_meas.rails`
 benches themselves and by a `post` script for each plain deck. A run that leaves that band gives
 no figure, since `signoff` voids a run whose `post` exits non-zero.
 
-`make` builds the xschem netlists into `build/xschem/`. The Python requirements are pinned in
+`make` builds the xschem netlists into `build/xschem/`, the drawn core into `build/layout/` and
+the compiled model into `build/model/`. The Python requirements are pinned in
 `python/requirements.txt` and installed into `build/venv` on first use. CI calls `.ci/run`,
 which installs the Debian packages that it needs, runs `make test`, and fails on SIGNOFF FAIL or
-ERROR. Almost all of its time is the sign-off run on the extracted core: the run named under
-Results took 1,257 s of wall time with five runs in parallel on 8 cores, and
-`signoff run signoff/core.toml` took 20 s.
+ERROR. Almost all of its time is the sign-off run on the extracted core and its planted
+faults: the run named under Results took «CITIME» of wall time on 8 cores, over the 30 minutes
+that CI aims at, because the boi bench and its fault add about 80 runs and every run now
+carries the warning comparator and BOI's buffer and load.
 
 The block benches (`benches/blocks/blocks.toml`, schematic) are run by hand, outside CI, at the
 three corners and at the two crossings that the ranges allow (ss at 0 C and 1.95 V, ff at 70 C
