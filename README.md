@@ -90,13 +90,15 @@ below lacks that sample, it holds 29 of 30.
 the core alone (CMPO trips at 1.226 to 1.363 V at code 16). The planted faults are the divider's
 power-down switch gated by EN (caught by `ioff`), the hysteresis resistor drawn with twice its
 units (caught by `model_harvest`), a dropped via at the hysteresis tap of the drawn divider
-(caught by LVS) and the warning release switches wired to the warning tap (caught by
-`boi_hysteresis`).
+(caught by LVS) and the warning release switches wired to the warning tap, which is not caught
+as a failure: BOI then chatters, four of its thirty boi runs leave the rails and give no value,
+so `boi_hysteresis` reads error, and the fault stands as a listed miss in `signoff/pending`.
 
 Rows that are not met yet, and parts of the later work that are not built yet, are listed in
 `signoff/pending`, which CI prints at the end of every run. At this landing it holds the
-warning comparator's delay on a 15 V/ms discharge at ss (`boi_delay_15vms`), the fast fall of
-PG, the drawn buffers and top level, and the Monte Carlo record, which was not rerun.
+warning comparator's delay on a 15 V/ms discharge at ss (`boi_delay_15vms`), the release-tap
+fault, the fast fall of PG, the drawn buffers and top level, and the Monte Carlo record, which
+was not rerun.
 
 The 200-sample Monte Carlo run at ss and 0 C (`make mc`, outside CI; 2026-12-23, 100.1 min at
 -j 4) met every row at ss in 200 of 200 samples on the extracted core of the landing before the
@@ -170,7 +172,7 @@ the compiled model into `build/model/`. The Python requirements are pinned in
 `python/requirements.txt` and installed into `build/venv` on first use. CI calls `.ci/run`,
 which installs the Debian packages that it needs, runs `make test`, and fails on SIGNOFF FAIL or
 ERROR. Almost all of its time is the sign-off run on the extracted core and its planted
-faults: the run named under Results took «CITIME» of wall time on 8 cores, over the 30 minutes
+faults: the run named under Results took 3,982 s (the whole `.ci/run`, part of it beside datasheet runs on the same cores) of wall time on 8 cores, over the 30 minutes
 that CI aims at, because the boi bench and its fault add about 80 runs and every run now
 carries the warning comparator and BOI's buffer and load.
 
