@@ -97,24 +97,8 @@ proc boicmp_layout {} {
     set source_y   [expr {$track_inp + 0.8}]
 
     # Mirror row, common-centroid with end dummies
-    set names {DN0 M4A M3A M3B M4B DN1}
-    set x [expr {$center - 3 * $pitch_m}]
-    set mirror_start $x
-    foreach name $names {
-        set mirror($name) [lay_device $name nfet_01v8 $w(mirror) $l(mirror) $x $mirror_y \
-            viagb [lay_alternate $name $names]]
-        set x [expr {$x + $pitch_m}]
-    }
-    set mirror_end $x
-    lay_dummy $mirror(DN0)
-    lay_dummy $mirror(DN1)
-    lay_tie $mirror(M4A) -1
-    lay_tie $mirror(M3A) -1
-    lay_tie $mirror(M3B) 1
-    lay_tie $mirror(M4B) 1
-    lay_gate_bus $mirror(M4A) $mirror(M4B)
-    lay_bridge $mirror(M4A) 1
-    lay_bridge $mirror(M4B) -1
+    set mirror_start [expr {$center - 3 * $pitch_m}]
+    set mirror_end [lay_mirror_row mirror $w(mirror) $l(mirror) $mirror_start $mirror_y $pitch_m]
     lay_ring_bar $mirror_y $mirror_start $mirror_end
 
     # Input pair, ABBA in the tail well with end dummies

@@ -37,23 +37,7 @@ proc cmp_layout {} {
     set port_out      31.0
 
     # Mirror row, common-centroid with end dummies
-    set names {DN0 M4A M3A M3B M4B DN1}
-    set x 1.0
-    foreach name $names {
-        set mirror($name) [lay_device $name nfet_01v8 1 4 $x $mirror_y \
-            viagb [lay_alternate $name $names]]
-        set x [expr {$x + 5.43}]
-    }
-    set row_end $x
-    lay_dummy $mirror(DN0)
-    lay_dummy $mirror(DN1)
-    lay_tie $mirror(M4A) -1
-    lay_tie $mirror(M3A) -1
-    lay_tie $mirror(M3B) 1
-    lay_tie $mirror(M4B) 1
-    lay_gate_bus $mirror(M4A) $mirror(M4B)
-    lay_bridge $mirror(M4A) 1
-    lay_bridge $mirror(M4B) -1
+    set row_end [lay_mirror_row mirror 1 4 1.0 $mirror_y 5.43]
 
     # Enable devices, the pull-down under its pull-up
     set output(M9)  [lay_device M9  nfet_01v8 0.42 1   [expr {$row_end + 1.0}] $mirror_y viagb 100]

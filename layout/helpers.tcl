@@ -171,3 +171,26 @@ proc lay_comparator_ports {width height rail stubs} {
         port make
     }
 }
+
+# Mirror row: M4A M3A M3B M4B common-centroid between two end dummies, with
+# their ring ties, gate bus and diode bridges; fills the array and returns
+# the x past the last unit
+proc lay_mirror_row {arrayname w l x y pitch} {
+    upvar $arrayname mirror
+    set names {DN0 M4A M3A M3B M4B DN1}
+    foreach name $names {
+        set mirror($name) [lay_device $name nfet_01v8 $w $l $x $y \
+            viagb [lay_alternate $name $names]]
+        set x [expr {$x + $pitch}]
+    }
+    lay_dummy $mirror(DN0)
+    lay_dummy $mirror(DN1)
+    lay_tie $mirror(M4A) -1
+    lay_tie $mirror(M3A) -1
+    lay_tie $mirror(M3B) 1
+    lay_tie $mirror(M4B) 1
+    lay_gate_bus $mirror(M4A) $mirror(M4B)
+    lay_bridge $mirror(M4A) 1
+    lay_bridge $mirror(M4B) -1
+    return $x
+}
