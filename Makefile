@@ -115,10 +115,10 @@ RUN_temperature       := benches/blocks/macro.toml trim_tc --corner tt,ss,ff -j 
 RUN_iq                := signoff/anise.toml iq --corner tt,ss,ff --at vdd=1.2,1.35,1.5,1.65,1.8,1.95 --samples 0 -j $(JOBS)
 RUN_wake              := signoff/anise.toml wake --corner tt --samples 0
 RUN_discharge         := benches/blocks/macro.toml discharge --corner tt,ss,ff --samples 0 -j $(JOBS)
-RUN_corners           := signoff/anise.toml trim glitch wake harvest iq ioff startup noise boi --corner tt,ss,ff --samples 0 -j $(JOBS)
+RUN_corners           := signoff/anise.toml trim glitch wake harvest iq ioff startup noise boi fall --corner tt,ss,ff --samples 0 -j $(JOBS)
 RUN_untrimmed         := benches/blocks/macro.toml ramp --corner tt,ss,ff --samples 0 -j $(JOBS)
 RUN_discharge-samples := benches/blocks/macro.toml discharge --corner tt,ss,ff --samples 10 -j $(JOBS)
-RUN_boi               := signoff/anise.toml boi --corner tt --samples 0
+RUN_boi               := signoff/anise.toml boi fall --corner tt --samples 0
 
 PNG_temperature       := doc/vth_temperature.png
 PNG_iq                := doc/iq_vstore.png
@@ -155,7 +155,7 @@ plots: $(DATASHEET_PLOTS:%=plot-%) plot-warning plot-model plot-mc
 # summary judges every sample. Not part of CI.
 SAMPLES    ?= 200
 J          ?= 8
-MC_BENCHES := trim glitch wake iq boi
+MC_BENCHES := trim glitch wake iq boi fall
 MC_DIR     := build/mc
 MC_RUN     ?= runs/mc_ss_$(SAMPLES)
 

@@ -1,9 +1,12 @@
 # ----------------------------------------------------------------------------
 # anise_bench.py: decks, runs and trim shared by the command benches
 # ----------------------------------------------------------------------------
+import fcntl
+import hashlib
 import os
 import pathlib
 import re
+import shutil
 import subprocess
 import sys
 
@@ -203,33 +206,101 @@ class Bench:
             raise BenchError(f"{tag}: no die mark in the run")
         return float(match.group(1))
 
-    # One transient, its log checked and its record checked against the rails
+    # One transient, its log checked and its record checked against the rails.
+    # A shared run is made once for every bench of a sign-off run that writes
+    # the same deck on the same die (below).
     def simulate(self, tag, code, stimulus, step, stop, extra=(), bench_state=(),
-                 stop_when=None, temp=None):
-        self.run(self.deck(tag, code, stimulus, step, stop, extra, stop_when, temp))
+                 stop_when=None, temp=None, shared=False):
+        path = self.deck(tag, code, stimulus, step, stop, extra, stop_when, temp)
+        if shared:
+            self.run_shared(path)
+        else:
+            self.run(path)
         return read_checked(self.folder / f"{tag}.txt", NODES + tuple(extra), bench_state)
+
+    # Shared runs. Every command bench trims its die with the same deck, so
+    # the first bench of a sign-off run to need it runs it and keeps the log,
+    # record and die mark under the run's own folder, in shared-runs/. Any
+    # later bench whose deck reads the same text (included files by their
+    # contents, comments aside) copies those three files into its run folder,
+    # checks the log and the rails on its copy as on its own run, and writes
+    # TAG.shared naming the folder that ran it. Every sign-off run starts from
+    # an empty folder, so no run reads another's. A run folder outside a
+    # sign-off run's spec/BENCH/RUN tree runs the deck itself.
+    SHARED = ("txt", "mark", "log")
+
+    def deck_key(self, path):
+        digest = hashlib.sha256((self.folder / ".spiceinit").read_bytes())
+
+        # The deck's own includes (header, cells, macro, fixture) by their
+        # text; the kit's files that they include, by their paths
+        def add(text, deeper):
+            for line in text.splitlines():
+                words = line.split()
+                if not words or words[0].startswith("*"):
+                    continue
+                if deeper and words[0].lower() == ".include":
+                    add(pathlib.Path(words[1]).read_text(), False)
+                else:
+                    digest.update(line.encode() + b"\n")
+
+        add(path.read_text(), True)
+        return digest.hexdigest()
+
+    def run_shared(self, path):
+        if self.folder.parent.parent.name != "spec":
+            self.run(path)
+            return
+        store = self.folder.parents[2] / "shared-runs"
+        store.mkdir(exist_ok=True)
+        key = self.deck_key(path)
+        kept = store / key
+        with open(store / f"{key}.lock", "w") as lock:
+            fcntl.flock(lock, fcntl.LOCK_EX)
+            if not kept.is_dir():
+                self.run(path)
+                staging = store / f"{key}.part"
+                shutil.rmtree(staging, ignore_errors=True)
+                staging.mkdir()
+                for suffix in self.SHARED:
+                    shutil.copyfile(self.folder / f"{path.stem}.{suffix}", staging / f"run.{suffix}")
+                (staging / "from").write_text(f"{self.folder}\n")
+                staging.rename(kept)
+                return
+        for suffix in self.SHARED:
+            shutil.copyfile(kept / f"run.{suffix}", self.folder / f"{path.stem}.{suffix}")
+        source = (kept / "from").read_text().strip()
+        (self.folder / f"{path.stem}.shared").write_text(
+            f"{path.name} was not run here: its deck reads the same as the one run in\n{source}\n"
+            "and that run's log, record and die mark were copied here\n"
+        )
+        check_log((self.folder / f"{path.stem}.log").read_text())
+        self.marks.append(self.read_mark(path.stem))
 
     # Trim: one rising ramp at 27 C from 0.9 V, up to 1.95 V, stopped once PG
     # has risen. A ramp on which PG never rises fails the bench.
     def trim(self, extra=()):
-        self.trim_record = self.untrimmed_ramp("trim", TRIM_TEMP, extra)
+        self.trim_record = self.untrimmed_ramp("trim", TRIM_TEMP, extra, shared=True)
         record = self.trim_record
         self.v_untrimmed = first_rise(record["time"], record["v(vstore)"], record["v(pg)"])
         self.code = trim_code(self.v_untrimmed)
         return self.code
 
     # The trim ramp at code 16, at temp or at the corner's own temperature
-    def untrimmed_ramp(self, tag, temp=None, extra=()):
+    def untrimmed_ramp(self, tag, temp=None, extra=(), shared=False):
         stimulus = """
 vsrc vsrc 0 pwl(0 0 0.9m 0.9 1.4m 0.9 11.9m 1.95)
 een  enx 0 vstore 0 1
 """
         return self.simulate(
-            tag, 16, stimulus, "2u", "11.9m", extra=extra, stop_when="v(pg) > 0.9", temp=temp
+            tag, 16, stimulus, "2u", "11.9m", extra=extra, stop_when="v(pg) > 0.9", temp=temp,
+            shared=shared,
         )
 
     # The specification's threshold ramp at this corner, with the 1 V/ms
-    # swing after it when fast is set
+    # swing after it when fast is set. 5 us a step is 0.5 mV of VSTORE on the
+    # slow ramp and 5 mV on the fast swing, between which edges are
+    # interpolated.
     def corner_ramp(self, tag, code, fast=False, temp=None):
         points = RAMP_SLOW + (" " + RAMP_FAST if fast else "")
         stop = "15.0m" if fast else "13.4m"
@@ -237,7 +308,7 @@ een  enx 0 vstore 0 1
 vsrc vsrc 0 pwl({points})
 een  enx 0 vstore 0 1
 """
-        record = self.simulate(tag, code, stimulus, "2u", stop, temp=temp)
+        record = self.simulate(tag, code, stimulus, "5u", stop, temp=temp)
         time, vstore, pg = record["time"], record["v(vstore)"], record["v(pg)"]
         if fast:
             return ramp_pair(time, vstore, pg, RAMP_SPLIT)

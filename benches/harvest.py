@@ -10,8 +10,10 @@ from anise_meas.harvest import harvest_figures
 def body():
     bench = Bench("harvest")
     code = bench.trim()
+    # 2 us a step is under 1 mV of VSTORE at the harvester's 0.4 V/ms; the
+    # solver's own steps are shorter around PG's edges
     record = bench.simulate(
-        "harvest", code, HARVEST_STIMULUS, "0.5u", "40m",
+        "harvest", code, HARVEST_STIMULUS, "2u", "40m",
         extra=HARVEST_LATCHES, bench_state=HARVEST_LATCHES, stop_when="v(done) > 0.5",
     )
     time = record["time"]

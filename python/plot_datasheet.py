@@ -29,7 +29,7 @@ WAKE_NODES = ("v(vstore)", "v(en)", "v(pg)", "v(xdut.rdy)", "v(xdut.xcore.vref)"
 # BOI records: the 0.1 V/ms ramp to 1.6 V and the 15 V/ms discharge from 1.5 V
 BOI_NODES = ("v(vstore)", "v(pg)", "v(boi)", "v(xdut.xcore.vref)", "v(xdut.xcore.vsense)",
              "v(xdut.xcore.vwarn)")
-BOI_RAMP_END = 12.9e-3
+BOI_RAMP_END = 10e-3
 BOI_FALL     = (2.29e-3, 2.345e-3)
 
 
@@ -97,7 +97,7 @@ def warning(run, axis, note):
 
 def boi(run, axes, note):
     ramp = record(run, "boi", "tt", "ramp", BOI_NODES, until=BOI_RAMP_END)
-    fall = record(run, "boi", "tt", "fall15", BOI_NODES, until=BOI_FALL[1])
+    fall = record(run, "fall", "tt", "fall15", BOI_NODES, until=BOI_FALL[1])
     (ramp_out, fall_out), (ramp_in, fall_in) = axes
 
     time_ms = 1e3 * ramp["time"]

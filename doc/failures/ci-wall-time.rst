@@ -1,0 +1,49 @@
+Sign-off Over Its Time Budget after the Brown-out Interrupt
+===========================================================
+
+CI on the landing of the brown-out interrupt (commit fe23ad4) took 2,998 s of
+wall time on 8 cores, against the 30 minutes that it is allowed; the landing
+before it took 973 s. A local ``signoff run signoff/anise.toml`` of the same
+benches (2026-12-24, 05:08 to 06:07 UTC, reltol 1e-4) split the time as
+follows.
+
+- The spec rows took 2,340 s. Summed over their run folders, the benches
+  took 18,500 s of simulation: harvest 4,701 s (31 runs), wake 3,983 s,
+  boi 2,413 s, trim 2,187 s, ramp 1,885 s and glitch 1,235 s (30 runs each),
+  the rest under 720 s each.
+- The faults took 1,215 s more. signoff runs the faults side by side and
+  gives each a share of the cores, two jobs each for three faults, and the
+  release-tap fault ran the whole boi bench (trim, the 0.1 V/ms ramp and the
+  15 V/ms discharge, about 80 s) thirty times.
+
+Causes, from the run folders:
+
+- Every command bench ran its own trim ramp (about 15 s), so each die was
+  trimmed six times over with the same deck.
+- Maximum time steps were finer than the measurements need: 0.5 us on the
+  harvest record (0.2 mV of VSTORE a step, 33,000 points for 15 ms), 2 us on
+  the 0.1 V/ms ramps and 0.33 us over the whole 2.5 ms of the discharge run,
+  most of which is the 1 V/ms rise and the hold before the fall.
+- The row that the BOI fault must fail sat on the longest bench.
+
+Fixes:
+
+- The trim run is shared: the first bench of a sign-off run to trim a die
+  runs the deck, and every later bench whose deck reads the same copies its
+  log, record and die mark, and says so in ``trim.shared``
+  (``benches/anise_bench.py``). The trim deck itself is unchanged.
+- Steps: 2 us on the harvest record, 5 us on the 0.1 V/ms ramps of the trim,
+  ramp, boi and model benches, 1 us on the 15 V/ms discharge. The wake cases
+  keep 0.2 us, because their wake charge moved by 5 % at 0.5 us
+  (``q_wake_150_pc`` 8.59 to 9.00 pC, ss, nominal die). On the nominal die
+  at ss the thresholds moved by at most 0.1 mV, the harvest cycles and PG
+  peak not at all, the BOI lead by 0.4 mV and its delay by 0.09 us.
+- The boi bench is split. ``boi`` keeps the 0.1 V/ms ramp (level, release,
+  hysteresis, VREF's kicks) and starts it from 1.2 V; ``fall`` runs the
+  15 V/ms discharge (lead and delay). The BOI faults run only ``boi``.
+- A faster sparse solver (KLU) was tried and dropped: it took 15 % off a
+  ramp run, but with 10 us steps on the trim ramp of the release-tap
+  fault's netlist it jumped to a false
+  solution in three runs of three where the default solver did in one.
+
+The sign-off run that covers the fixes is named in the README.
