@@ -29,7 +29,7 @@ WAKE_NODES = ("v(vstore)", "v(en)", "v(pg)", "v(xdut.rdy)", "v(xdut.xcore.vref)"
 # BOI records: the 0.1 V/ms ramp to 1.6 V and the 15 V/ms discharge from 1.5 V
 BOI_NODES = ("v(vstore)", "v(pg)", "v(boi)", "v(xdut.xcore.vref)", "v(xdut.xcore.vsense)",
              "v(xdut.xcore.vwarn)")
-BOI_RAMP_END = 10e-3
+BOI_RAMP_END = 7.13e-3
 BOI_FALL     = (2.29e-3, 2.345e-3)
 
 
@@ -104,7 +104,7 @@ def boi(run, axes, note):
     ramp_out.plot(time_ms, ramp["v(vstore)"], color="tab:blue", label="VSTORE")
     ramp_out.plot(time_ms, ramp["v(pg)"], color="tab:red", linewidth=2.4, alpha=0.5, label="PG")
     ramp_out.plot(time_ms, ramp["v(boi)"], color="tab:orange", linewidth=0.9, label="BOI")
-    ramp_out.set_title("0.1 V/ms to 1.6 V and back", fontsize=8)
+    ramp_out.set_title("1.33 to 1.6 to 1.30 V at 0.1 V/ms", fontsize=8)
     for name, label, colour in (("vref", "VREF", "tab:green"), ("vsense", "VSENSE", "tab:purple"),
                                 ("vwarn", "BOI tap", "tab:brown")):
         ramp_in.plot(time_ms, 1e3 * ramp[f"v(xdut.xcore.{name})"], color=colour, linewidth=0.9, label=label)
