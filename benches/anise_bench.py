@@ -298,9 +298,8 @@ een  enx 0 vstore 0 1
         )
 
     # The specification's threshold ramp at this corner, with the 1 V/ms
-    # swing after it when fast is set. 5 us a step is 0.5 mV of VSTORE on the
-    # slow ramp and 5 mV on the fast swing, between which edges are
-    # interpolated.
+    # swing after it when fast is set. It is a shared run, so the trim and
+    # wake benches of one die run it once between them.
     def corner_ramp(self, tag, code, fast=False, temp=None):
         points = RAMP_SLOW + (" " + RAMP_FAST if fast else "")
         stop = "15.0m" if fast else "13.4m"
@@ -308,7 +307,7 @@ een  enx 0 vstore 0 1
 vsrc vsrc 0 pwl({points})
 een  enx 0 vstore 0 1
 """
-        record = self.simulate(tag, code, stimulus, "5u", stop, temp=temp)
+        record = self.simulate(tag, code, stimulus, "2u", stop, temp=temp, shared=True)
         time, vstore, pg = record["time"], record["v(vstore)"], record["v(pg)"]
         if fast:
             return ramp_pair(time, vstore, pg, RAMP_SPLIT)

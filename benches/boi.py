@@ -13,9 +13,10 @@ RAMP = "0 0 1.33m 1.33 1.43m 1.33 4.13m 1.6 7.13m 1.3"
 T_SLOW = 1.43e-3
 T_END = "7.13m"
 
-# 5 us a step is 0.5 mV of VSTORE; the thresholds are interpolated between
-# steps and moved by under 0.05 mV against 2 us steps (ss, nominal die)
-STEP = "5u"
+# 2 us a step, as on the specification's ramp: with 5 us steps one run of a
+# planted fault's thirty stopped on a collapsed time step (failure note on
+# the sign-off's time budget)
+STEP = "2u"
 
 BEFORE_EDGE = 2e-6
 

@@ -14,10 +14,8 @@ T_TOP    = 2.0e-3
 T_FALL   = 2.3e-3
 T_BOTTOM = 0.2e-3
 
-# 1 us a step is 15 mV of VSTORE on the fall; the solver's own steps are
-# shorter around every edge, and the edges are interpolated. Against 0.33 us
-# steps the lead moved by 0.4 mV and the delay by 0.09 us (ss, nominal die).
-STEP = "1u"
+# At most 5 mV of VSTORE a step on the fall
+STEP = f"{5e-3 / (SLOPE * 1e3):.4g}"
 
 
 def body():

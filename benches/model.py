@@ -87,7 +87,7 @@ def transistor_warning(bench, tag, code, fast=False):
 vsrc vsrc 0 pwl({points})
 een  enx 0 vstore 0 1
 """
-    record = bench.simulate(tag, code, stimulus, "5u", "14.2m" if fast else "12.9m")
+    record = bench.simulate(tag, code, stimulus, "2u", "14.2m" if fast else "12.9m")
     if fast:
         return warning_pair(record, RAMP_WARNING_SPLIT)
     return boi_thresholds(record["time"], record["v(vstore)"], record["v(boi)"])

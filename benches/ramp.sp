@@ -11,8 +11,7 @@ vsrc vsrc 0 pwl(0 0 0.9m 0.9 1.4m 0.9 7.4m 1.5 13.4m 0.9 13.6m 0.9 14.2m 1.5 14.
 een  enx 0 vstore 0 1
 
 .save v(vstore) v(pg) v(xdut.xcore.vref) v(xdut.xcore.vsense) v(xdut.rdy) v(xdut.cmpo) v(boi) v(xdut.xcore.vwarn) v(xdut.warno)
-* 5 us a step: 0.5 mV of VSTORE at 0.1 V/ms, 5 mV at 1 V/ms, interpolated
-.tran 5u 15.0m uic
+.tran 2u 15.0m uic
 .control
 set num_threads=1
 set wr_singlescale

@@ -39,7 +39,9 @@ ben  enx 0 v = v(vstore) * v(enctl)
 def window_level(bench, code):
     # A pulse from PG high needs a level inside this die's window at this
     # corner: 1.26 V where it lies inside by 5 mV, else the window's middle.
-    result = bench.corner_ramp("window", code)
+    # The window is the 0.1 V/ms part of the trim bench's ramp of the same
+    # die, a shared run.
+    result, _ = bench.corner_ramp("ramp", code, fast=True)
     if result.vth_fall + 0.005 < 1.26 < result.vth_rise - 0.005:
         return 1.26
     return 0.5 * (result.vth_rise + result.vth_fall)

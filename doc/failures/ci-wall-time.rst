@@ -20,10 +20,10 @@ Causes, from the run folders:
 
 - Every command bench ran its own trim ramp (about 15 s), so each die was
   trimmed six times over with the same deck.
-- Maximum time steps were finer than the measurements need: 0.5 us on the
-  harvest record (0.2 mV of VSTORE a step, 33,000 points for 15 ms), 2 us on
-  the 0.1 V/ms ramps and 0.33 us over the whole 2.5 ms of the discharge run,
-  most of which is the 1 V/ms rise and the hold before the fall.
+- The harvest record's maximum step, 0.5 us, was finer than its figures
+  need: 0.2 mV of VSTORE a step, 33,000 points for 15 ms.
+- The wake bench ran a 0.1 V/ms ramp of its own to find its die's window,
+  the same ramp that the trim bench runs.
 - The row that the BOI fault must fail sat on the longest bench.
 
 Fixes:
@@ -32,14 +32,20 @@ Fixes:
   runs the deck, and every later bench whose deck reads the same copies its
   log, record and die mark, and says so in ``trim.shared``
   (``benches/anise_bench.py``). The trim deck itself is unchanged.
-- Steps: 2 us on the harvest record, 5 us on the 0.1 V/ms ramps of the trim,
-  ramp, boi and model benches, 1 us on the 15 V/ms discharge. The wake cases
-  keep 0.2 us, because their wake charge moved by 5 % at 0.5 us
-  (``q_wake_150_pc`` 8.59 to 9.00 pC, ss, nominal die). On the nominal die
-  at ss the thresholds moved by at most 0.1 mV, the harvest cycles and PG
-  peak not at all, the BOI lead by 0.4 mV and its delay by 0.09 us.
+- The 0.1 V/ms threshold ramp of the trim bench is shared the same way,
+  and the wake bench takes its die's window from it in place of a ramp of
+  its own.
+- The harvest record runs at 2 us a step. On the nominal die at ss its
+  cycles and PG peak were unchanged (7 cycles, 0.976 %). Coarser steps on the
+  0.1 V/ms ramps (5 us) and the discharge (1 us) moved no threshold by more
+  than 0.1 mV, but with 5 us steps one run in thirty of a planted fault's
+  copy (``div_boi_release_units``, ff sample 7) jumped to VSTORE 66 mV above
+  its source and stopped on a collapsed time step, where 2 us steps completed
+  the same run; those benches keep their steps. The wake cases keep 0.2 us,
+  because their wake charge moved by 5 % at 0.5 us (``q_wake_150_pc`` 8.59
+  to 9.00 pC, ss, nominal die).
 - The boi bench is split. ``boi`` keeps the 0.1 V/ms ramp (level, release,
-  hysteresis, VREF's kicks) and starts it from 1.2 V; ``fall`` runs the
+  hysteresis, VREF's kicks) on 1.33 to 1.6 to 1.30 V; ``fall`` runs the
   15 V/ms discharge (lead and delay). The BOI faults run only ``boi``.
 - A faster sparse solver (KLU) was tried and dropped: it took 15 % off a
   ramp run, but with 10 us steps on the trim ramp of the release-tap
