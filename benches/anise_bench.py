@@ -15,7 +15,8 @@ sys.path.insert(0, str(ROOT / "python"))
 
 from anise_meas.rails import read_checked  # noqa: E402
 from anise_meas.runlog import check_log  # noqa: E402
-from anise_meas.thresholds import first_rise, ramp_pair, ramp_thresholds  # noqa: E402
+from anise_meas.boi import boi_thresholds, input_at  # noqa: E402
+from anise_meas.thresholds import first_rise, pg_edges, ramp_pair, ramp_thresholds  # noqa: E402
 from anise_meas.trim import trim_code  # noqa: E402
 
 SPICEINIT = """set num_threads=1
@@ -84,6 +85,12 @@ NODES = (
 RAMP_SLOW = "0 0 0.9m 0.9 1.4m 0.9 7.4m 1.5 13.4m 0.9"
 RAMP_FAST = "13.6m 0.9 14.2m 1.5 14.4m 1.5 15.0m 0.9"
 RAMP_SPLIT = 13.4e-3
+
+UNTRIMMED_SLOW = 1.4e-3
+
+WARNING_RAMP = "0 0 1.33m 1.33 1.43m 1.33 4.13m 1.6 7.13m 1.3"
+WARNING_SLOW = 1.43e-3
+WARNING_END  = "7.13m"
 
 # Harvester and PG-switched load give about +0.3 and -0.3 V/ms on the store.
 # After 6 ms (three or more cycles) the harvester stops while PG is low and
@@ -277,7 +284,7 @@ class Bench:
         check_log((self.folder / f"{path.stem}.log").read_text())
         self.marks.append(self.read_mark(path.stem))
 
-    # Trim: one rising ramp at 27 C from 0.9 V, up to 1.95 V, stopped once PG
+    # Trim: one rising ramp at 27 C from 1.1 V, up to 1.95 V, stopped once PG
     # has risen. A ramp on which PG never rises fails the bench.
     def trim(self, extra=()):
         self.trim_record = self.untrimmed_ramp("trim", TRIM_TEMP, extra, shared=True)
@@ -287,15 +294,47 @@ class Bench:
         return self.code
 
     # The trim ramp at code 16, at temp or at the corner's own temperature
+    # 0 to 1.1 V at 1 V/ms, held for 0.3 ms, then 0.1 V/ms: 1.1 V is the
+    # lowest untrimmed threshold that the specification allows, and a PG rise
+    # before the slow part fails the bench.
     def untrimmed_ramp(self, tag, temp=None, extra=(), shared=False):
-        stimulus = """
-vsrc vsrc 0 pwl(0 0 0.9m 0.9 1.4m 0.9 11.9m 1.95)
+        stimulus = f"""
+vsrc vsrc 0 pwl(0 0 1.1m 1.1 {UNTRIMMED_SLOW:.6g} 1.1 9.9m 1.95)
 een  enx 0 vstore 0 1
 """
-        return self.simulate(
-            tag, 16, stimulus, "2u", "11.9m", extra=extra, stop_when="v(pg) > 0.9", temp=temp,
+        record = self.simulate(
+            tag, 16, stimulus, "2u", "9.9m", extra=extra, stop_when="v(pg) > 0.9", temp=temp,
             shared=shared,
         )
+        rises = [e for e in pg_edges(record["time"], record["v(vstore)"], record["v(pg)"])
+                 if e.kind == "rise"]
+        if rises and rises[0].time < UNTRIMMED_SLOW:
+            raise BenchError(f"{tag}: PG rose at {rises[0].vstore:.4f} V, before the 0.1 V/ms part")
+        return record
+
+    # The warning ramp: 0 to 1.33 V at 1 V/ms, on which PG rises, then 1.33 to
+    # 1.6 to 1.30 V at 0.1 V/ms. The release lies near 1.41 V and can sit
+    # 60 mV higher on a die, so the ramp runs past 1.5 V, and BOI's lowest
+    # allowed level, 1.34 V, lies inside the slow fall. 2 us a step, as on the
+    # specification's ramp: with 5 us steps one run of a planted fault's
+    # thirty stopped on a collapsed time step (failure note on the sign-off's
+    # time budget). A shared run, for the boi and fall benches.
+    def warning_ramp(self, code):
+        stimulus = f"""
+vsrc vsrc 0 pwl({WARNING_RAMP})
+een  enx 0 vstore 0 1
+"""
+        record = self.simulate("warning", code, stimulus, "2u", WARNING_END, shared=True)
+        warning = boi_thresholds(record["time"], record["v(vstore)"], record["v(boi)"])
+        if warning.release_time < WARNING_SLOW:
+            raise BenchError(f"BOI released at {warning.release:.4f} V, before the slow ramp began")
+        return record, warning
+
+    # The warning comparator's input at its trip on the warning ramp, read
+    # 2 us before BOI rises, because BOI's edge moves the tap to the release
+    def warning_trip(self, record, warning):
+        return input_at(record["time"], record["v(xdut.xcore.vwarn)"],
+                        record["v(xdut.xcore.vref)"], warning.level_time - 2e-6)
 
     # The specification's threshold ramp at this corner, with the 1 V/ms
     # swing after it when fast is set. It is a shared run, so the trim and

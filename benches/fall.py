@@ -33,10 +33,14 @@ een  enx 0 vstore 0 1
     pg, boi = record["v(pg)"], record["v(boi)"]
     tap, vref = record["v(xdut.xcore.vwarn)"], record["v(xdut.xcore.vref)"]
 
-    # The delay runs from the warning tap crossing VREF, so the comparator's
-    # offset is part of it
+    # The delay runs from the warning tap crossing VREF plus the comparator's
+    # trip on the 0.1 V/ms warning ramp of the same die, so its offset is not
+    # counted as delay; the ramp is the boi bench's, a shared run
+    ramp, warning = bench.warning_ramp(code)
+    trip = bench.warning_trip(ramp, warning)
     figure("boi_lead_15vms_mv", lead_mv(time, vstore, pg, boi, T_FALL))
-    figure("boi_delay_15vms_us", delay_us(time, vstore, tap, vref, boi, T_FALL))
+    figure("boi_delay_15vms_us", delay_us(time, vstore, tap, vref, boi, T_FALL, trip))
+    figure("boi_trip_mv", 1e3 * trip)
     figure("vth_fall_15vms_v", ramp_thresholds(time, vstore, pg).vth_fall)
     figure("code", code)
     figure("same_die", bench.same_die())

@@ -33,7 +33,9 @@ vsrc vsrc 0 {supply}
 ven  enctl 0 {en}
 ben  enx 0 v = v(vstore) * v(enctl)
 """
-    return bench.simulate(tag, code, stimulus, "0.2u", f"{t_end:.6g}", extra=EXTRA)
+    # 0.5 us a step: the wake charge of the 1.5 V case is 5 % above its
+    # 0.2 us figure (failure note on the sign-off's time budget)
+    return bench.simulate(tag, code, stimulus, "0.5u", f"{t_end:.6g}", extra=EXTRA)
 
 
 def window_level(bench, code):

@@ -96,7 +96,7 @@ def warning(run, axis, note):
 
 
 def boi(run, axes, note):
-    ramp = record(run, "boi", "tt", "ramp", BOI_NODES, until=BOI_RAMP_END)
+    ramp = record(run, "boi", "tt", "warning", BOI_NODES, until=BOI_RAMP_END)
     fall = record(run, "fall", "tt", "fall15", BOI_NODES, until=BOI_FALL[1])
     (ramp_out, fall_out), (ramp_in, fall_in) = axes
 

@@ -41,12 +41,26 @@ Fixes:
   than 0.1 mV, but with 5 us steps one run in thirty of a planted fault's
   copy (``div_boi_release_units``, ff sample 7) jumped to VSTORE 66 mV above
   its source and stopped on a collapsed time step, where 2 us steps completed
-  the same run; those benches keep their steps. The wake cases keep 0.2 us,
-  because their wake charge moved by 5 % at 0.5 us (``q_wake_150_pc`` 8.59
-  to 9.00 pC, ss, nominal die).
+  the same run; those benches keep their steps.
+- The wake cases run at 0.5 us in place of 0.2 us. Their wake charge is not
+  converged in the step: on the nominal die at ss the 1.5 V case read
+  8.59 pC at 0.2 us, 9.00 pC at 0.5 us and 9.33 pC at 1 us, and the
+  largest, at 1.95 V, 17.67, 17.90 and 17.72 pC. The wake time moved by
+  0.1 us. The datasheet gives the charge with that uncertainty.
+- The trim ramp reaches 1.1 V, the lowest untrimmed threshold that the
+  specification allows, at 1 V/ms and runs at 0.1 V/ms from there, in place
+  of from 0.9 V; a PG rise before the slow part fails the bench. On the
+  nominal die at ss the untrimmed threshold and the code were unchanged
+  (1.3592 V, code 19).
+- The 0.1 V/ms warning ramp is shared by the boi and fall benches; ``fall``
+  reads the comparator's trip from it, so its delay does not count the
+  offset.
 - The boi bench is split. ``boi`` keeps the 0.1 V/ms ramp (level, release,
   hysteresis, VREF's kicks) on 1.33 to 1.6 to 1.30 V; ``fall`` runs the
-  15 V/ms discharge (lead and delay). The BOI faults run only ``boi``.
+  15 V/ms discharge (lead and delay). The BOI faults run only ``boi``. A
+  first cut measured the delay from the tap crossing VREF itself, and on
+  three ff samples, whose comparator trips before that crossing, BOI rose
+  first and the bench gave no figure (``.ci/run`` of commit 60966a6).
 - A faster sparse solver (KLU) was tried and dropped: it took 15 % off a
   ramp run, but with 10 us steps on the trim ramp of the release-tap
   fault's netlist it jumped to a false
