@@ -293,8 +293,8 @@ class Bench:
         self.code = trim_code(self.v_untrimmed)
         return self.code
 
-    # The trim ramp at code 16, at temp or at the corner's own temperature
-    # 0 to 1.1 V at 1 V/ms, held for 0.3 ms, then 0.1 V/ms: 1.1 V is the
+    # The trim ramp at code 16, at temp or at the corner's own temperature:
+    # 0 to 1.1 V at 1 V/ms, held for 0.3 ms, then 0.1 V/ms. 1.1 V is the
     # lowest untrimmed threshold that the specification allows, and a PG rise
     # before the slow part fails the bench.
     def untrimmed_ramp(self, tag, temp=None, extra=(), shared=False):
