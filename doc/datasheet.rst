@@ -203,8 +203,18 @@ completes with 7 cycles and PG at most 0.98 % of VSTORE below the cut-off
 (``signoff sim signoff/anise.toml harvest --corner ss --samples 0``,
 2026-12-24), and every sample of the sign-off run completed.
 Static figures there are taken at the corner's own VSTORE. The sample
-columns are from the sign-off run of the ``.ci/run`` of this landing
-(2026-12-24, on a clean clone). The sign-off takes the quiescent current at tt
+columns are from the sign-off run of the ``.ci/run`` of the landing of the
+brown-out interrupt (2026-12-24, on a clean clone). The BOI rows from the
+warning level to PG's fall on the 15 V/ms discharge were redone after the
+boi bench was split into ``boi`` and ``fall``: their corner columns come from
+``signoff sim signoff/anise.toml boi fall --corner tt,ss,ff --samples 0 -j 6
+--out build/runs/boi-fall-corners`` and their sample columns from the
+``.ci/run`` of commit 7f66ae5 (both 2026-12-24); the README's table gives
+every sign-off row from that run. The wake charge is not converged in the
+wake bench's time step: on the nominal die at ss it read 8.59, 9.00 and
+9.33 pC at 0.2, 0.5 and 1 us steps for the 1.5 V case (failure note on the
+sign-off's time budget), so its figures below, made at 0.2 us, hold to about
+5 %. The sign-off takes the quiescent current at tt
 only, the power-down current at ff only, PG and BOI with EN low at 1.2, 1.5
 and 1.95 V, the start-up and RDY rows on the nominal die at 1.2, 1.5 and
 1.95 V, and the chatter estimate on the nominal die.
@@ -390,27 +400,27 @@ and 1.95 V, the start-up and RDY rows on the nominal die at 1.2, 1.5 and
      - 
    * - BOI hysteresis
      - release minus level
-     - 23.4 mV
+     - 23.2 mV
      - 24.0 mV
      - 21.8 mV
-     - 22.7 to 24.2 mV
-     - 21.7 to 24.9 mV
+     - 22.7 to 24.1 mV
+     - 21.6 to 25.0 mV
      - 10 to 40 mV (project)
    * - BOI lead over PG's fall
      - 15 V/ms from 1.5 V
      - 187 mV
-     - 204 mV
+     - 205 mV
      - 218 mV
-     - 171 to 229 mV
-     - 171 to 264 mV
+     - 171 to 228 mV
+     - 171 to 263 mV
      - at least 60 mV (project)
-   * - BOI delay from its tap crossing
+   * - BOI delay from its tap crossing VREF plus its trip
      - 15 V/ms from 1.5 V
      - 4.07 us
-     - 6.44 us
+     - 6.43 us
      - 1.75 us
      - 3.67 to 4.62 us
-     - 1.44 to 7.41 us
+     - 1.44 to 7.40 us
      - at most 6 us (project, pending)
    * - warning comparator input at its trip
      - 0.1 V/ms fall
@@ -422,11 +432,11 @@ and 1.95 V, the start-up and RDY rows on the nominal die at 1.2, 1.5 and
      - 
    * - PG's fall
      - 15 V/ms from 1.5 V
-     - 1.042 V
+     - 1.043 V
      - 0.965 V
-     - 1.058 V
-     - 1.008 to 1.068 V
-     - 0.900 to 1.081 V
+     - 1.059 V
+     - 1.010 to 1.069 V
+     - 0.900 to 1.080 V
      - 
    * - BOI with PG low
      - ramps from 0 V at 1 and 10 V/ms
@@ -643,7 +653,7 @@ at ss and 0 C all raise RDY (``signoff sim benches/blocks/blocks.toml iref
 
 The 200-sample Monte Carlo run at ss and 0 C is ``make mc``. The run below was
 made on the netlists before the brown-out interrupt and was not repeated at
-this landing; ``make mc`` now also runs the boi bench. Each sample is
+this landing; ``make mc`` now also runs the boi and fall benches. Each sample is
 trimmed and runs the threshold ramp, glitch, wake and Iq benches with seed k
 for sample k, on the extracted core. The run of 2026-12-23 (``make mc
 SAMPLES=200 J=4``, 100.1 min of wall time at -j 4, 117 s of CPU a sample;
@@ -697,9 +707,10 @@ Each plot below is drawn by a make target from a recorded run folder under
 .. figure:: boi_tt.png
 
    BOI at tt, nominal die, extracted core (``make plot-boi`` from ``make
-   run-boi``). On the 0.1 V/ms ramp BOI rises with PG, falls at the release
-   near 1.42 V, rises again at the warning level near 1.40 V and falls with
-   PG. The lower panels show VREF, VSENSE and the warning comparator's tap;
+   run-boi``, 2026-12-24). On the warning ramp PG and BOI rise together on
+   the 1 V/ms part, BOI falls at the release near 1.42 V on the 0.1 V/ms rise
+   and rises again at the warning level near 1.40 V on the 0.1 V/ms fall,
+   which ends at 1.30 V with PG still high. The lower panels show VREF, VSENSE and the warning comparator's tap;
    the tap steps by one unit run at each BOI edge and with the hysteresis
    segment at each PG edge. On the 15 V/ms discharge VREF droops as the store
    slews.
@@ -1056,8 +1067,10 @@ table below gives it for the nominal die at each corner (block bench
      - 9.2 us (277 mV)
 
 On a fast discharge the warning comparator answers its tap's crossing of VREF
-late: 3.67 to 4.62 us at tt and 5.59 to 7.41 us, nine of ten samples over 6 us at ss over ten samples, against a budget
-of 6 us (section 11).
+late: 3.67 to 4.62 us at tt and 5.59 to 7.40 us at ss, nine of ten samples
+over 6 us, against a budget of 6 us (section 11). The delay runs from the tap
+crossing VREF plus the comparator's trip on the 0.1 V/ms warning ramp of the
+same die, so the comparator's offset is not counted.
 
 7.5 Blocks
 ~~~~~~~~~~
@@ -1461,7 +1474,7 @@ The ports below are labelled on metal in the top cell ``anise_core``.
 The buffers are not drawn and are simulated from their schematic, so
 ``signoff`` marks every row "met on the schematic". The warning comparator
 answers a 15 V/ms discharge within the 6 us budget at tt and ff but not at ss
-(5.59 to 7.41 us, nine of ten samples over 6 us, row ``boi_delay_15vms`` in ``signoff/pending``), because VREF
+(5.59 to 7.40 us, nine of ten samples over 6 us, row ``boi_delay_15vms`` in ``signoff/pending``), because VREF
 droops while the store slews, and PG itself falls below 1.20 V on discharges
 steeper than about 3 V/ms. Both wait for the fast fall of PG, which is not
 built yet. The 200-sample Monte Carlo summary of section 5.5 and the corner

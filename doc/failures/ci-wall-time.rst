@@ -66,4 +66,8 @@ Fixes:
   fault's netlist it jumped to a false
   solution in three runs of three where the default solver did in one.
 
-The sign-off run that covers the fixes is named in the README.
+The ``.ci/run`` of commit 7f66ae5 on a clean clone took 1,801 s (spec rows
+1,225 s, faults 523 s, of which the release-tap fault took 521 s), one second
+over the 30 minutes, against 2,203 s for commit 60966a6 before the last three
+fixes. The margin is gone; the next bench added to CI needs time found
+elsewhere.

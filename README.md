@@ -39,24 +39,20 @@ The design, its pins, its figures and its application notes are in the datasheet
 
 ## Results
 
-The figures below come from the `.ci/run` of this landing on a clean clone, 2026-12-24, whose
-`signoff run signoff/anise.toml` also writes its own table to `build/signoff/anise/spec/table.md`.
-The core is the extracted layout with its wiring capacitance and the two buffers are their
-schematic, so `signoff` marks each row "met on the schematic". Rows with samples ran ten
-fixed-seed mismatch samples at each of tt, ss and ff; rows marked nominal ran the nominal die.
-Every run completed but ss sample 5 of the trim and wake benches, which left the rails at BOI's
-release (VSENSE at -1.6 kV) and gave no figure, so nine rows read "error" in that run; the
-relative tolerance was then tightened from 1e-4 to 5e-5, which completes that sample (section 11
-of the datasheet), and the whole of CI was not run again in this session. Where a row's range
-below lacks that sample, it holds 29 of 30.
+The figures below come from the `.ci/run` of commit 7f66ae5 on a clean clone with an empty HOME,
+2026-12-24, whose `signoff run signoff/anise.toml` also writes its own table to
+`build/signoff/anise/spec/table.md`. The core is the extracted layout with its wiring capacitance
+and the two buffers are their schematic, so `signoff` marks each row "met on the schematic". Rows
+with samples ran ten fixed-seed mismatch samples at each of tt, ss and ff; rows marked nominal ran
+the nominal die. Every run of that sign-off completed and stayed within the rails.
 
 | Row | Limit | tt | tt, ss and ff |
 |---|---|---|---|
-| vth_rise_untrimmed | 1.1 to 1.55 V | 1.271 to 1.309 V | 1.201 to 1.376 V |
-| vth_rise_trimmed | 1.27 to 1.35 V | 1.303 to 1.313 V | 1.299 to 1.320 V |
-| vth_rise_trimmed_20mv (stretch) | 1.29 to 1.33 V | 1.303 to 1.313 V | 1.299 to 1.320 V |
-| vth_fall_trimmed | 1.2 to 1.3 V | 1.234 to 1.246 V | 1.229 to 1.252 V |
-| hysteresis | at least 40 mV | 65.8 to 68.5 mV | 65.8 to 70.7 mV |
+| vth_rise_untrimmed | 1.1 to 1.55 V | 1.271 to 1.310 V | 1.201 to 1.376 V |
+| vth_rise_trimmed | 1.27 to 1.35 V | 1.303 to 1.314 V | 1.299 to 1.320 V |
+| vth_rise_trimmed_20mv (stretch) | 1.29 to 1.33 V | 1.303 to 1.314 V | 1.299 to 1.320 V |
+| vth_fall_trimmed | 1.2 to 1.3 V | 1.234 to 1.246 V | 1.229 to 1.253 V |
+| hysteresis | at least 40 mV | 66.5 to 68.6 mV | 66.1 to 71.1 mV |
 | pg_low_ramp_1vms | at most 10 % | at most 1.00 % | at most 1.00 % |
 | pg_low_ramp_10vms | at most 10 % | at most 0.999 % | at most 0.999 % |
 | pg_low_below_cutoff | at most 10 % | at most 1.00 % | at most 1.00 % |
@@ -67,43 +63,43 @@ below lacks that sample, it holds 29 of 30.
 | iq | at most 300 nA | 111.1 to 134.6 nA | (tt only) |
 | iq_150 (stretch) | at most 150 nA | 111.1 to 134.6 nA | (tt only) |
 | ioff | at most 20 nA | (ff only) | 0.342 to 0.391 nA |
-| wakeup | at most 200 us | 62.0 to 75.8 us | 42.6 to 109.2 us |
+| wakeup | at most 200 us | 61.8 to 75.5 us | 42.5 to 108.8 us |
 | function_typical | at least 3 | 7 | (tt only) |
 | function | at least 3 | 7 | 7 |
-| startup (nominal) | at most 200 us | 58.8 to 102.5 us | 39.8 to 142.6 us |
-| model_agreement (nominal) | at most 15 mV | 0.311 mV | 0.279 to 0.401 mV |
-| model_harvest (nominal) | at least 100 | 129 | 123 to 137 |
-| rdy_after_vref (project) (nominal) | at least 0 us | 32.6 to 40.5 us | 17.0 to 60.0 us |
+| startup (nominal) | at most 200 us | 59.2 to 103.4 us | 40.1 to 142.9 us |
+| model_agreement (nominal) | at most 15 mV | 0.438 mV | 0.110 to 0.438 mV |
+| model_harvest (nominal) | at least 100 | 127 | 123 to 136 |
+| rdy_after_vref (project) (nominal) | at least 0 us | 32.1 to 40.4 us | 17.6 to 60.7 us |
 | vth_fall_1vms_trimmed (project) | at least 1.215 V | 1.221 to 1.233 V | 1.220 to 1.236 V |
 | boi_level_trimmed (project) | 1.34 to 1.46 V | 1.378 to 1.430 V | 1.378 to 1.446 V |
-| boi_hysteresis (project) | 10 to 40 mV | 22.7 to 24.2 mV | 21.7 to 24.9 mV |
-| boi_lead_15vms (project) | at least 60 mV | 171.0 to 228.5 mV | 171.0 to 263.5 mV |
-| boi_delay_15vms (project) | at most 6 us | 3.67 to 4.62 us | 1.44 to 7.41 us |
+| boi_hysteresis (project) | 10 to 40 mV | 22.7 to 24.1 mV | 21.6 to 25.0 mV |
+| boi_lead_15vms (project) | at least 60 mV | 170.7 to 228.2 mV | 170.7 to 263.3 mV |
+| boi_delay_15vms (project) | at most 6 us | 3.67 to 4.62 us | 1.44 to 7.40 us, missed at ss (pending) |
 | boi_low_pg_low (project) | at most 10 % | at most 0.970 % | at most 0.970 % |
 | boi_low_pg_low_wake (project) | at most 10 % | at most 0.937 % | at most 0.937 % |
 | boi_low_en_low (project) | at most 10 % | at most 3.9e-07 % | at most 4.7e-07 % |
-| model_boi_agreement (project) (nominal) | at most 15 mV | 0.399 mV | 0.181 to 0.864 mV |
-| model_harvest_boi (project) (nominal) | at least 100 | 129 | 123 to 137 |
+| model_boi_agreement (project) (nominal) | at most 15 mV | 0.392 mV | 0.186 to 0.867 mV |
+| model_harvest_boi (project) (nominal) | at least 100 | 127 | 123 to 136 |
 | boi_false_wake (project) | exactly 0 | 0 | 0 |
 
 `signoff run signoff/core.toml` passes DRC, LVS and extraction of the drawn core and its rows on
 the core alone (CMPO trips at 1.226 to 1.363 V at code 16). The planted faults are the divider's
 power-down switch gated by EN (caught by `ioff`), the hysteresis resistor drawn with twice its
 units (caught by `model_harvest`), a dropped via at the hysteresis tap of the drawn divider
-(caught by LVS) and the warning release switches wired to the warning tap, which is not caught
-as a failure: BOI then chatters, four of its thirty boi runs leave the rails and give no value,
-so `boi_hysteresis` reads error, and the fault stands as a listed miss in `signoff/pending`.
+(caught by LVS), and two slips in BOI's release tap, both caught by `boi_hysteresis`: the release
+switches wired to the level tap, so that BOI keeps no tap hysteresis and chatters at its level, and
+the release segment drawn with three unit runs where one is meant, which gives 52 to 55 mV of
+hysteresis on the nominal dies.
 
 Rows that are not met yet, and parts of the later work that are not built yet, are listed in
 `signoff/pending`, which CI prints at the end of every run. At this landing it holds the
-warning comparator's delay on a 15 V/ms discharge at ss (`boi_delay_15vms`), the release-tap
-fault, the fast fall of PG, the drawn buffers and top level, and the Monte Carlo record, which
+warning comparator's delay on a 15 V/ms discharge at ss (`boi_delay_15vms`), the fast fall of PG, the drawn buffers and top level, and the Monte Carlo record, which
 was not rerun.
 
 The 200-sample Monte Carlo run at ss and 0 C (`make mc`, outside CI; 2026-12-23, 100.1 min at
 -j 4) met every row at ss in 200 of 200 samples on the extracted core of the landing before the
 brown-out interrupt. Its summary, with each row's yield, mean, sigma and worst sample, is
-`runs/mc_ss_200.md`. It was not rerun on these netlists; `make mc` now includes the boi bench.
+`runs/mc_ss_200.md`. It was not rerun on these netlists; `make mc` now includes the boi and fall benches.
 
 The datasheet adds figures outside the sign-off, each from a `make run-` target on the extracted
 core of this landing, run on 2026-12-24: the nominal die at each corner (`make run-corners`, `make
@@ -140,7 +136,7 @@ plot's title, and fails when the folder is missing or garbled.
 | `make run-wake`, `make plot-wake` | the wake bench at tt, `doc/wake_tt.png` |
 | `make run-discharge`, `make plot-discharge` | trimmed falling threshold on discharges of 0.1 to 30 V/ms, `doc/discharge_slope.png` |
 | `make plot-warning` | BOI's warning time against discharge slope from the same run, `doc/boi_warning.png` |
-| `make run-boi`, `make plot-boi` | the boi bench at tt, `doc/boi_tt.png` |
+| `make run-boi`, `make plot-boi` | the boi and fall benches at tt, `doc/boi_tt.png` |
 | `make run-discharge-samples` | the same with ten mismatch samples at each corner |
 | `make run-corners` | every sign-off bench but `ramp` on the nominal die at tt, ss and ff (the datasheet's corner columns) |
 | `make run-untrimmed` | the untrimmed threshold ramp on the nominal die at tt, ss and ff |
@@ -172,9 +168,11 @@ the compiled model into `build/model/`. The Python requirements are pinned in
 `python/requirements.txt` and installed into `build/venv` on first use. CI calls `.ci/run`,
 which installs the Debian packages that it needs, runs `make test`, and fails on SIGNOFF FAIL or
 ERROR. Almost all of its time is the sign-off run on the extracted core and its planted
-faults: the run named under Results took 3,982 s (the whole `.ci/run`, part of it beside datasheet runs on the same cores) of wall time on 8 cores, over the 30 minutes
-that CI aims at, because the boi bench and its fault add about 80 runs and every run now
-carries the warning comparator and BOI's buffer and load.
+faults: the `.ci/run` named under Results took 1,801 s of wall time on 8 cores (spec rows 1,225 s,
+faults 523 s), one second over the 30 minutes that CI aims at. Runs that several benches of one
+die share, the trim ramp, the threshold ramp and the warning ramp, are run once and copied, and
+each copy says so in a `.shared` file beside it (note on the sign-off's time budget in
+`doc/failures/`).
 
 The block benches (`benches/blocks/blocks.toml`, schematic) are run by hand, outside CI, at the
 three corners and at the two crossings that the ranges allow (ss at 0 C and 1.95 V, ff at 70 C
