@@ -151,7 +151,8 @@ class Bench:
     # values, the stimulus and .temp differ. Every run starts from all nodes
     # at 0 V with uic, which is the exact state at a 0 V supply, because a DC
     # solution of the divider can land on a false one.
-    def deck(self, tag, code, stimulus, step, stop, extra=(), stop_when=None, temp=None):
+    def deck(self, tag, code, stimulus, step, stop, extra=(), stop_when=None, temp=None,
+             load_cap=None, tmax=None):
         includes = [f".include {self.header}"]
         if temp is not None:
             includes.append(f".temp {temp:g}")
@@ -161,21 +162,25 @@ class Bench:
             f".include {ROOT}/benches/fixture.spice",
             f".param code = {code}",
         ]
+        if load_cap is not None:
+            includes.append(f".param load_cap = {load_cap}")
         probes = [f"let die_mark = {self.die_mark}", f"print die_mark > {tag}.mark"]
         return self.write_deck(tag, includes, stimulus, NODES + tuple(extra), step, stop,
-                               stop_when, probes)
+                               stop_when, probes, tmax)
 
     # One transient deck: includes, stimulus, the saved nodes written out
     # after the run, then any probes
-    def write_deck(self, tag, includes, stimulus, nodes, step, stop, stop_when=None, probes=()):
+    def write_deck(self, tag, includes, stimulus, nodes, step, stop, stop_when=None, probes=(),
+                   tmax=None):
         saved = " ".join(nodes)
+        limit = f" 0 {tmax}" if tmax else ""
         lines = [
             f"* {self.name} {tag}",
             *includes,
             ".option num_threads=1",
             stimulus.strip(),
             f".save {saved}",
-            f".tran {step} {stop} uic",
+            f".tran {step} {stop}{limit} uic",
             ".control",
             "set num_threads=1",
             "set wr_singlescale",
@@ -217,8 +222,8 @@ class Bench:
     # A shared run is made once for every bench of a sign-off run that writes
     # the same deck on the same die (below).
     def simulate(self, tag, code, stimulus, step, stop, extra=(), bench_state=(),
-                 stop_when=None, temp=None, shared=False):
-        path = self.deck(tag, code, stimulus, step, stop, extra, stop_when, temp)
+                 stop_when=None, temp=None, shared=False, load_cap=None, tmax=None):
+        path = self.deck(tag, code, stimulus, step, stop, extra, stop_when, temp, load_cap, tmax)
         if shared:
             self.run_shared(path)
         else:

@@ -2,9 +2,12 @@
 * fixture.spice: source impedances and loads around the macro
 * ----------------------------------------------------------------------------
 * The deck defines the supply source vsrc and the EN source node enx, and may
-* override code. TRIM bits are tied to VSTORE or VSS, as on a die.
+* override code and load_cap. TRIM bits are tied to VSTORE or VSS, as on a die.
+* PG and BOI each drive a CMOS input and load_cap, the two ends of the
+* datasheet's load: 2 pF, or 0 for the CMOS input alone.
 
 .param code = 16
+.param load_cap = 2p
 .param bit0 = {code - 2*floor(code/2)}
 .param bit1 = {floor(code/2) - 2*floor(code/4)}
 .param bit2 = {floor(code/4) - 2*floor(code/8)}
@@ -30,12 +33,12 @@ rtrim4 t4x trim4 10k
 
 xdut vstore 0 en trim0 trim1 trim2 trim3 trim4 pg boi anise
 
-* PG load: a CMOS input and 2 pF
+* PG load
 xpgn pgin pg 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpgp pgin pg vstore vstore sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cpg  pg 0 2p
+cpg  pg 0 {load_cap}
 
 * BOI load, the same as PG's
 xboin boiin boi 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xboip boiin boi vstore vstore sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cboi  boi 0 2p
+cboi  boi 0 {load_cap}
