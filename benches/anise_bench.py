@@ -13,7 +13,8 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
-from anise_meas.rails import read_checked  # noqa: E402
+from anise_meas.rails import RailError, read_checked  # noqa: E402
+from anise_meas.spicetime import halved  # noqa: E402
 from anise_meas.runlog import check_log  # noqa: E402
 from anise_meas.boi import boi_thresholds, input_at  # noqa: E402
 from anise_meas.thresholds import first_rise, pg_edges, ramp_pair, ramp_thresholds  # noqa: E402
@@ -221,14 +222,37 @@ class Bench:
     # One transient, its log checked and its record checked against the rails.
     # A shared run is made once for every bench of a sign-off run that writes
     # the same deck on the same die (below).
+    #
+    # A run that jumps to a false solution of the divider gives no figure. Its
+    # deck, record and log are kept as TAG.rails.sp, .txt and .log, TAG.rerun
+    # says why, and the deck runs once more at half its largest time step,
+    # whose record must pass the same check. On one netlist the jump comes and
+    # goes with the step sequence (failure note on runs that visited a false
+    # solution of the divider).
     def simulate(self, tag, code, stimulus, step, stop, extra=(), bench_state=(),
                  stop_when=None, temp=None, shared=False, load_cap=None, tmax=None):
-        path = self.deck(tag, code, stimulus, step, stop, extra, stop_when, temp, load_cap, tmax)
-        if shared:
-            self.run_shared(path)
-        else:
-            self.run(path)
-        return read_checked(self.folder / f"{tag}.txt", NODES + tuple(extra), bench_state)
+        def transient(limit):
+            path = self.deck(tag, code, stimulus, step, stop, extra, stop_when, temp, load_cap,
+                             limit)
+            if shared:
+                self.run_shared(path)
+            else:
+                self.run(path)
+            return read_checked(self.folder / f"{tag}.txt", NODES + tuple(extra), bench_state)
+
+        try:
+            return transient(tmax)
+        except RailError as error:
+            finer = halved(tmax or step)
+            for suffix in ("sp", "txt", "log"):
+                (self.folder / f"{tag}.{suffix}").rename(self.folder / f"{tag}.rails.{suffix}")
+            (self.folder / f"{tag}.rerun").write_text(
+                f"{tag}.sp left the rails: {error}\n"
+                f"that deck, its record and log are kept as {tag}.rails.sp, .txt and .log; "
+                f"{tag}.sp is the same deck with at most {finer} s a step\n"
+            )
+            print(f"{tag}: rerun at {finer} s a step, the first run left the rails", file=sys.stderr)
+            return transient(finer)
 
     # Shared runs. Every command bench trims its die with the same deck, so
     # the first bench of a sign-off run to need it runs it and keeps the log,

@@ -10,10 +10,11 @@ T {L=1 on slow comparator edges} 440 -620 0 0 0.2 0.2 {}
 T {feedback pair sets the hysteresis} 640 -620 0 0 0.2 0.2 {}
 T {Restore polarity} 880 -700 0 0 0.3 0.3 {}
 T {Gate with EN and RDY} 1080 -700 0 0 0.3 0.3 {}
-T {any low input pulls Y to VSTORE, so PG is
-held low from the first tens of millivolts} 1080 -320 0 0 0.2 0.2 {}
+T {any low input pulls Y to VSTORE} 1080 -320 0 0 0.2 0.2 {}
 T {Output driver} 1380 -700 0 0 0.3 0.3 {}
-T {2 pF in about 1 us at ss 0C; NMOS kept on by Y} 1440 -520 0 0 0.2 0.2 {}
+T {W=2.5: 2 pF and CPG in about 1 us at ss 0C} 1440 -520 0 0 0.2 0.2 {}
+T {lvt, W=2: about 7 times the standard device's
+current at 0.2 V, ss 0C, to hold PG at a low supply} 1440 -400 0 0 0.2 0.2 {}
 C {devices/iopin.sym} 40 -700 0 0 {name=p1 lab=VSTORE}
 C {devices/iopin.sym} 40 -670 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} 40 -640 0 0 {name=p3 lab=EN}
@@ -90,12 +91,12 @@ C {devices/lab_pin.sym} 1120 -190 0 1 {name=l53 lab=A2}
 C {devices/lab_pin.sym} 1080 -160 0 0 {name=l54 lab=RDY}
 C {devices/lab_pin.sym} 1120 -130 0 1 {name=l55 lab=VSS}
 C {devices/lab_pin.sym} 1120 -160 0 1 {name=l56 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -580 0 0 {name=MP8 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -580 0 0 {name=MP8 L=0.5 W=2.5 nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -610 0 1 {name=l57 lab=VSTORE}
 C {devices/lab_pin.sym} 1380 -580 0 0 {name=l58 lab=Y}
 C {devices/lab_pin.sym} 1420 -550 0 1 {name=l59 lab=PG}
 C {devices/lab_pin.sym} 1420 -580 0 1 {name=l60 lab=VSTORE}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -460 0 0 {name=MN8 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 -460 0 0 {name=MN8 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -490 0 1 {name=l61 lab=PG}
 C {devices/lab_pin.sym} 1380 -460 0 0 {name=l62 lab=Y}
 C {devices/lab_pin.sym} 1420 -430 0 1 {name=l63 lab=VSS}
@@ -113,3 +114,25 @@ C {devices/lab_pin.sym} 220 -310 0 1 {name=l69 lab=SLN}
 C {devices/lab_pin.sym} 180 -280 0 0 {name=l70 lab=VSTORE}
 C {devices/lab_pin.sym} 220 -250 0 1 {name=l71 lab=VSS}
 C {devices/lab_pin.sym} 220 -280 0 1 {name=l72 lab=VSS}
+T {Low-supply hold} 1380 -300 0 0 0.3 0.3 {}
+T {Below about 0.6 V the gating inputs are undefined. A low PG then holds Y
+at VSTORE through the lvt keeper, which at 0.15 V, ss 0C, passes about 80 times
+a standard NMOS's current per square.} 1440 -270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -120 0 0 {name=MPL L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1420 -150 0 1 {name=l73 lab=VSTORE}
+C {devices/lab_pin.sym} 1380 -120 0 0 {name=l74 lab=VSS}
+C {devices/lab_pin.sym} 1420 -90 0 1 {name=l75 lab=KS}
+C {devices/lab_pin.sym} 1420 -120 0 1 {name=l76 lab=VSTORE}
+T {L=20 limits the keeper against the NAND stack,
+with its gate off PG} 1440 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -20 0 0 {name=MPK L=2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1420 -50 0 1 {name=l79 lab=KS}
+C {devices/lab_pin.sym} 1380 -20 0 0 {name=l80 lab=PG}
+C {devices/lab_pin.sym} 1420 10 0 1 {name=l81 lab=Y}
+C {devices/lab_pin.sym} 1420 -20 0 1 {name=l82 lab=VSTORE}
+T {L=2: 0.3 nA off leakage at ff 70C, 7 fF on PG} 1440 -10 0 0 0.2 0.2 {}
+T {About 0.5 pF: PG's share of a supply ramp stays
+under 5 % with no load beyond a CMOS input} 1640 -400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 -460 0 0 {name=CPG model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1700 -490 0 0 {name=l77 lab=PG}
+C {devices/lab_pin.sym} 1700 -430 0 0 {name=l78 lab=VSS}
