@@ -39,7 +39,9 @@ extracted core, are listed below (section 5.1 gives their runs).
 - Wake-up from EN to a valid PG within 109.2 us (29 of 30 samples; ss sample 5 gave no figure).
 - BOI warning level 1.378 to 1.446 V after the same trim, with 21.7 to 24.9 mV of
   hysteresis, and 171 to 264 mV ahead of PG's fall on a 15 V/ms discharge.
-- PG below 1 % of VSTORE on supply ramps from 0 V at 1 and 10 V/ms.
+- PG and BOI below 4.5 % of VSTORE on supply ramps from 0 V at 1 and 10 V/ms
+  with a CMOS input alone, and below 0.9 % with 2 pF. After 2 s at a static
+  0.15 V, PG stays below 1.0 % and BOI below 1.3 %.
 - Five-bit static trim in 1.25 % steps, from +20 % to -18.75 %.
 
 2 Block Diagram and Pins
@@ -91,11 +93,11 @@ The macro has the pins below. TRIM code 16 (10000) is the untrimmed code.
    * - PG
      - output
      - 0 or VSTORE
-     - power good, push-pull, for a CMOS input and 2 pF
+     - power good, push-pull, for a CMOS input and up to 2 pF
    * - BOI
      - output
      - 0 or VSTORE
-     - brown-out interrupt, active high, push-pull, for a CMOS input and 2 pF
+     - brown-out interrupt, active high, push-pull, for a CMOS input and up to 2 pF
 
 The top subcircuit is ``anise VSTORE VSS EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 PG BOI``
 in ``spice/anise.spice``.
@@ -160,7 +162,7 @@ Every figure of this datasheet was simulated inside the conditions below.
      - 1
      - V/ms
    * - PG and BOI load capacitance, each besides a CMOS input
-     -
+     - 0
      -
      - 2
      - pF
@@ -591,8 +593,12 @@ power-down benches were run there with ten samples
 
 The figures are from the extracted core with the buffer's schematic, and every
 run completed. They were made on the netlists before the brown-out interrupt
-and were not rerun at this landing, except the boi bench, whose figures are
-given after the table.
+and were not rerun since, except the boi bench, whose figures are given after
+the table, and the glitch bench, whose rows in the table were rerun on the
+buffer with its low-supply hold (``signoff sim benches/blocks/macro.toml
+glitch --corner ss_hv,ff_lv --samples 10``, 2026-12-24). Its ramps take the
+worse of the two loads, and its static case at 0.15 V is the same at the
+crossings as at ss and ff, since it does not depend on the corner's supply.
 
 .. list-table::
    :header-rows: 1
@@ -613,9 +619,25 @@ given after the table.
      - 1.237 to 1.253 V
      - 1.228 to 1.244 V
      - 1.20 to 1.30 V
-   * - PG on a 10 V/ms ramp from 0 V
-     - at most 0.96 %
-     - at most 0.96 %
+   * - PG on ramps from 0 V at 1 and 10 V/ms, CMOS input alone
+     - 4.33 to 4.49 %
+     - 3.42 to 3.54 %
+     - at most 10 %
+   * - PG on the same ramps, CMOS input and 2 pF
+     - 0.86 to 0.90 %
+     - 0.82 to 0.85 %
+     - at most 10 %
+   * - PG 2 s after a ramp to a static 0.15 V, CMOS input alone
+     - 0.56 to 0.97 %
+     - 0.0064 to 0.010 %
+     - at most 10 %
+   * - BOI on the same ramps, both loads
+     - 3.46 to 4.43 %
+     - 2.73 to 3.50 %
+     - at most 10 %
+   * - BOI 2 s after a ramp to a static 0.15 V
+     - 0.70 to 1.29 %
+     - 0.0080 to 0.012 %
      - at most 10 %
    * - wake-up, EN to valid PG
      - 69.2 to 97.0 us
@@ -1007,6 +1029,15 @@ bench ``iref_inrush``, 2026-12-23, schematic), 13 mV on 1.2 nF. EN low opens the
 clamps the bias lines, forces RDY and PG low and leaves the macro drawing only
 leakage.
 
+Below about 0.6 V no bias current flows, and RDY and the comparator's output
+are not defined yet. Each output buffer then holds its output low by itself.
+A low PG switches a low-Vt keeper that holds the buffer's NAND output at
+VSTORE, which keeps the low-Vt pull-down on, and a 0.5 pF MIM capacitor from
+PG to VSS holds PG near 0 V, where no device conducts yet. The BOI buffer is
+the same cell. On supply ramps from 0 V at 1 and 10 V/ms PG stays below
+4.5 % of VSTORE with a CMOS input alone and below 0.9 % with 2 pF, and after
+2 s at a static 0.15 V it stays below 1.0 % (section 5.1).
+
 7.4 Brown-Out Interrupt
 ~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -1113,8 +1144,9 @@ BENCH --corner tt``, 2026-12-23, schematic).
      - two tail and two load units of I0 (not run alone)
    * - ``anise_buf``
      - six-device Schmitt input between two L=20 current limits, NAND of the
-       input, EN and RDY, inverter driving PG; a second instance drives BOI
-       with PG in EN's place
+       input, EN and RDY, inverter driving PG with a low-Vt pull-down; a
+       low-Vt keeper of the NAND output switched by PG, and 0.5 pF from PG to
+       VSS; a second instance drives BOI with PG in EN's place
      - under 0.1 nA
 
 8 Application Notes
@@ -1138,8 +1170,8 @@ A current-source harvester charges the store at its current, less the
 macro's, over 1.2 nF. The harvest testbench charges from 0 V with 0.5 uA
 (about 0.33 V/ms net), far more slowly than the 10 V/ms ramps from 0 V on
 which PG is shown to stay low. Below about
-0.9 V nothing is biased, and PG stays below 1 % of VSTORE because the buffer's
-pull-down conducts by default. The harvest record (section 6) shows seven
+0.6 V nothing is biased, and the output buffers hold PG and BOI low by
+themselves (section 7.3). The harvest record (section 6) shows seven
 charge and discharge cycles at every corner, each with PG rising between 1.27
 and 1.35 V and falling between 1.20 and 1.30 V.
 
@@ -1147,7 +1179,12 @@ and 1.35 V and falling between 1.20 and 1.30 V.
 ~~~~~~~~
 
 PG is a push-pull output referenced to VSTORE, for a CMOS reset input and up
-to 2 pF. Every testbench loads it with a SKY130 inverter input and 2 pF. A
+to 2 pF, and BOI likewise. The glitch testbench runs its supply ramps from
+0 V at both ends of that range, a SKY130 inverter input alone and with 2 pF,
+and its static case with the input alone. Every other testbench loads PG and
+BOI with the inverter input and 2 pF. Each output also carries 0.5 pF inside
+the macro, which holds it low on a supply ramp with no load beyond a CMOS
+input (section 7.3), so the output edges are those of up to 2.5 pF. A
 load that PG switches on adds to the discharge while PG is high. In the
 harvest testbench a 0.75 uA load follows PG, and the store then discharges at
 about 0.29 V/ms net.

@@ -369,8 +369,9 @@ ff).
      - ``fast_fall`` in ``signoff/pending``; the boi bench prints VREF's
        excursion at each edge.
 
-The review of the landing before the brown-out interrupt raised the three
-items below.
+The review of the landing before the brown-out interrupt raised the first
+three items below. The fourth was found after the brown-out interrupt had
+landed.
 
 .. list-table::
    :header-rows: 1
@@ -406,3 +407,9 @@ items below.
      - Boi bench figures ``vref_kick_pg_mv`` (2.9 to 4.2 mV) and
        ``vref_kick_boi_mv`` (2.4 to 3.4 mV); the datasheet plot of VREF and both
        taps around the edges.
+   * - R4.4
+     - PG and BOI sat near half of VSTORE on ramps from 0 V with a CMOS input
+       alone.
+     - Low-supply hold in the buffer: lvt keeper, lvt pull-down, 0.5 pF.
+     - Rows ``pg_low_ramp_*``, ``boi_low_pg_low``, ``pg_low_static``,
+       ``boi_low_static``.

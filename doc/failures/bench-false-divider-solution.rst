@@ -41,3 +41,19 @@ runs at ff that stopped on "Timestep too small" in the current reference: ioff
 sample 5 at 1.5 V (node tl1) with Gear at the default tolerance, and iq sample
 7 (node se) with a truncation error tolerance of 1 in place of the relative
 tolerance.
+
+A cut of the output buffer's low-supply hold (failure note on the output
+buffer undefined at a low supply) made the shared 0.1 V/ms threshold ramp of ss sample 10 jump to
+VSENSE = 3.2 kV at 6.91 ms, in the time step where the warning comparator
+switched (``signoff sim signoff/anise.toml trim wake --corner ss --samples
+10``, 2026-12-24). The same deck completed with a relative tolerance of
+4e-5, 3e-5, 2e-5 or 1e-4, with a truncation error tolerance of 1, with 1 us
+steps, and with the keeper or the capacitor of that cut left out, so the jump
+follows the step sequence and not a node of the circuit. Tightening the
+tolerance again would only move the jump to another run, at a cost of 17 to
+28 % of CPU time. A command bench's transient that leaves the rails is now
+run once more at half its largest time step (``Bench.simulate``). The first
+run's deck, record and log are kept as ``TAG.rails.sp``, ``.txt`` and
+``.log``, ``TAG.rerun`` gives the reason, and only the second record, which
+must pass the same rail check, gives figures. The plain decks have no
+second run.

@@ -161,7 +161,10 @@ Every transient starts from all nodes at 0 V with `uic` and reaches a static VST
 because the kit's res_xhigh_po has false solutions hundreds of volts away. Every saved node is
 checked against -0.1 V to VSTORE + 0.1 V at every time point (`anise_meas.rails`), by the command
 benches themselves and by a `post` script for each plain deck. A run that leaves that band gives
-no figure, since `signoff` voids a run whose `post` exits non-zero.
+no figure, since `signoff` voids a run whose `post` exits non-zero. A command bench then runs the
+same deck once more at half its largest time step, keeps the first run's files beside it as
+`TAG.rails.*` with the reason in `TAG.rerun`, and takes its figures only from the second record,
+which must pass the same check (note on false divider solutions in `doc/failures/`).
 
 `make` builds the xschem netlists into `build/xschem/`, the drawn core into `build/layout/` and
 the compiled model into `build/model/`. The Python requirements are pinned in
