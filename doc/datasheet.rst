@@ -31,14 +31,14 @@ no logic to place.
 Its main figures, over ten mismatch samples at each of the three corners on the
 extracted core, are listed below (section 5.1 gives their runs).
 
-- Rising threshold 1.298 to 1.320 V after one trim at 27 C (1.31 V within
+- Rising threshold 1.301 to 1.319 V after one trim at 27 C (1.31 V within
   40 mV, and within the 20 mV stretch row).
-- Falling threshold 1.229 to 1.253 V, hysteresis 65.2 to 72.8 mV.
-- Quiescent current 90.6 to 114.0 nA at 1.5 V and 27 C, power-down current
-  below 0.28 nA at 1.95 V and 70 C.
-- Wake-up from EN to a valid PG within 109.2 us (29 of 30 samples; ss sample 5 gave no figure).
-- BOI warning level 1.378 to 1.446 V after the same trim, with 21.7 to 24.9 mV of
-  hysteresis, and 171 to 264 mV ahead of PG's fall on a 15 V/ms discharge.
+- Falling threshold 1.231 to 1.251 V, hysteresis 66.3 to 70.7 mV.
+- Quiescent current 111.0 to 134.5 nA at 1.5 V and 27 C, power-down current
+  below 0.40 nA at 1.95 V and 70 C.
+- Wake-up from EN to a valid PG within 109.2 us.
+- BOI warning level 1.382 to 1.444 V after the same trim, with 22.2 to 25.8 mV
+  of hysteresis, and 172 to 260 mV ahead of PG's fall on a 15 V/ms discharge.
 - PG and BOI below 4.5 % of VSTORE on supply ramps from 0 V at 1 and 10 V/ms
   with a CMOS input alone, and below 0.9 % with 2 pF. After 2 s at a static
   0.15 V, PG stays below 1.0 % and BOI below 1.3 %.
@@ -191,35 +191,24 @@ and the buffer's schematic, so ``signoff`` marks the rows "met on the
 schematic".
 
 The corner columns are from ``signoff sim signoff/anise.toml trim glitch wake
-harvest iq ioff startup noise boi --corner tt,ss,ff --samples 0 -j 2 --out
-build/runs/corners`` (``make run-corners``, 2026-12-24), and the untrimmed
-threshold from ``signoff sim benches/blocks/macro.toml ramp --corner tt,ss,ff
---samples 0 -j 2 --out build/runs/untrimmed`` (``make run-untrimmed``,
-2026-12-24). These two runs, and the temperature, supply and wake runs of
-sections 5.2, 5.3 and 6, were made on the netlists before the last circuit
-change of this landing, which gave the warning tap switches slow drives from
-PG and BOI, and were not repeated after it. The nominal ss die's harvest
-record in the corner run left the rails (RDY at 1.49 V with VSTORE at
-1.38 V) and gives no figure there. On the final netlists the same run
-completes with 7 cycles and PG at most 0.98 % of VSTORE below the cut-off
-(``signoff sim signoff/anise.toml harvest --corner ss --samples 0``,
-2026-12-24), and every sample of the sign-off run completed.
-Static figures there are taken at the corner's own VSTORE. The sample
-columns are from the sign-off run of the ``.ci/run`` of the landing of the
-brown-out interrupt (2026-12-24, on a clean clone). The BOI rows from the
-warning level to PG's fall on the 15 V/ms discharge were redone after the
-boi bench was split into ``boi`` and ``fall``: their corner columns come from
-``signoff sim signoff/anise.toml boi fall --corner tt,ss,ff --samples 0 -j 6
---out build/runs/boi-fall-corners`` and their sample columns from the
-``.ci/run`` of commit 7f66ae5 (both 2026-12-24); the README's table gives
-every sign-off row from that run. The wake charge is not converged in the
-wake bench's time step: on the nominal die at ss it read 8.59, 9.00 and
-9.33 pC at 0.2, 0.5 and 1 us steps for the 1.5 V case (failure note on the
-sign-off's time budget), so its figures below, made at 0.2 us, hold to about
-5 %. The sign-off takes the quiescent current at tt
-only, the power-down current at ff only, PG and BOI with EN low at 1.2, 1.5
-and 1.95 V, the start-up and RDY rows on the nominal die at 1.2, 1.5 and
-1.95 V, and the chatter estimate on the nominal die.
+harvest iq ioff startup noise boi fall --corner tt,ss,ff --samples 0 -j 8 --out
+build/runs/corners`` (``make run-corners JOBS=8``, 2026-12-24), and the
+untrimmed threshold from ``signoff sim benches/blocks/macro.toml ramp --corner
+tt,ss,ff --samples 0 -j 8 --out build/runs/untrimmed`` (``make run-untrimmed
+JOBS=8``, 2026-12-24). Static figures there are taken at the corner's own
+VSTORE. The sample columns are from the sign-off run of the ``.ci/run`` of
+commit 613f0e7 on a clean clone (2026-12-24), whose rows the README's table
+gives, and the other sample figures from the same run's records. Every run of
+both completed inside the rails at its first attempt. The glitch bench drives
+PG and BOI once with a CMOS input alone and once with 2 pF added, and the
+static rows take the CMOS input alone. The wake charge is not converged in the
+wake bench's 0.5 us time step: on the nominal die at ss the 1.5 V case read
+8.59, 9.00 and 9.33 pC at 0.2, 0.5 and 1 us steps (failure note on the
+sign-off's time budget), so its figures below hold to about 5 %. The
+sign-off takes the quiescent current at tt only, the power-down current at ff
+only, PG and BOI with EN low at 1.2, 1.5 and 1.95 V, the start-up and RDY rows
+on the nominal die at 1.2, 1.5 and 1.95 V, and the chatter estimate on the
+nominal die.
 
 .. list-table::
    :header-rows: 1
@@ -236,9 +225,9 @@ and 1.95 V, the start-up and RDY rows on the nominal die at 1.2, 1.5 and
      - code 16, 0.1 V/ms
      - 1.294 V
      - 1.361 V
-     - 1.225 V
-     - 1.271 to 1.309 V
-     - 1.201 to 1.376 V
+     - 1.224 V
+     - 1.268 to 1.310 V
+     - 1.197 to 1.377 V
      - 1.10 to 1.55 V
    * - trim code
      - one rising ramp at 27 C
@@ -253,32 +242,32 @@ and 1.95 V, the start-up and RDY rows on the nominal die at 1.2, 1.5 and
      - 1.309 V
      - 1.310 V
      - 1.299 V
-     - 1.303 to 1.313 V
-     - 1.299 to 1.320 V
+     - 1.305 to 1.317 V
+     - 1.301 to 1.319 V
      - 1.27 to 1.35 V
    * - falling threshold, trimmed
      - 0.1 V/ms
      - 1.242 V
      - 1.243 V
      - 1.231 V
-     - 1.234 to 1.246 V
-     - 1.229 to 1.252 V
+     - 1.236 to 1.249 V
+     - 1.231 to 1.251 V
      - 1.20 to 1.30 V
    * - falling threshold, trimmed
      - 1 V/ms
      - 1.229 V
      - 1.227 V
      - 1.222 V
-     - 1.221 to 1.233 V
+     - 1.222 to 1.236 V
      - 1.220 to 1.236 V
      - at least 1.215 V (project)
    * - hysteresis, trimmed
      - 0.1 V/ms
-     - 67.7 mV
-     - 67.6 mV
-     - 68.6 mV
-     - 65.8 to 68.5 mV
-     - 65.8 to 70.7 mV
+     - 67.4 mV
+     - 67.5 mV
+     - 68.2 mV
+     - 66.5 to 69.0 mV
+     - 66.3 to 70.7 mV
      - at least 40 mV
    * - PG edges on the threshold ramp
      - 0.1 V/ms, up and down
@@ -288,61 +277,77 @@ and 1.95 V, the start-up and RDY rows on the nominal die at 1.2, 1.5 and
      - 2
      - 2
      - exactly 2
-   * - PG on a ramp from 0 V
+   * - PG on a ramp from 0 V, CMOS input alone
      - 1 and 10 V/ms to 1.15 V
-     - 0.99 %
-     - 0.97 %
-     - 0.97 %
-     - at most 1.00 %
-     - at most 1.00 %
+     - 4.03 %
+     - 3.55 %
+     - 4.46 %
+     - at most 4.04 %
+     - at most 4.47 %
      - at most 10 %
+   * - PG on a ramp from 0 V, CMOS input and 2 pF
+     - 1 and 10 V/ms to 1.15 V
+     - 0.882 %
+     - 0.849 %
+     - 0.893 %
+     - at most 0.884 %
+     - at most 0.894 %
+     - at most 10 %
+   * - PG at a static 0.15 V, CMOS input alone
+     - last 0.1 s of 2 s
+     - 0.042 %
+     - 0.80 %
+     - 0.0084 %
+     - at most 0.052 %
+     - at most 0.97 %
+     - at most 10 % (project)
    * - PG below the cut-off
      - harvest record down to 0 V
-     - 0.99 %
-     - 0.98 % (rerun)
-     - 0.97 %
-     - at most 1.00 %
-     - at most 1.00 %
+     - 0.884 %
+     - 0.849 %
+     - 0.893 %
+     - at most 0.885 %
+     - at most 0.893 %
      - at most 10 %
    * - harvest cycles
      - harvest record
      - 7
-     - 7 (rerun)
+     - 7
      - 7
      - 7
      - 7
      - at least 3
    * - PG with EN low
      - static VSTORE at the corner
-     - 2.7e-07 %
-     - 3.8e-07 %
-     - 4.3e-07 %
-     - at most 3.9e-07 %
-     - at most 4.7e-07 %
+     - 1.1e-07 %
+     - 1.4e-07 %
+     - 2.1e-07 %
+     - at most 1.7e-07 %
+     - at most 2.1e-07 %
      - at most 10 %
    * - quiescent current
      - EN high, worse PG state
      - 118.8 nA
      - 90.0 nA
-     - 211.5 nA
-     - 111.1 to 134.6 nA
+     - 211.9 nA
+     - 111.0 to 134.5 nA
      - (tt only)
      - at most 300 nA (tt, 1.5 V)
    * - power-down current
      - EN low
-     - 0.127 nA
-     - 0.094 nA
-     - 0.355 nA
+     - 0.130 nA
+     - 0.096 nA
+     - 0.362 nA
      - (ff only)
-     - 0.342 to 0.391 nA
+     - 0.351 to 0.397 nA
      - at most 20 nA (ff, 1.95 V)
    * - wake-up, EN to valid PG
      - static 1.2 to 1.95 V
-     - 67.4 us
-     - 94.8 us
+     - 67.6 us
+     - 94.7 us
      - 46.1 us
-     - 62.0 to 75.8 us
-     - 42.6 to 109.2 us
+     - 62.0 to 75.7 us
+     - 42.4 to 109.2 us
      - at most 200 us
    * - false PG edges on enable
      - static 1.2 to 1.95 V
@@ -354,75 +359,75 @@ and 1.95 V, the start-up and RDY rows on the nominal die at 1.2, 1.5 and
      - 0
    * - enable charge above the settled current
      - static 1.2 to 1.95 V
-     - 15.7 pC
      - 16.5 pC
-     - 13.4 pC
-     - 15.4 to 17.3 pC
-     - 13.0 to 19.5 pC
+     - 17.4 pC
+     - 13.0 pC
+     - 12.9 to 18.1 pC
+     - 11.6 to 19.8 pC
      - aim 20 pC (project)
    * - start-up, 10 us ramp to RDY and VREF
      - 1.2, 1.5 and 1.95 V, longest
-     - 102.5 us
-     - 142.6 us
-     - 67.2 us
-     - 58.8 to 102.5 us
-     - 39.8 to 142.6 us (nominal die)
+     - 103.1 us
+     - 142.9 us
+     - 68.0 us
+     - 59.2 to 103.1 us
+     - 40.1 to 142.9 us (nominal die)
      - at most 200 us
    * - RDY after VREF within 1 %
      - 1.2, 1.5 and 1.95 V, shortest
-     - 32.6 us
-     - 55.1 us
-     - 17.0 us
-     - 32.6 to 40.5 us
-     - 17.0 to 60.0 us (nominal die)
+     - 32.0 us
+     - 54.8 us
+     - 17.5 us
+     - 32.0 to 40.5 us
+     - 17.5 to 60.6 us (nominal die)
      - at least 0 (project)
    * - chatter margin, estimate from .noise
      - at the trip point
-     - 21.2
-     - 22.0
+     - 21.0
+     - 22.1
      - 29.5
      - 21.0
      - 21.0 to 29.5
      - at least 10
    * - BOI warning level, trimmed
      - 0.1 V/ms fall from 1.6 V
+     - 1.399 V
      - 1.400 V
-     - 1.401 V
      - 1.400 V
-     - 1.378 to 1.430 V
-     - 1.378 to 1.446 V
+     - 1.383 to 1.428 V
+     - 1.382 to 1.444 V
      - 1.34 to 1.46 V (project)
    * - BOI release, trimmed
      - 0.1 V/ms rise to 1.6 V
      - 1.423 V
      - 1.425 V
      - 1.422 V
-     - 1.401 to 1.454 V
-     - 1.401 to 1.469 V
+     - 1.407 to 1.452 V
+     - 1.406 to 1.467 V
      - 
    * - BOI hysteresis
      - release minus level
-     - 23.2 mV
-     - 24.0 mV
-     - 21.8 mV
-     - 22.7 to 24.1 mV
-     - 21.6 to 25.0 mV
+     - 23.7 mV
+     - 24.4 mV
+     - 22.5 mV
+     - 23.3 to 24.9 mV
+     - 22.2 to 25.8 mV
      - 10 to 40 mV (project)
    * - BOI lead over PG's fall
      - 15 V/ms from 1.5 V
      - 187 mV
-     - 205 mV
-     - 218 mV
-     - 171 to 228 mV
-     - 171 to 263 mV
+     - 204 mV
+     - 217 mV
+     - 172 to 225 mV
+     - 172 to 260 mV
      - at least 60 mV (project)
    * - BOI delay from its tap crossing VREF plus its trip
      - 15 V/ms from 1.5 V
-     - 4.07 us
-     - 6.43 us
+     - 4.08 us
+     - 6.47 us
      - 1.75 us
-     - 3.67 to 4.62 us
-     - 1.44 to 7.40 us
+     - 3.67 to 4.64 us
+     - 1.44 to 7.51 us
      - at most 6 us (project, pending)
    * - warning comparator input at its trip
      - 0.1 V/ms fall
@@ -437,32 +442,40 @@ and 1.95 V, the start-up and RDY rows on the nominal die at 1.2, 1.5 and
      - 1.043 V
      - 0.965 V
      - 1.059 V
-     - 1.010 to 1.069 V
-     - 0.900 to 1.080 V
+     - 1.008 to 1.069 V
+     - 0.900 to 1.081 V
      - 
    * - BOI with PG low
-     - ramps from 0 V at 1 and 10 V/ms
-     - 0.91 %
-     - 0.89 %
-     - 0.90 %
-     - at most 0.97 %
-     - at most 0.97 %
+     - ramps from 0 V at 1 and 10 V/ms, both loads
+     - 3.95 %
+     - 3.50 %
+     - 4.42 %
+     - at most 3.96 %
+     - at most 4.42 %
      - at most 10 % (project)
    * - BOI with PG low
      - every wake case
-     - 0.87 %
+     - 0.83 %
+     - 0.81 %
      - 0.85 %
-     - 0.86 %
-     - at most 0.94 %
-     - at most 0.94 %
+     - at most 0.83 %
+     - at most 0.85 %
+     - at most 10 % (project)
+   * - BOI at a static 0.15 V, CMOS input alone
+     - last 0.1 s of 2 s
+     - 0.042 %
+     - 0.79 %
+     - 0.0084 %
+     - at most 0.062 %
+     - at most 1.3 %
      - at most 10 % (project)
    * - BOI with EN low
      - static VSTORE at the corner
-     - 2.7e-07 %
-     - 3.8e-07 %
-     - 4.3e-07 %
-     - at most 3.9e-07 %
-     - at most 4.7e-07 %
+     - 1.1e-07 %
+     - 1.4e-07 %
+     - 2.1e-07 %
+     - at most 1.7e-07 %
+     - at most 2.1e-07 %
      - at most 10 % (project)
    * - false BOI edges on enable
      - static 1.5 and 1.95 V
@@ -474,42 +487,38 @@ and 1.95 V, the start-up and RDY rows on the nominal die at 1.2, 1.5 and
      - 0 (project)
    * - VREF's largest excursion
      - within 50 us of a PG edge
-     - 3.9 mV
-     - 3.9 mV
-     - 3.0 mV
-     - 3.6 to 4.2 mV
-     - 2.9 to 4.2 mV
+     - 3.5 mV
+     - 3.6 mV
+     - 3.4 mV
+     - 3.1 to 4.2 mV
+     - 2.9 to 4.8 mV
      - 
    * - VREF's largest excursion
      - within 50 us of a BOI edge
      - 3.2 mV
      - 3.2 mV
      - 2.8 mV
-     - 2.9 to 3.3 mV
-     - 2.4 to 3.4 mV
+     - 3.1 to 3.4 mV
+     - 2.5 to 3.4 mV
      - 
 
 The trimmed rising threshold meets the 20 mV stretch row at every corner. The
 comparator trips a fixed delay late, so its lag grows in proportion to the
-slope (section 8.4). At 0.1 V/ms it is 1.07 to 1.39 mV rising and 1.15 to
-1.46 mV falling at tt, 1.47 to 1.81 and 1.43 to 1.82 mV at ss, and 0.75 to
-1.05 and 0.61 to 0.92 mV at ff, over ten samples on the extracted core
-(``signoff sim signoff/anise.toml ramp --corner C --samples 10``, 2026-12-23,
-on the netlists before the brown-out interrupt, not repeated), inside the 4 mV
-budget of the comparator. In the sign-off run of this landing ss sample 5 of
-the trim and wake benches left the rails at BOI's release and gave no figure,
-so the ranges above hold 29 of 30 samples for those rows; the relative
-tolerance was then tightened (section 11). The trim ramp runs at the
+slope (section 8.4). At 0.1 V/ms it is 1.32 to 1.56 mV rising and 1.33 to
+1.60 mV falling at tt, 1.64 to 1.99 and 1.62 to 1.97 mV at ss, and 1.05 to
+1.22 and 0.90 to 1.04 mV at ff, over ten samples on the extracted core (the
+ramp bench's records in the same sign-off run), inside the 4 mV budget of the
+comparator. The trim ramp runs at the
 specification's slope, so the rising lag is trimmed out, and the falling
-thresholds keep 28 mV to 1.20 V at 0.1 V/ms and 20 mV at 1 V/ms.
+thresholds keep 31 mV to 1.20 V at 0.1 V/ms and 20 mV at 1 V/ms.
 
 5.2 Temperature
 ~~~~~~~~~~~~~~~
 
 One die trimmed at 27 C and ramped at 0, 27 and 70 C (block bench
 ``trim_tc``, nominal die, ``signoff sim benches/blocks/macro.toml trim_tc
---corner tt,ss,ff -j 2 --out build/runs/temperature``, ``make
-run-temperature``, 2026-12-24) rises at the thresholds below. The figures are
+--corner tt,ss,ff -j 8 --out build/runs/temperature``, ``make
+run-temperature JOBS=8``, 2026-12-24) rises at the thresholds below. The figures are
 from the extracted core with the buffers' schematic.
 
 .. list-table::
@@ -522,33 +531,34 @@ from the extracted core with the buffers' schematic.
      - 70 C
    * - tt
      - 15
-     - 1.3119 V
-     - 1.3094 V
-     - 1.3079 V
+     - 1.3116 V
+     - 1.3091 V
+     - 1.3074 V
    * - ss
      - 19
-     - 1.3104 V
-     - 1.3083 V
-     - 1.3071 V
+     - 1.3101 V
+     - 1.3080 V
+     - 1.3066 V
    * - ff
      - 11
-     - 1.3060 V
-     - 1.3018 V
-     - 1.2994 V
+     - 1.3057 V
+     - 1.3026 V
+     - 1.2988 V
 
-The nominal tt die moves by at most 2.5 mV from its 27 C threshold between 0
-and 70 C, and the ff die by at most 4.2 mV.
+The nominal tt die moves by at most 2.6 mV from its 27 C threshold between 0
+and 70 C, and the ff die by at most 3.7 mV.
 
 5.3 Supply Current against VSTORE
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The quiescent current of the nominal die with EN high, in the PG state that
 draws more, is listed below (``iq`` bench, ``signoff sim signoff/anise.toml iq
---corner tt,ss,ff --at vdd=1.2,1.35,1.5,1.65,1.8,1.95 --samples 0 -j 2 --out
-build/runs/iq``, ``make run-iq``, 2026-12-24, extracted core). The ss and ff
+--corner tt,ss,ff --at vdd=1.2,1.35,1.5,1.65,1.8,1.95 --samples 0 -j 8 --out
+build/runs/iq``, ``make run-iq JOBS=8``, 2026-12-24, extracted core). The ss and ff
 corners keep their own temperatures (0 C and 70 C) at every supply. The
 warning comparator adds four units of I0 to the figures of the landing before
-it.
+it, and the output buffers' low-supply hold adds about 0.4 nA at ff and 70 C
+with PG high.
 
 .. list-table::
    :header-rows: 1
@@ -560,27 +570,27 @@ it.
    * - 1.20 V
      - 110.9 nA
      - 90.0 nA
-     - 148.8 nA
+     - 149.2 nA
    * - 1.35 V
      - 114.9 nA
      - 93.4 nA
-     - 157.5 nA
+     - 157.8 nA
    * - 1.50 V
      - 118.8 nA
      - 96.8 nA
-     - 167.4 nA
+     - 167.8 nA
    * - 1.65 V
      - 122.8 nA
      - 100.2 nA
-     - 179.2 nA
+     - 179.6 nA
    * - 1.80 V
      - 126.8 nA
      - 103.6 nA
-     - 193.6 nA
+     - 194.0 nA
    * - 1.95 V
      - 130.8 nA
      - 107.0 nA
-     - 211.5 nA
+     - 211.9 nA
 
 5.4 Corner Crossings
 ~~~~~~~~~~~~~~~~~~~~
@@ -597,8 +607,9 @@ and were not rerun since, except the boi bench, whose figures are given after
 the table, and the glitch bench, whose rows in the table were rerun on the
 buffer with its low-supply hold (``signoff sim benches/blocks/macro.toml
 glitch --corner ss_hv,ff_lv --samples 10``, 2026-12-24). Its ramps take the
-worse of the two loads, and its static case at 0.15 V is the same at the
-crossings as at ss and ff, since it does not depend on the corner's supply.
+worse of the two loads, and its static case at 0.15 V reads the same at the
+crossings as at ss and ff, since neither the supply nor the passives of a
+corner act at 0.15 V.
 
 .. list-table::
    :header-rows: 1
@@ -1083,22 +1094,22 @@ table below gives it for the nominal die at each corner (block bench
    * - 0.1 V/ms
      - 1.58 ms (158 mV)
      - 1.58 ms (158 mV)
-     - 1.70 ms (170 mV)
+     - 1.69 ms (169 mV)
    * - 1 V/ms
-     - 157.4 us (157 mV)
-     - 155.3 us (155 mV)
-     - 168.9 us (169 mV)
+     - 157.0 us (157 mV)
+     - 154.8 us (155 mV)
+     - 168.3 us (168 mV)
    * - 15 V/ms
-     - 12.5 us (188 mV)
+     - 12.4 us (187 mV)
      - 13.6 us (204 mV)
-     - 14.5 us (218 mV)
+     - 14.5 us (217 mV)
    * - 30 V/ms
-     - 6.0 us (180 mV)
+     - 5.9 us (178 mV)
      - none, PG fell first
      - 9.2 us (277 mV)
 
 On a fast discharge the warning comparator answers its tap's crossing of VREF
-late: 3.67 to 4.62 us at tt and 5.59 to 7.40 us at ss, nine of ten samples
+late: 3.67 to 4.64 us at tt and 5.60 to 7.51 us at ss, nine of ten samples
 over 6 us, against a budget of 6 us (section 11). The delay runs from the tap
 crossing VREF plus the comparator's trip on the 0.1 V/ms warning ramp of the
 same die, so the comparator's offset is not counted.
@@ -1197,8 +1208,8 @@ a steeper discharge lowers the VSTORE at which PG falls. The table below gives
 that VSTORE for one nominal die at each corner, trimmed at 27 C, after a rise
 to 1.5 V and a linear fall to 0.9 V at each slope (bench ``discharge``,
 ``signoff sim benches/blocks/macro.toml discharge --corner tt,ss,ff --samples
-0 -j 3 --out build/runs/discharge``, ``make run-discharge``, 2026-12-24,
-extracted core).
+0 -j 8 --out build/runs/discharge``, ``make run-discharge JOBS=8``,
+2026-12-24, extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -1210,49 +1221,49 @@ extracted core).
      - ff, 70 C
    * - 0.1 V/ms
      - 0.12 uA
-     - 1.2417 V
+     - 1.2416 V
      - 1.2427 V
-     - 1.2308 V
+     - 1.2306 V
    * - 0.3 V/ms
      - 0.36 uA
-     - 1.2388 V
-     - 1.2390 V
-     - 1.2289 V
+     - 1.2387 V
+     - 1.2389 V
+     - 1.2288 V
    * - 1 V/ms
      - 1.2 uA
-     - 1.2287 V
-     - 1.2267 V
-     - 1.2221 V
+     - 1.2286 V
+     - 1.2268 V
+     - 1.2220 V
    * - 2 V/ms
      - 2.4 uA
-     - 1.2154 V
-     - 1.2106 V
-     - 1.2110 V
+     - 1.2152 V
+     - 1.2102 V
+     - 1.2109 V
    * - 3 V/ms
      - 3.6 uA
-     - 1.2022 V
-     - 1.1938 V
-     - 1.2000 V
+     - 1.2021 V
+     - 1.1937 V
+     - 1.1998 V
    * - 4 V/ms
      - 4.8 uA
      - 1.1889 V
-     - 1.1771 V
-     - 1.1887 V
+     - 1.1772 V
+     - 1.1886 V
    * - 5 V/ms
      - 6.0 uA
      - 1.1757 V
      - 1.1605 V
-     - 1.1774 V
+     - 1.1773 V
    * - 10 V/ms
      - 12 uA
      - 1.1093 V
-     - 1.0743 V
-     - 1.1193 V
+     - 1.0749 V
+     - 1.1192 V
    * - 15 V/ms
      - 18 uA
-     - 1.0422 V
+     - 1.0428 V
      - 0.9653 V
-     - 1.0591 V
+     - 1.0593 V
    * - 30 V/ms
      - 36 uA
      - 0.900 V (floor)
@@ -1261,15 +1272,15 @@ extracted core).
    * - steepest slope with PG above 1.20 V
      -
      - 3.14 V/ms (3.8 uA)
-     - 2.58 V/ms (3.1 uA)
-     - 3.00 V/ms (3.6 uA)
+     - 2.57 V/ms (3.1 uA)
+     - 2.98 V/ms (3.6 uA)
 
 The last row is interpolated in the logarithm of the slope between the two
 slopes that straddle 1.20 V (``anise_meas.discharge.steepest_slope``), which
 errs low. From 0.1 to 5 V/ms the falling threshold drops in proportion to the
-slope, within 0.9 mV of a straight line, by 11.6 mV per V/ms at tt, 14.3 mV at
-ss and 9.4 mV at ff. PG thus falls 9 to 14 us after VSTORE crosses the static
-falling threshold. At 30 V/ms the comparator has not resolved before VSTORE
+slope, within 0.7 mV of a least-squares line through the seven slopes, by
+13.4 mV per V/ms at tt, 16.7 mV at ss and 10.9 mV at ff. PG thus falls 11 to
+17 us after VSTORE crosses the static falling threshold. At 30 V/ms the comparator has not resolved before VSTORE
 reaches the ramp's 0.9 V floor, where PG then falls.
 
 The landing before the brown-out interrupt gave 3.73, 3.09 and 3.60 V/ms on
@@ -1511,17 +1522,19 @@ The ports below are labelled on metal in the top cell ``anise_core``.
 The buffers are not drawn and are simulated from their schematic, so
 ``signoff`` marks every row "met on the schematic". The warning comparator
 answers a 15 V/ms discharge within the 6 us budget at tt and ff but not at ss
-(5.59 to 7.40 us, nine of ten samples over 6 us, row ``boi_delay_15vms`` in ``signoff/pending``), because VREF
-droops while the store slews, and PG itself falls below 1.20 V on discharges
-steeper than about 3 V/ms. Both wait for the fast fall of PG, which is not
-built yet. The 200-sample Monte Carlo summary of section 5.5 and the corner
-crossings of section 5.4 were made on the netlists before the brown-out
-interrupt and were not rerun. The sign-off figures of section 5.1 come from a
-run at a relative tolerance of 1e-4, in which ss sample 5 of the trim and
-wake benches left the rails at BOI's release; every configuration now runs at
-5e-5, which completes that sample (failure note "False Divider Solutions at
-the Warning Tap Switches"), and the whole sign-off was not repeated at 5e-5
-before this landing. The behavioural model describes one
+(5.60 to 7.51 us, nine of ten samples over 6 us, row ``boi_delay_15vms`` in
+``signoff/pending``), because VREF droops while the store slews, and PG itself
+falls below 1.20 V on discharges steeper than about 3 V/ms. Both wait for the
+fast fall of PG, which is not built yet. The 200-sample Monte Carlo summary
+of section 5.5 and the corner crossings of section 5.4 other than the boi and
+glitch benches were made on the netlists before the brown-out interrupt and
+were not rerun. A command bench's run that leaves the rails is run once more
+at half its time step, and only the second record gives figures (failure note
+"Runs that visited a false solution of the divider"); no run of the sign-off
+of section 5.1 needed it. Below about 0.1 V at a static supply the simulated
+PG level is set by ngspice's minimum junction conductance as much as by the
+devices (failure note "Output Buffer Undefined at a Low Supply"), so the static
+row is taken at 0.15 V. The behavioural model describes one
 die at one corner, with no mismatch, and its delay is calibrated at 0.1 V/ms
 (section 9). The block row ``vref_level`` of the voltage reference (0.40 to
 0.50 V) is missed at ff (0.381 V) on the schematic, with the macro's rows met;

@@ -71,3 +71,14 @@ The ``.ci/run`` of commit 7f66ae5 on a clean clone took 1,801 s (spec rows
 over the 30 minutes, against 2,203 s for commit 60966a6 before the last three
 fixes. The margin is gone; the next bench added to CI needs time found
 elsewhere.
+
+The ``.ci/run`` of commit 613f0e7, which runs the glitch bench at two loads
+and adds its static case, took 2,344 s (spec rows 1,747 s, faults 532 s),
+544 s over the 30 minutes. The glitch bench took about 53 s a die against
+38 s, about 450 s of CPU over its thirty runs, or one minute of wall time on
+eight cores. Single runs of the harvest, model and noise benches on the
+nominal ss die took 69, 167 and 161 s on the netlists before the output
+buffer's low-supply hold and 64, 163 and 175 s on the netlists with it, run
+side by side, so the buffer did not slow the solver. The other eight minutes or so
+of the spec rows' increase were not traced to a bench, and no time was found
+elsewhere.

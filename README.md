@@ -39,46 +39,50 @@ The design, its pins, its figures and its application notes are in the datasheet
 
 ## Results
 
-The figures below come from the `.ci/run` of commit 7f66ae5 on a clean clone with an empty HOME,
+The figures below come from the `.ci/run` of commit 613f0e7 on a clean clone with an empty HOME,
 2026-12-24, whose `signoff run signoff/anise.toml` also writes its own table to
 `build/signoff/anise/spec/table.md`. The core is the extracted layout with its wiring capacitance
 and the two buffers are their schematic, so `signoff` marks each row "met on the schematic". Rows
 with samples ran ten fixed-seed mismatch samples at each of tt, ss and ff; rows marked nominal ran
-the nominal die. Every run of that sign-off completed and stayed within the rails.
+the nominal die. Every run of that sign-off completed and stayed within the rails at its first
+attempt. The glitch rows take the worse of two loads on PG and BOI, a CMOS input alone and with
+2 pF.
 
 | Row | Limit | tt | tt, ss and ff |
 |---|---|---|---|
-| vth_rise_untrimmed | 1.1 to 1.55 V | 1.271 to 1.310 V | 1.201 to 1.376 V |
-| vth_rise_trimmed | 1.27 to 1.35 V | 1.303 to 1.314 V | 1.299 to 1.320 V |
-| vth_rise_trimmed_20mv (stretch) | 1.29 to 1.33 V | 1.303 to 1.314 V | 1.299 to 1.320 V |
-| vth_fall_trimmed | 1.2 to 1.3 V | 1.234 to 1.246 V | 1.229 to 1.253 V |
-| hysteresis | at least 40 mV | 66.5 to 68.6 mV | 66.1 to 71.1 mV |
-| pg_low_ramp_1vms | at most 10 % | at most 1.00 % | at most 1.00 % |
-| pg_low_ramp_10vms | at most 10 % | at most 0.999 % | at most 0.999 % |
-| pg_low_below_cutoff | at most 10 % | at most 1.00 % | at most 1.00 % |
+| vth_rise_untrimmed | 1.1 to 1.55 V | 1.268 to 1.310 V | 1.197 to 1.377 V |
+| vth_rise_trimmed | 1.27 to 1.35 V | 1.305 to 1.317 V | 1.301 to 1.319 V |
+| vth_rise_trimmed_20mv (stretch) | 1.29 to 1.33 V | 1.305 to 1.317 V | 1.301 to 1.319 V |
+| vth_fall_trimmed | 1.2 to 1.3 V | 1.236 to 1.249 V | 1.231 to 1.251 V |
+| hysteresis | at least 40 mV | 66.5 to 69.0 mV | 66.3 to 70.7 mV |
+| pg_low_ramp_1vms | at most 10 % | at most 4.04 % | at most 4.45 % |
+| pg_low_ramp_10vms | at most 10 % | at most 4.04 % | at most 4.47 % |
+| pg_low_below_cutoff | at most 10 % | at most 0.885 % | at most 0.893 % |
 | pg_edges_window | exactly 2 | 2 | 2 |
 | pg_no_false_wake | exactly 0 | 0 | 0 |
 | chatter_estimate (nominal) | at least 10 | 21.0 | 21.0 to 29.5 |
-| pg_low_en_low | at most 10 % | at most 3.9e-07 % | at most 4.7e-07 % |
-| iq | at most 300 nA | 111.1 to 134.6 nA | (tt only) |
-| iq_150 (stretch) | at most 150 nA | 111.1 to 134.6 nA | (tt only) |
-| ioff | at most 20 nA | (ff only) | 0.342 to 0.391 nA |
-| wakeup | at most 200 us | 61.8 to 75.5 us | 42.5 to 108.8 us |
+| pg_low_en_low | at most 10 % | at most 1.7e-07 % | at most 2.1e-07 % |
+| iq | at most 300 nA | 111.0 to 134.5 nA | (tt only) |
+| iq_150 (stretch) | at most 150 nA | 111.0 to 134.5 nA | (tt only) |
+| ioff | at most 20 nA | (ff only) | 0.351 to 0.397 nA |
+| wakeup | at most 200 us | 62.0 to 75.7 us | 42.4 to 109.2 us |
 | function_typical | at least 3 | 7 | (tt only) |
 | function | at least 3 | 7 | 7 |
-| startup (nominal) | at most 200 us | 59.2 to 103.4 us | 40.1 to 142.9 us |
-| model_agreement (nominal) | at most 15 mV | 0.438 mV | 0.110 to 0.438 mV |
+| startup (nominal) | at most 200 us | 59.2 to 103.1 us | 40.1 to 142.9 us |
+| model_agreement (nominal) | at most 15 mV | 0.450 mV | 0.186 to 0.588 mV |
 | model_harvest (nominal) | at least 100 | 127 | 123 to 136 |
-| rdy_after_vref (project) (nominal) | at least 0 us | 32.1 to 40.4 us | 17.6 to 60.7 us |
-| vth_fall_1vms_trimmed (project) | at least 1.215 V | 1.221 to 1.233 V | 1.220 to 1.236 V |
-| boi_level_trimmed (project) | 1.34 to 1.46 V | 1.378 to 1.430 V | 1.378 to 1.446 V |
-| boi_hysteresis (project) | 10 to 40 mV | 22.7 to 24.1 mV | 21.6 to 25.0 mV |
-| boi_lead_15vms (project) | at least 60 mV | 170.7 to 228.2 mV | 170.7 to 263.3 mV |
-| boi_delay_15vms (project) | at most 6 us | 3.67 to 4.62 us | 1.44 to 7.40 us, missed at ss (pending) |
-| boi_low_pg_low (project) | at most 10 % | at most 0.970 % | at most 0.970 % |
-| boi_low_pg_low_wake (project) | at most 10 % | at most 0.937 % | at most 0.937 % |
-| boi_low_en_low (project) | at most 10 % | at most 3.9e-07 % | at most 4.7e-07 % |
-| model_boi_agreement (project) (nominal) | at most 15 mV | 0.392 mV | 0.186 to 0.867 mV |
+| rdy_after_vref (project) (nominal) | at least 0 us | 32.0 to 40.5 us | 17.5 to 60.7 us |
+| vth_fall_1vms_trimmed (project) | at least 1.215 V | 1.223 to 1.236 V | 1.221 to 1.236 V |
+| pg_low_static (project) | at most 10 % | at most 0.052 % | at most 0.971 % |
+| boi_level_trimmed (project) | 1.34 to 1.46 V | 1.383 to 1.428 V | 1.382 to 1.444 V |
+| boi_hysteresis (project) | 10 to 40 mV | 23.3 to 24.9 mV | 22.2 to 25.8 mV |
+| boi_lead_15vms (project) | at least 60 mV | 172.3 to 224.9 mV | 172.3 to 260.3 mV |
+| boi_delay_15vms (project) | at most 6 us | 3.67 to 4.64 us | 1.44 to 7.51 us, missed at ss (pending) |
+| boi_low_pg_low (project) | at most 10 % | at most 3.96 % | at most 4.42 % |
+| boi_low_pg_low_wake (project) | at most 10 % | at most 0.834 % | at most 0.847 % |
+| boi_low_en_low (project) | at most 10 % | at most 1.7e-07 % | at most 2.1e-07 % |
+| boi_low_static (project) | at most 10 % | at most 0.062 % | at most 1.29 % |
+| model_boi_agreement (project) (nominal) | at most 15 mV | 0.429 mV | 0.300 to 1.035 mV |
 | model_harvest_boi (project) (nominal) | at least 100 | 127 | 123 to 136 |
 | boi_false_wake (project) | exactly 0 | 0 | 0 |
 
@@ -106,8 +110,10 @@ core of this landing, run on 2026-12-24: the nominal die at each corner (`make r
 run-untrimmed`), the trimmed threshold from 0 to 70 C (`make run-temperature`), the quiescent
 current from 1.2 to 1.95 V (`make run-iq`), the wake-up waveform (`make run-wake`), BOI on its
 ramp and discharge (`make run-boi`) and the falling threshold and BOI's warning time against
-discharge slope (`make run-discharge`). The sampled discharge run (`make run-discharge-samples`)
-and the corner crossings other than the boi bench were not rerun at this landing.
+discharge slope (`make run-discharge`), each with `JOBS=8`. The glitch bench at the corner
+crossings was rerun with `signoff sim benches/blocks/macro.toml glitch --corner ss_hv,ff_lv
+--samples 10`. The sampled discharge run (`make run-discharge-samples`) and the corner crossings
+other than the boi and glitch benches were not rerun at this landing.
 
 ## Setting Up
 
@@ -171,8 +177,10 @@ the compiled model into `build/model/`. The Python requirements are pinned in
 `python/requirements.txt` and installed into `build/venv` on first use. CI calls `.ci/run`,
 which installs the Debian packages that it needs, runs `make test`, and fails on SIGNOFF FAIL or
 ERROR. Almost all of its time is the sign-off run on the extracted core and its planted
-faults: the `.ci/run` named under Results took 1,801 s of wall time on 8 cores (spec rows 1,225 s,
-faults 523 s), one second over the 30 minutes that CI aims at. Runs that several benches of one
+faults: the `.ci/run` named under Results took 2,344 s of wall time on 8 cores (spec rows 1,747 s,
+faults 532 s), 544 s over the 30 minutes that CI aims at. The glitch bench, which runs each ramp
+at two loads and a static case, takes about 53 s a die against 38 s before (note on the
+sign-off's time budget). Runs that several benches of one
 die share, the trim ramp, the threshold ramp and the warning ramp, are run once and copied, and
 each copy says so in a `.shared` file beside it (note on the sign-off's time budget in
 `doc/failures/`).
